@@ -1,12 +1,14 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+export PYTHON_EXE
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all test signoff whole review-steps review-margin review-prescaler review-vtune clean
+.PHONY: all test signoff whole layout layout-png crossings mismatch review-steps review-margin review-prescaler review-vtune clean
 
-all: logic
+all: logic layout
 
 include flow/logic.mk
 
@@ -17,8 +19,38 @@ signoff: all
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # whole circuit at one corner: frequency, swing and count
-whole: all
-	$(SIGNOFF) sim signoff/dawnlock.toml whole --corner $(CORNER) --samples 0
+whole: all layout
+	@echo "whole circuit at $(CORNER), both bands, two runs of about 3 to 6 CPU-minutes side by side"
+	$(SIGNOFF) sim signoff/dawnlock.toml whole --corner $(CORNER) --samples 0 -j 2
+
+# drawn core: gds into build/layout
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_CELLS := dl_core dl_bandsw
+
+layout: $(foreach cell,$(LAYOUT_CELLS),build/layout/$(cell).gds) build/extracted/dl_core_merged.spice
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@
+
+# Magic gives every finger of the core a device of its own, about 540 in all, so they are merged for simulation
+build/extracted/dl_core_merged.spice: build/layout/dl_core.gds flow/merge_fingers.py flow/dl_core_extract.toml
+	$(SIGNOFF) extract flow/dl_core_extract.toml
+	$(PYTHON) flow/merge_fingers.py build/extracted/dl_core.spice $@
+
+layout-png: layout
+	$(PYTHON_EXE) doc/plots/layout_png.py $(LAYOUT_CELLS)
+
+# outside CI: each block's shortest bench at the crossings, and mismatch over 30 samples
+CROSSINGS := slow_hot_low,fast_hot_low,fast_cold_high,slow_fast_passives,fast_slow_passives
+
+crossings: all layout
+	$(SIGNOFF) sim benches/crossings.toml startup --corner $(CROSSINGS) --at end=1 --out build/crossings/startup
+	$(SIGNOFF) sim benches/crossings.toml tuning prescaler vtune margin --corner $(CROSSINGS) --out build/crossings/blocks
+
+mismatch: all layout
+	$(SIGNOFF) sim benches/mismatch.toml prescaler bank_steps --corner tt --samples 30 --out build/mismatch
 
 # runs for the design review, recorded in doc/design_review.rst
 review-steps:

@@ -3,9 +3,8 @@ dl_cal gate netlist supply current through reset release and one count
 .include $ROOT/build/logic/dl_cal.spice
 .param vdd=1.2
 
-* Truncation error is loosened through trtol while Newton keeps reltol=1e-4:
-* reltol=1e-3 stalls with a timestep too small at a clock edge mid-count.
-.options method=gear reltol=1e-4 trtol=70 klu
+* Newton at reltol 1e-3 with a tight abstol: trtol=70 stalled with a timestep too small during the band wait.
+.options method=gear reltol=1e-3 abstol=1e-10 klu
 
 * logic supply alone, drivers and loads on their own
 vlogic vdd_logic 0 {vdd}
@@ -26,7 +25,8 @@ xclk_drv clk_ref clk_in vdd_drive vss sg13g2_buf_2
 vrst rst_src 0 pwl(0 0 5n 0 5.1n {vdd})
 rrst rst_src rst_in 1k
 xrst_drv rst_n rst_in vdd_drive vss sg13g2_buf_1
-vdiv div_src 0 pulse(0 {vdd} 3.3n 50p 50p 6.2n 12.5n)
+* div starts after vco_en, as the prescaler does
+vdiv div_src 0 pulse(0 {vdd} 1213.3n 50p 50p 6.2n 12.5n)
 rdiv div_src div_in 200
 xdiv_drv div div_in vdd_drive vss sg13g2_buf_1
 
@@ -71,8 +71,8 @@ set num_threads=1
 save i(vlogic) v(charge) v(vdd_logic) v(done) v(stall) v(vco_en)
 + v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) v(n8) v(n9) v(n10) v(n11) v(n12)
 
-* done comes on the 18th reference edge after release, near 436 ns
-tran 100p 442n 0 1n
+* done comes on the 64th reference edge after release, near 1586 ns
+tran 100p 1592n 0 1n
 
 meas tran supply find v(vdd_logic) at=1n
 let half = supply/2
@@ -80,20 +80,20 @@ meas tran t_vco_en when v(vco_en)=$&half rise=1
 meas tran t_done when v(done)=$&half rise=1
 
 * count read back
-meas tran stall_end find v(stall) at=441n
-meas tran b0 find v(n0) at=441n
-meas tran b1 find v(n1) at=441n
-meas tran b2 find v(n2) at=441n
-meas tran b3 find v(n3) at=441n
-meas tran b4 find v(n4) at=441n
-meas tran b5 find v(n5) at=441n
-meas tran b6 find v(n6) at=441n
-meas tran b7 find v(n7) at=441n
-meas tran b8 find v(n8) at=441n
-meas tran b9 find v(n9) at=441n
-meas tran b10 find v(n10) at=441n
-meas tran b11 find v(n11) at=441n
-meas tran b12 find v(n12) at=441n
+meas tran stall_end find v(stall) at=1591n
+meas tran b0 find v(n0) at=1591n
+meas tran b1 find v(n1) at=1591n
+meas tran b2 find v(n2) at=1591n
+meas tran b3 find v(n3) at=1591n
+meas tran b4 find v(n4) at=1591n
+meas tran b5 find v(n5) at=1591n
+meas tran b6 find v(n6) at=1591n
+meas tran b7 find v(n7) at=1591n
+meas tran b8 find v(n8) at=1591n
+meas tran b9 find v(n9) at=1591n
+meas tran b10 find v(n10) at=1591n
+meas tran b11 find v(n11) at=1591n
+meas tran b12 find v(n12) at=1591n
 let count_read = (b0+2*b1+4*b2+8*b3+16*b4+32*b5+64*b6+128*b7+256*b8+512*b9+1024*b10+2048*b11+4096*b12)/supply
 echo "count_read = $&count_read"
 

@@ -17,23 +17,9 @@ ANALOG = """* analog supply current, band {band}
 .include {header}
 .include {netlist}
 .include {root}/spice/dl_vco.spice
-vdd vdd 0 {{vdd}}
-ibias ibias 0 100u
-vmid vmid 0 {{vdd/2}}
-rtune vmid vtune 10k
-ven en_src 0 pwl(0 0 1n 0 1.05n {{vdd}})
-ren en_src en 100
-vband band 0 {{{band}*vdd}}
-xvco vdd 0 ibias vtune en band 0 0 0 0 0 0 0 0 lo_p lo_n div dl_vco
-clo_p lo_p 0 150f
-clo_n lo_n 0 150f
-ikick xvco.tank_n xvco.tank_p pwl(0 0 1.05n 0 1.1n 2m 1.15n 0)
-.control
-save i(vdd)
-tran 2p 40n
-meas tran i_vdd avg i(vdd) from=30n to=40n
-echo "analog $&i_vdd"
-.endc
+.include {root}/benches/dl_vco_sources.inc
+.param band={band}
+.include {root}/benches/power_analog.sp
 .end
 """
 

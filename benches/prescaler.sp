@@ -1,6 +1,6 @@
 prescaler: dl_buffer into dl_prescaler, divide ratio over 1.9 to 6.3 GHz at the smallest tank swing
 
-.param fin=1.9e9 swing=0.4
+.param fin=1.9e9 swing=0.4 qkick=1f
 
 * supplies, one per block
 vbias vdd_bias 0 {vdd}
@@ -24,11 +24,17 @@ clo_p lo_p 0 150f
 clo_n lo_n 0 150f
 xprescaler vdd_pre 0 ibias vdd_pre lo_p lo_n div dl_prescaler
 
+* symmetry kick into one latch of each divider
+* A noiseless run holds a balanced divider at its balanced point, so 1 fC starts it.
+vkick kick 0 0
+ikick1 kick xprescaler.q1_p pwl(0 0 0.5n 0 0.55n {qkick/50p} 0.6n 0)
+ikick2 0 xprescaler.q2_p pwl(0 0 0.5n 0 0.55n {qkick/50p} 0.6n 0)
+
 * logic input, the kit buffer as in the macro
 xload div_logic div vdd_logic 0 sg13g2_buf_1
 cload div_logic 0 5f
 
-.save v(div) v(mid) v(lo_p) v(lo_n) v(tank_p) v(tank_n) i(vbuf) i(vpre)
+.save i(vkick) v(div) v(mid) v(lo_p) v(lo_n) v(tank_p) v(tank_n) i(vbuf) i(vpre)
 
 .control
 set num_threads=1
@@ -49,6 +55,9 @@ foreach name 1g90 2g30 2g60 5g00 5g45 6g30
   let tstop = tsettle + 4.3*64*period
   let tstep = period/40
   tran $&tstep $&tstop
+  rusage time totiter tranpoints rejected
+
+  meas tran kick_q integ i(vkick) from=0 to=1n
 
   * a failed edge must stop the run, never reuse the last frequency's value
   unlet e1 e2 e3 e4 e5 buffer prescaler lo_pp tank_pp
@@ -95,6 +104,8 @@ foreach name 1g90 2g30 2g60 5g00 5g45 6g30
 end
 
 echo "ratio_error_max = $&error_max"
+let kick_fc = abs(kick_q)*1e15
+echo "prescaler_kick_fc = $&kick_fc"
 let i_buffer = buffer_max*1000
 let i_prescaler = prescaler_max*1000
 echo "i_buffer_ma = $&i_buffer"

@@ -5,26 +5,12 @@ dawnlock start-up and swing at one end code
 .param tkick=20p
 
 .include ../spice/dl_vco.spice
+.include dl_vco_sources.inc
 
-* supply, bias and controls
-vdd vdd 0 {vdd}
-ibias ibias 0 100u
-vmid vmid 0 {vdd/2}
-rtune vmid vtune 10k
+* supply, bias and controls, enable through its driver
+xsources vdd ibias vtune band c0 c1 c2 c3 c4 c5 c6 c7 dl_vco_sources band={band} code={end*(255-128*band)}
 ven en_src 0 pwl(0 0 2n 0 2.05n {vdd})
 ren en_src en 100
-vband band_src 0 {band*vdd}
-rband band_src band 1k
-vcode code_src 0 {end*vdd}
-vcode7 code7_src 0 {end*(1-band)*vdd}
-rc0 code_src c0 1k
-rc1 code_src c1 1k
-rc2 code_src c2 1k
-rc3 code_src c3 1k
-rc4 code_src c4 1k
-rc5 code_src c5 1k
-rc6 code_src c6 1k
-rc7 code7_src c7 1k
 
 xvco vdd 0 ibias vtune en band c0 c1 c2 c3 c4 c5 c6 c7 lo_p lo_n div dl_vco
 clo_p lo_p 0 150f
@@ -32,7 +18,10 @@ clo_n lo_n 0 150f
 cdiv div 0 5f
 
 * thermal kick at the enable edge: sqrt(kT C) of charge across the tank
-bkick xvco.tank_n xvco.tank_p i={(time > 2.05n && time < 2.05n + tkick) ? sqrt(1.380649e-23*(temper+273.15)*ctank)/tkick : 0}
+* the window source puts time points on the pulse's edges
+vwin win 0 pwl(0 0 2.05n 0 2.051n 1 {2.05n+tkick} 1 {2.051n+tkick} 0)
+rwin win 0 1meg
+bkick xvco.tank_n xvco.tank_p i={sqrt(1.380649e-23*(temper+273.15)*ctank)/tkick*v(win)}
 bktc ktc 0 v={sqrt(1.380649e-23*(temper+273.15)/ctank)}
 rktc ktc 0 1meg
 bct ct 0 v={ctank*1e12}
@@ -40,7 +29,13 @@ rct ct 0 1meg
 
 .control
 save xvco.tank_p xvco.tank_n xvco.xbuf.gate_p xvco.xbuf.gate_n xvco.xbandsw.a xvco.xbandsw.b ktc ct @bkick[i]
-tran 2p 80n
+save xvco.xcore.tail xvco.xbandsw.gate
+save xvco.xtune.g0 xvco.xtune.a0 xvco.xtune.b0 xvco.xtune.g1 xvco.xtune.a1 xvco.xtune.b1
+save xvco.xtune.g2 xvco.xtune.a2 xvco.xtune.b2 xvco.xtune.g3 xvco.xtune.a3 xvco.xtune.b3
+save xvco.xtune.g4 xvco.xtune.a4 xvco.xtune.b4 xvco.xtune.g5 xvco.xtune.a5 xvco.xtune.b5
+save xvco.xtune.g6 xvco.xtune.a6 xvco.xtune.b6 xvco.xtune.g7 xvco.xtune.a7 xvco.xtune.b7
+tran 4p 80n
+rusage time totiter tranpoints rejected
 let vtank=v(xvco.tank_p)-v(xvco.tank_n)
 let vin=v(xvco.xbuf.gate_p)-v(xvco.xbuf.gate_n)
 meas tran tank_peak max vtank from=70n to=80n
@@ -58,11 +53,35 @@ let kick_uv=abs(kick_q)/(ct_pf*1e-12)*1e6
 meas tran swa min v(xvco.xbandsw.a) from=2n to=80n
 meas tran swb min v(xvco.xbandsw.b) from=2n to=80n
 let sw_min_v=min(swa,swb)
+
+* largest gate-to-drain or gate-to-source voltage once settled
+let pair_gd=abs(v(xvco.tank_n)-v(xvco.tank_p))
+let pair_gs=abs(v(xvco.tank_n)-v(xvco.xcore.tail))
+meas tran pair_gd_max max pair_gd from=70n to=80n
+meas tran pair_gs_max max pair_gs from=70n to=80n
+let stress_pair_v=max(pair_gd_max,pair_gs_max)
+let bandsw_a=abs(v(xvco.xbandsw.gate)-v(xvco.xbandsw.a))
+let bandsw_b=abs(v(xvco.xbandsw.gate)-v(xvco.xbandsw.b))
+meas tran bandsw_a_max max bandsw_a from=70n to=80n
+meas tran bandsw_b_max max bandsw_b from=70n to=80n
+let stress_bandsw_v=max(bandsw_a_max,bandsw_b_max)
+let stress_bank_v=0
+foreach bit 0 1 2 3 4 5 6 7
+  let bank_a=abs(v(xvco.xtune.g$bit)-v(xvco.xtune.a$bit))
+  let bank_b=abs(v(xvco.xtune.g$bit)-v(xvco.xtune.b$bit))
+  meas tran bank_a_max max bank_a from=70n to=80n
+  meas tran bank_b_max max bank_b from=70n to=80n
+  let stress_bank_v=max(stress_bank_v,max(bank_a_max,bank_b_max))
+end
+
 echo "t90_ns = $&t90_ns"
 echo "swing_mvpp = $&swing_mvpp"
 echo "tank_swing_mvpp = $&tank_swing_mvpp"
 echo "kick_uv = $&kick_uv"
 echo "ktc_uv = $&ktc_uv"
 echo "sw_min_v = $&sw_min_v"
+echo "stress_pair_v = $&stress_pair_v"
+echo "stress_bandsw_v = $&stress_bandsw_v"
+echo "stress_bank_v = $&stress_bank_v"
 .endc
 .end

@@ -16,56 +16,27 @@ import batch
 ROOT = Path(__file__).resolve().parent.parent
 BANDS = {0: (1.6e9, 3.6e9, 255), 1: (3.8e9, 6.6e9, 127)}
 
-DECK = """* tank admittance, band {band}, codes {first} to {last}
+WRAPPER = """* tank admittance, band {band}, codes {first} to {last}
 .include {header}
 .include {netlist}
 .include {root}/spice/dl_vco.spice
+.include {root}/benches/dl_vco_sources.inc
 .param band={band} code=0
-vdd vdd 0 {{vdd}}
-ibias ibias 0 100u
-vmid vmid 0 {{vdd/2}}
-rtune vmid vtune 10k
-ven en 0 {{vdd}}
-vband band 0 {{band*vdd}}
-{bits}
-xvco vdd 0 ibias vtune en band c0 c1 c2 c3 c4 c5 c6 c7 lo_p lo_n div dl_vco
-clo_p lo_p 0 150f
-clo_n lo_n 0 150f
-iac xvco.tank_n xvco.tank_p dc 0 ac 1
 .control
-foreach code_now {codes}
-  alterparam code=$code_now
-  reset
-  op
-  let gm=@n.xvco.xcore.xpair_p.nsg13_lv_pmos[gm]
-  set gm_text=$&gm
-  ac lin 401 {fmin} {fmax}
-  let y=1/(v(xvco.tank_p)-v(xvco.tank_n))
-  let yi=imag(y)
-  let yr=real(y)
-  meas ac f0 when yi=0 cross=1
-  meas ac g0 find yr when yi=0 cross=1
-  echo "row $code_now $&f0 $&g0 $gm_text"
-end
+set codes = ( {codes} )
+set fmin = {fmin}
+set fmax = {fmax}
 .endc
+.include {root}/benches/tank_ac.sp
 .end
 """
 
 
-def bit_sources(band):
-    lines = []
-    for bit in range(8):
-        level = f"(floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)}))"
-        mask = "*(1-band)" if bit == 7 else ""
-        lines.append(f"vc{bit} c{bit} 0 {{vdd*{level}{mask}}}")
-    return "\n".join(lines)
-
-
 def run(band, codes, folder, name):
     fmin, fmax, _ = BANDS[band]
-    deck = DECK.format(band=band, first=codes[0], last=codes[-1], header=os.environ["SIGNOFF_HEADER"],
-                       netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, bits=bit_sources(band),
-                       codes=" ".join(map(str, codes)), fmin=fmin, fmax=fmax)
+    deck = WRAPPER.format(band=band, first=codes[0], last=codes[-1], header=os.environ["SIGNOFF_HEADER"],
+                          netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, codes=" ".join(map(str, codes)),
+                          fmin=fmin, fmax=fmax)
     return parse(batch.run(deck, f"{name}.sp", folder), codes)
 
 

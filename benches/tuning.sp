@@ -2,26 +2,12 @@ dawnlock end-code frequencies, varactor at mid-control
 .param band=0 end=0
 
 .include ../spice/dl_vco.spice
+.include dl_vco_sources.inc
 
-* supply, bias and controls
-vdd vdd 0 {vdd}
-ibias ibias 0 100u
-vmid vmid 0 {vdd/2}
-rtune vmid vtune 10k
+* supply, bias and controls, enable through its driver
+xsources vdd ibias vtune band c0 c1 c2 c3 c4 c5 c6 c7 dl_vco_sources band={band} code={end*(255-128*band)}
 ven en_src 0 pwl(0 0 1n 0 1.05n {vdd})
 ren en_src en 100
-vband band_src 0 {band*vdd}
-rband band_src band 1k
-vcode code_src 0 {end*vdd}
-vcode7 code7_src 0 {end*(1-band)*vdd}
-rc0 code_src c0 1k
-rc1 code_src c1 1k
-rc2 code_src c2 1k
-rc3 code_src c3 1k
-rc4 code_src c4 1k
-rc5 code_src c5 1k
-rc6 code_src c6 1k
-rc7 code7_src c7 1k
 
 xvco vdd 0 ibias vtune en band c0 c1 c2 c3 c4 c5 c6 c7 lo_p lo_n div dl_vco
 clo_p lo_p 0 150f
@@ -42,7 +28,8 @@ foreach k 0 1 2 3
   alterparam band=$&band_now
   alterparam end=$&end_now
   reset
-  tran 2p 30n
+  tran 10p 30n
+  rusage time totiter tranpoints rejected
   let vtank=v(xvco.tank_p)-v(xvco.tank_n)
   meas tran t_first when vtank=0 rise=2 from=22n
   meas tran t_last when vtank=0 rise=12 from=22n

@@ -2,28 +2,12 @@ dawnlock fine tuning range: vtune at 0, mid-control and vdd, at a middle code of
 .param band=0 vt=0.5
 
 .include ../spice/dl_vco.spice
+.include dl_vco_sources.inc
 
-* supply, bias and controls; vt is vtune as a share of vdd
-vdd vdd 0 {vdd}
-ibias ibias 0 100u
-vtsrc vtsrc 0 {vt*vdd}
-rtune vtsrc vtune 10k
+* supply, bias and controls at code 64 in the high band and 128 in the low band
+xsources vdd ibias vtune band c0 c1 c2 c3 c4 c5 c6 c7 dl_vco_sources band={band} code={128-64*band} vt={vt}
 ven en_src 0 pwl(0 0 1n 0 1.05n {vdd})
 ren en_src en 100
-vband band_src 0 {band*vdd}
-rband band_src band 1k
-* code 64 in the high band, 128 in the low band
-vhi hi_src 0 {band*vdd}
-vlo lo_src 0 {(1-band)*vdd}
-vzero zero_src 0 0
-rc0 zero_src c0 1k
-rc1 zero_src c1 1k
-rc2 zero_src c2 1k
-rc3 zero_src c3 1k
-rc4 zero_src c4 1k
-rc5 zero_src c5 1k
-rc6 hi_src c6 1k
-rc7 lo_src c7 1k
 
 xvco vdd 0 ibias vtune en band c0 c1 c2 c3 c4 c5 c6 c7 lo_p lo_n div dl_vco
 clo_p lo_p 0 150f
@@ -38,7 +22,8 @@ let k=0
 foreach share 0.5 0 1
   alterparam vt=$share
   reset
-  tran 2p 30n
+  tran 10p 30n
+  rusage time totiter tranpoints rejected
   let vtank=v(xvco.tank_p)-v(xvco.tank_n)
   meas tran t_first when vtank=0 rise=2 from=22n
   meas tran t_last when vtank=0 rise=12 from=22n

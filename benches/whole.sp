@@ -1,37 +1,28 @@
 dawnlock whole circuit: one count of the logic on the transistors
 .param band=1
 * the fastest code of the high band and the slowest of the low band
-.param code_level={(1-band)*vdd}
+.param code={(1-band)*255}
 .param tclk=25n
 * differential tank capacitance at those codes, for the kick
 .param ctank={band ? 1.48p : 4.14p}
 
 .include ../spice/dl_vco.spice
 .include cal_cosim.inc
+.include dl_vco_sources.inc
 
-* supply, bias, tuning
-vdd vdd 0 {vdd}
-ibias ibias 0 100u
-vmid vmid 0 {vdd/2}
-rtune vmid vtune 10k
+* Trapezoidal steps, with trtol held at 20 where ngspice drops it to 1 for the co-simulated logic.
+* Against gear at trtol 1 the count moves by 0.07 and the frequency by 0.4%, at a third of the cost.
+.options method=trap xtrtol=20
+
+* supply, bias, tuning, and the band and code of the first count
+xsources vdd ibias vtune band_in c_in0 c_in1 c_in2 c_in3 c_in4 c_in5 c_in6 c_in7 dl_vco_sources band={band} code={code}
 
 * reference clock and reset through their drivers' impedance
 vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p {tclk/2-100p} {tclk})
 rclk clk_src clk_ref 50
 * rst_n starts high for 2 ns: with no falling edge Icarus never runs the div domain's reset, since div is still
-vrst rst_src 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 1u 0 1.0001u {vdd})
+vrst rst_src 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 20n 0 20.1n {vdd})
 rrst rst_src rst_n 1k
-vband band_src 0 {band*vdd}
-rband band_src band_in 1k
-vcode code_src 0 {code_level}
-rc0 code_src c_in0 1k
-rc1 code_src c_in1 1k
-rc2 code_src c_in2 1k
-rc3 code_src c_in3 1k
-rc4 code_src c_in4 1k
-rc5 code_src c_in5 1k
-rc6 code_src c_in6 1k
-rc7 code_src c_in7 1k
 
 * the macro
 xcal vdd 0 clk_ref rst_n div band_in c_in0 c_in1 c_in2 c_in3 c_in4 c_in5 c_in6 c_in7
@@ -46,14 +37,25 @@ clo_n lo_n 0 150f
 * microvolt start numerically. Start-up time is judged in the startup bench, not here.
 ckick vco_en xvco.tank_p {10m*ctank/vdd}
 
+* symmetry kick of about 1 fC into one latch of each divider, 2 ns after enable when its tails are on
+rkick vco_en kick_slow 10k
+ckick_slow kick_slow 0 200f
+vkick1 kick_slow kick1 0
+ckick1 kick1 xvco.xpre.q1_p 1f
+vkick2 kick_slow kick2 0
+ckick2 kick2 xvco.xpre.q2_p 1f
+
 * done, a nanosecond late, to stop the run once the count has settled
 rdone done done_late 10k
 cdone done_late 0 100f
 
 .control
-save div xvco.tank_p xvco.tank_n xvco.xbuf.gate_p xvco.xbuf.gate_n vco_en done done_late stall n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12
+save i(vkick1) div xvco.tank_p xvco.tank_n xvco.xbuf.gate_p xvco.xbuf.gate_n vco_en done done_late stall n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12
 stop when v(done_late) > 0.6
-tran 100p 2.2u
+* reset is released at 20 ns and done comes about 64 reference cycles later
+let t_stop=20e-9+72*25e-9
+tran 100p $&t_stop
+rusage time totiter tranpoints rejected
 let vtank=v(xvco.tank_p)-v(xvco.tank_n)
 meas tran t_en when v(vco_en)=0.6 rise=1
 meas tran t_done when v(done)=0.6 rise=1
@@ -84,6 +86,10 @@ if ratio_error > 0.5
   echo "Error: a div period in the window is not 64 tank cycles"
 end
 
+let t_kick=t_en+10e-9
+meas tran kick_q integ i(vkick1) from=0 to=$&t_kick
+let prescaler_kick_fc=abs(kick_q)*1e15
+
 let count=0
 let weight=1
 foreach bit n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12
@@ -102,5 +108,7 @@ echo "div_ratio_error = $&ratio_error"
 echo "expected_count = $&expected"
 echo "count_error = $&count_error"
 echo "stalled = $&stalled"
+echo "tank_kick_mv = 10"
+echo "prescaler_kick_fc = $&prescaler_kick_fc"
 .endc
 .end

@@ -90,8 +90,7 @@ Logic ports (dl_cal)
      - 40 MHz reference
    * - rst_n
      - in
-     - asynchronous reset, active low. It must stay low for at least 1 us after the supply and band_in are
-       stable, so that the band switch's blocking caps have recharged before the first count.
+     - asynchronous reset, active low
    * - div
      - in
      - prescaled clock, asynchronous to clk_ref
@@ -107,10 +106,11 @@ Logic ports (dl_cal)
      - count expected at the target frequency over the window (used by the search)
    * - band_in, code_in[7:0]
      - in
-     - band and code of the first count
+     - band and code of the first count, taken as rst_n rises; they must be steady then
    * - vco_en, band, code[7:0]
      - out
-     - to dl_vco; during reset band and code follow band_in and code_in, with code[7] masked in the high band
+     - to dl_vco; during reset band and code follow band_in and code_in, with code[7] masked in the high band,
+       and from reset release on they hold the values taken at release
    * - count[12:0]
      - out
      - last count
@@ -121,8 +121,11 @@ Logic ports (dl_cal)
      - out
      - no div edge arrived within the window and 16 more cycles; count is then 0
 
-After reset the logic raises vco_en, waits 3 reference cycles, counts div over the window, and raises done with
-the count, 18 reference cycles after reset release for the 8-cycle window.
+After reset release the logic holds vco_en low through the first 48 reference cycles, so that the band switch's
+blocking caps recharge, and raises it on the 49th rising edge of clk_ref. It then waits 3 reference cycles,
+counts div over the window, and raises done with the count. For the 8-cycle window done rises on the 64th rising
+edge of clk_ref after reset release with div at 80 MHz, and on the 63rd to the 67th with div from 29 to 100 MHz,
+since the end of the window crosses into the div domain and back.
 
 Performance
 -----------

@@ -4,8 +4,8 @@ Design review
 The architecture was reviewed before design work began. Each reviewer had only the specification and the plan,
 worked concrete cases by hand, and reported faults with a failing case. A second set of cases was read from the
 plan and the specification later. The table keeps each case that held for the plan, the fix adopted, and the run
-or test that now covers it. Figures in the last column name the run that made them; all are from the schematic
-(transistors with estimated wire loads), since no block is drawn yet.
+or test that now covers it. Figures in the last column name the run that made them. They are from the schematic (transistors with
+estimated wire loads) unless they say extracted.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,9 @@ or test that now covers it. Figures in the last column name the run that made th
    * - A half-width switch on bit 7 made the step from code 127 to 128 about 3% in frequency, leaving targets
        in the gap 1.3 to 1.6% off.
      - serious
-     - Every bit is a binary-scaled copy of one unit, plate area and switch width alike.
+     - Each bit's plate is one square whose area doubles from bit to bit, with a switch whose width doubles
+       too. The plates are not copies of a unit plate, so their perimeter grows by only 1.41 a bit and the
+       fringe share differs between bits; the steps run shows what that does to the step sizes.
      - ``make review-steps`` (bench ``bank_steps``): largest step 0.24% in the low band (codes 7 to 8) and 0.29% in the high band (codes 3 to 4) at tt; 0.19% and 0.14% at the bit 6 and bit 7 transitions of the low band.
    * - The high band could not start at slow_cold with the pair in strong inversion (gm Rp / 2 of 0.55 to 0.9).
      - serious
@@ -42,7 +44,9 @@ or test that now covers it. Figures in the last column name the run that made th
    * - The varactor sat on its plateau at fast_hot with its gate on the grounded tank.
      - minor
      - Gates AC coupled through 1 pF and biased from a pMOS replica one threshold below vdd/2.
-     - Not yet covered: a C(vtune) run at every corner is listed in ``signoff/pending``.
+     - Rows ``vtune_low`` and ``vtune_high`` (bench ``vtune``, both bands, every corner): vtune at 0 and at vdd
+       each move the frequency by 0.5% or more from mid-control, in opposite directions. The replica's
+       reference moved from vdd/2 to 0.6 vdd to centre the varactor.
    * - Neighbour checks of the search could leave the band.
      - minor
      - Neighbours are clamped to the band's codes and code[7] is masked in the high band, the first count
@@ -69,8 +73,47 @@ or test that now covers it. Figures in the last column name the run that made th
      - ``make review-vtune``, run at tt only: +1.44% and -0.55% at 2.46 GHz, +1.90% and -0.74% at 4.99 GHz. No row holds it yet, as listed in ``signoff/pending``.
    * - A short reset with a new band_in lets the first count start before the band switch's caps recharge.
      - serious
-     - rst_n must stay low for at least 1 us after the supply and band_in are stable (datasheet, logic ports).
-     - Not yet covered: the logic bench that checks it is not built, as listed in ``signoff/pending``.
+     - The logic waits 48 reference cycles with vco_en low after reset release, so no timing rule falls on
+       rst_n.
+     - ``tests/test_dl_cal.py`` with ``tests/cases/dl_cal_wait_tb.sv`` (Icarus), and bench ``whole`` with a 20 ns
+       reset at every corner.
+   * - A symmetric prescaler loses its initial condition while vco_en is low, so a noiseless whole-circuit run
+       never starts it (finding 10).
+     - serious
+     - The latches are symmetric again. The benches give one latch of each divider a charge kick of about
+       1 fC and print it (``prescaler_kick_fc``) beside the tank's kick (``tank_kick_mv``).
+     - Bench ``whole`` at every corner and bench ``prescaler``; ``make mismatch`` over 30 samples.
+   * - The model missed dl_vco's own wire loads (finding 11).
+     - serious
+     - The model's fixed capacitance is to be read from the simulated netlist.
+     - Not yet covered: the model is not built, as listed in ``signoff/pending``.
+   * - The band wait was three time constants only at the nominal corner (finding 12).
+     - serious
+     - The wait is 48 reference cycles, 1.2 us, about 3.3 time constants at slow_cold.
+     - ``tests/cases/dl_cal_wait_tb.sv``: vco_en stays low for exactly 48 cycles after release. The model's
+       settling check waits for the model.
+   * - band and code fell back to band_in and code_in whenever vco_en was low (finding 13).
+     - serious
+     - band and code follow the inputs during reset only and hold from release on.
+     - ``tests/cases/dl_cal_wait_tb.sv`` changes band_in and code_in right after release and checks that band and
+       code hold through the wait.
+   * - The run-cost budgets did not add up by run count (finding 14).
+     - serious
+     - Each bench is budgeted as runs times minutes a run, measured with ngspice's rusage before any cut.
+     - ``doc/run_cost.rst``, with the table from the CI run.
+   * - The whole-circuit bench stopped before done with the band wait in the logic (finding 15).
+     - minor
+     - Reset lasts 20 ns and the run stops 72 reference cycles after release, or when done rises.
+     - Bench ``whole`` at every corner: done comes 64 to 66 cycles after release.
+   * - A dead tank does not raise stall, since the first divider runs free (finding 16).
+     - minor
+     - The search is to check that the count moves with the code.
+     - Not yet covered: the search is not built, as listed in ``signoff/pending``.
+   * - The planted layout fault (drain and gate swapped in one pair finger) was caught by a 1.05% width change
+       against netgen's 1% tolerance (finding 17).
+     - minor
+     - The planted fault ties one pair finger's gate to its own drain, which merges with neither pair device.
+     - The fault in ``signoff/dl_core.toml``, caught by lvs.
 
 Budgets
 -------

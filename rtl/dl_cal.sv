@@ -17,18 +17,17 @@ module dl_cal (
   output logic        stall
 );
 
+  localparam int BAND_WAIT_CYCLES = 48;
   localparam int SETTLE_CYCLES = 3;
   localparam int TIMEOUT_EXTRA = 16;
 
-  typedef enum logic [2:0] {IDLE, SETTLE, WINDOW, CLOSE, FINISH} state_t;
+  typedef enum logic [2:0] {IDLE, BAND_WAIT, SETTLE, WINDOW, CLOSE, FINISH} state_t;
 
   state_t      state;
   logic [1:0]  run_sync;
   logic [1:0]  window_q;
   logic [11:0] timer;
   logic [11:0] window_last;
-  logic        band_q;
-  logic [7:0]  code_q;
   logic        open;
   logic [1:0]  closed_sync;
 
@@ -38,10 +37,17 @@ module dl_cal (
   logic [12:0] edges;
 
   // band and code
+  // The latches are open during reset only, so band and code hold the inputs'
+  // values at release with no clk_ref edge. band_in and code_in must be steady
+  // while rst_n rises.
   wire [7:0] code_in_masked = {code_in[7] & ~band_in, code_in[6:0]};
 
-  assign band = vco_en ? band_q : band_in;
-  assign code = vco_en ? code_q : code_in_masked;
+  always_latch begin
+    if (!rst_n) begin
+      band <= band_in;
+      code <= code_in_masked;
+    end
+  end
 
   // last cycle of the window
   always_comb begin
@@ -68,8 +74,6 @@ module dl_cal (
     if (!rst_n) begin
       state    <= IDLE;
       vco_en   <= 1'b0;
-      band_q   <= 1'b0;
-      code_q   <= 8'd0;
       window_q <= 2'd0;
       timer    <= 12'd0;
       open     <= 1'b0;
@@ -78,14 +82,23 @@ module dl_cal (
       stall    <= 1'b0;
     end else begin
       case (state)
+        // The wait counts from release, so vco_en stays low through the first
+        // BAND_WAIT_CYCLES clk_ref edges: timer starts at the edges already
+        // taken, two in the synchroniser and this one.
         IDLE: begin
           if (run_sync[1]) begin
-            vco_en   <= 1'b1;
-            band_q   <= band_in;
-            code_q   <= code_in_masked;
             window_q <= window;
-            timer    <= 12'd0;
-            state    <= SETTLE;
+            timer    <= 12'd3;
+            state    <= BAND_WAIT;
+          end
+        end
+
+        BAND_WAIT: begin
+          timer <= timer + 12'd1;
+          if (timer == BAND_WAIT_CYCLES) begin
+            vco_en <= 1'b1;
+            timer  <= 12'd0;
+            state  <= SETTLE;
           end
         end
 

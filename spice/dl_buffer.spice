@@ -30,9 +30,9 @@ xrlp vdd out_p vss rppd w=4u l=2.3u
 xrln vdd out_n vss rppd w=4u l=2.3u
 
 * wire estimates
-cwp out_p vss 10f
-cwn out_n vss 10f
-cwgp gate_p vss 5f
-cwgn gate_n vss 5f
+xcwp out_p vss cparasitic c=10f
+xcwn out_n vss cparasitic c=10f
+xcwgp gate_p vss cparasitic c=5f
+xcwgn gate_n vss cparasitic c=5f
 
 .ends

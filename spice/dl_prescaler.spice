@@ -4,8 +4,6 @@
 * below the data pair at slow_cold, 1.08 V, where the clock devices keep only 0.17 V.
 * The hold pair is wider than the data pair. At 1.9 GHz and the smallest swing a weaker
 * hold loop does not regenerate, and the divider runs free and miscounts.
-* One load is 3% long on purpose. A noiseless run otherwise holds both latches at their
-* balanced point and the divider never starts.
 .subckt dl_prescaler_latch1 vdd vss clk_p clk_n d_p d_n q_p q_n
 xmc1 track clk_p vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xmc2 hold clk_n vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
@@ -13,10 +11,10 @@ xmd1 q_n d_p track vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68
 xmd2 q_p d_n track vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 xmh1 q_n q_p hold vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xmh2 q_p q_n hold vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xrp vdd q_p vss rppd w=1u l=4.64u
+xrp vdd q_p vss rppd w=1u l=4.5u
 xrn vdd q_n vss rppd w=1u l=4.5u
-cwp q_p vss 3f
-cwn q_n vss 3f
+xcwp q_p vss cparasitic c=3f
+xcwn q_n vss cparasitic c=3f
 .ends
 
 * cml latch of the second divider, half current
@@ -28,10 +26,10 @@ xmd1 q_n d_p track vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u 
 xmd2 q_p d_n track vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 xmh1 q_n q_p hold vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 xmh2 q_p q_n hold vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-xrp vdd q_p vss rppd w=1u l=10.3u
+xrp vdd q_p vss rppd w=1u l=10u
 xrn vdd q_n vss rppd w=1u l=10u
-cwp q_p vss 3f
-cwn q_n vss 3f
+xcwp q_p vss cparasitic c=3f
+xcwn q_n vss cparasitic c=3f
 .ends
 
 * static toggle flop, rising edge, transmission-gate master and slave
@@ -112,11 +110,11 @@ xno div t4_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u p
 xpo div t4_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * wire estimates
-cw1 clk1_p vss 5f
-cw2 clk1_n vss 5f
-cw3 q1_p vss 3f
-cw4 q1_n vss 3f
-cw5 clk3 vss 2f
-cw6 div vss 5f
+xcw1 clk1_p vss cparasitic c=5f
+xcw2 clk1_n vss cparasitic c=5f
+xcw3 q1_p vss cparasitic c=3f
+xcw4 q1_n vss cparasitic c=3f
+xcw5 clk3 vss cparasitic c=2f
+xcw6 div vss cparasitic c=5f
 
 .ends

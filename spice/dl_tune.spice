@@ -2,9 +2,10 @@
 .subckt dl_tune vdd vss vtune c0 c1 c2 c3 c4 c5 c6 c7 tank_p tank_n
 
 * mid-control reference and varactor gate bias
-* the replica sits one pmos vsg below vdd/2, so the varactor is at its threshold at mid-control on every corner
-xrmid_t vdd vmid vss rhigh w=0.5u l=8.5u
-xrmid_b vmid vss vss rhigh w=0.5u l=8.5u
+* The replica hangs one pmos vsg below 0.6 vdd, not vdd/2: at vdd/2 the varactor sat near the top of its
+* C-V curve and vtune at vdd moved the frequency by only 0.55%.
+xrmid_t vdd vmid vss rhigh w=0.5u l=6.8u
+xrmid_b vmid vss vss rhigh w=0.5u l=10.2u
 xrep vgb vgb vmid vmid sg13_lv_pmos w=2u l=0.65u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xrrep vgb vss vss rhigh w=0.5u l=34u
 xcgb vgb vss cap_cmim w=20u l=20u

@@ -40,3 +40,42 @@ def test_small_signal_fails_without_noise():
 def test_small_signal_fails_without_resonance():
     with pytest.raises(ValueError):
         pnoise.small_signal(NOISE_LOG.replace("small", "smell"))
+
+
+RAW = """Title: noise
+Plotname: Noise Spectral Density Curves
+No. Variables: 4
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency
+\t1\tonoise_spectrum\tvoltage-density
+\t2\tonoise_n.xvco.xbuf.xrgp.nr1\tvoltage-density
+\t3\tonoise_n.xvco.xbuf.xrgp.nr1_body thermal noise\tvoltage-density
+Values:
+ 0\t2.2e9
+\t5.0e-5
+\t3.0e-5
+\t3.0e-5
+ 1\t2.45e9
+\t4.0e-5
+\t2.0e-5
+\t2.0e-5
+"""
+
+
+def test_poly_share_counts_device_totals_once():
+    vectors = pnoise.read_raw(RAW)
+    assert vectors["frequency"] == [2.2e9, 2.45e9]
+    assert pnoise.poly_share(vectors, 1) == pytest.approx(0.25)
+    assert pnoise.poly_share(vectors, 0) == pytest.approx(0.36)
+
+
+def test_raw_without_values_fails():
+    with pytest.raises(ValueError):
+        pnoise.read_raw(RAW.split("Values:")[0])
+
+
+@pytest.mark.parametrize("target, code", [(2.45e9, 127), (3.0e9, 17), (2.0e9, 255), (3.2e9, 0)])
+def test_code_for_target(target, code):
+    # 1/f^2 linear in code between 3.12 GHz at code 0 and 2.08 GHz at code 255
+    assert pnoise.code_for(target, 3.12e9, 2.08e9) == code

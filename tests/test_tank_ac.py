@@ -57,10 +57,3 @@ def test_largest_step_refuses_a_rising_frequency():
     rows = [(0, 5.0e9, 0, 0), (1, 5.1e9, 0, 0)]
     with pytest.raises(ValueError):
         tank_ac.largest_step(rows)
-
-
-def test_bit_sources_follow_the_code():
-    lines = tank_ac.bit_sources(0).split("\n")
-    assert len(lines) == 8
-    assert lines[7].endswith("*(1-band)}")
-    assert "floor(code/4)-2*floor(code/8)" in lines[2]

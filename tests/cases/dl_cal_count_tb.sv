@@ -3,6 +3,7 @@
 module dl_cal_count_tb;
 
   localparam real REF_PERIOD = 25.0;
+  localparam int BAND_WAIT = 48;
 
   logic        clk_ref = 1'b0;
   logic        rst_n;
@@ -111,7 +112,7 @@ module dl_cal_count_tb;
     join_none
 
     cycles = 0;
-    limit = window_cycles(window_value) + 40;
+    limit = BAND_WAIT + window_cycles(window_value) + 40;
     while (!done && cycles < limit) begin
       @(negedge clk_ref);
       cycles++;
@@ -150,14 +151,14 @@ module dl_cal_count_tb;
     rst_n = 1'b1;
 
     cycles = 0;
-    limit = window_cycles(window_value) + 40;
+    limit = BAND_WAIT + window_cycles(window_value) + 40;
     while (!done && cycles < limit) begin
       @(negedge clk_ref);
       cycles++;
     end
 
-    // release sync, settling, window and timeout
-    expected = 3 + 3 + window_cycles(window_value) + 16;
+    // band wait, vco_en edge, settling, window and timeout
+    expected = BAND_WAIT + 1 + 3 + window_cycles(window_value) + 16;
     check(done === 1'b1, {name, ": no done"});
     check(stall === 1'b1, {name, ": no stall"});
     check(count === 13'd0, $sformatf("%s: count %0d, expected 0", name, count));
@@ -186,7 +187,7 @@ module dl_cal_count_tb;
     code_in = 8'hC3;
     @(negedge clk_ref);
     rst_n = 1'b1;
-    repeat (6) @(posedge clk_ref);
+    repeat (BAND_WAIT + 4) @(posedge clk_ref);
     #1;
     check(vco_en === 1'b1, "vco_en not raised after reset");
     check(band === 1'b1 && code === 8'h43, "first count's code not masked in the high band");

@@ -101,7 +101,7 @@ module dl_cal_reset_tb;
     // release, then one count in case 0
     rst_n = 1'b1;
     #1 check("1 ns after release");
-    for (int cycle = 1; cycle <= 40; cycle++) begin
+    for (int cycle = 1; cycle <= 80; cycle++) begin
       @(negedge clk_ref);
       check($sformatf("cycle %0d after release", cycle));
     end

@@ -1,0 +1,24 @@
+* tank admittance at each code of $codes, core enabled, with the pair's gm
+ven en 0 {vdd}
+xsources vdd ibias vtune band c0 c1 c2 c3 c4 c5 c6 c7 dl_vco_sources band={band} code={code}
+xvco vdd 0 ibias vtune en band c0 c1 c2 c3 c4 c5 c6 c7 lo_p lo_n div dl_vco
+clo_p lo_p 0 150f
+clo_n lo_n 0 150f
+iac xvco.tank_n xvco.tank_p dc 0 ac 1
+
+.control
+foreach code_now $codes
+  alterparam code=$code_now
+  reset
+  op
+  let gm=@n.xvco.xcore.xpair_p.nsg13_lv_pmos[gm]
+  set gm_text=$&gm
+  ac lin 401 $fmin $fmax
+  let y=1/(v(xvco.tank_p)-v(xvco.tank_n))
+  let yi=imag(y)
+  let yr=real(y)
+  meas ac f0 when yi=0 cross=1
+  meas ac g0 find yr when yi=0 cross=1
+  echo "row $code_now $&f0 $&g0 $gm_text"
+end
+.endc

@@ -1,0 +1,164 @@
+Crossings and mismatch
+======================
+
+The three signed-off corners do not cover every combination that the operating range allows. Five more
+corners are defined in ``benches/crossings.toml``, which CI does not run, and ``make crossings`` runs each block's
+shortest bench there once: start-up at each band's slowest end code, tuning, prescaler, vtune and margin. The
+figures below are from that run on 2026-12-23, on the schematic of every block (the drawn cells were not yet
+included in the configuration when it ran).
+
+.. list-table:: Crossings
+   :header-rows: 1
+
+   * - Name
+     - MOS
+     - vdd
+     - Temperature
+     - Passives
+   * - slow_hot_low
+     - ss
+     - 1.08 V
+     - 85 C
+     - wcs
+   * - fast_hot_low
+     - ff
+     - 1.08 V
+     - 85 C
+     - bcs
+   * - fast_cold_high
+     - ff
+     - 1.32 V
+     - -40 C
+     - bcs
+   * - slow_fast_passives
+     - ss
+     - 1.08 V
+     - -40 C
+     - bcs
+   * - fast_slow_passives
+     - ff
+     - 1.32 V
+     - 85 C
+     - wcs
+
+Results
+-------
+
+Every row of the specification that these benches measure is met at every crossing, and so is the varactor's
+reach. The prescaler fails at one crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Worst at the crossings
+     - Where
+     - Limit
+   * - Start-up, enable to 90% of the swing
+     - 28.1 ns
+     - fast_slow_passives, low band, code 255
+     - 50 ns or less
+   * - Swing at the buffer input
+     - 421 mVpp
+     - slow_hot_low, high band, code 127
+     - 400 mVpp or more (a row at slow_cold only)
+   * - Low band, code 0
+     - 3.088 GHz
+     - fast_slow_passives
+     - 2.60 GHz or more
+   * - Low band, code 255
+     - 2.177 GHz
+     - slow_fast_passives
+     - 2.30 GHz or less
+   * - High band, code 0
+     - 5.677 GHz
+     - fast_slow_passives
+     - 5.45 GHz or more
+   * - High band, code 127
+     - 4.649 GHz
+     - slow_fast_passives
+     - 5.00 GHz or less
+   * - Frequency rise, vtune from mid-control to 0
+     - 0.73%
+     - slow_fast_passives, low band
+     - 0.5% or more
+   * - Frequency fall, vtune from mid-control to vdd
+     - 0.69%
+     - fast_hot_low, low band
+     - 0.5% or more
+   * - Start-up margin gm Rp / 2
+     - 1.30
+     - slow_hot_low, high band, code 127
+     - 1.5 in the plan's budget, not a row
+   * - Prescaler, divide by 64 from 1.9 to 6.3 GHz
+     - no div edge at 1.9 and 2.3 GHz
+     - fast_hot_low
+     - exactly 64 at every frequency
+
+The prescaler failure is open and listed in ``signoff/pending``. At ff, 1.08 V and 85 C with the low-resistance
+passives, the chain gives no edge on ``div`` with 400 mVpp at the tank source at 1.9 and 2.3 GHz, while 2.6 to
+6.3 GHz divide by exactly 64. The low band's lower end is therefore not counted at that crossing. The cause has
+not been traced yet; the earlier hold-gain failure (doc/notes/prescaler-hold-gain.rst) points at the first
+divider's hold loop at long hold phases with the lower load resistance.
+
+The start-up margin of 1.30 at slow_hot_low is below the plan's 1.5 budget, although start-up and swing still hold
+there. It is recorded, not mended.
+
+Device voltages
+---------------
+
+The start-up bench prints the largest gate-to-drain or gate-to-source voltage once the swing has settled
+(``stress_pair_v``, ``stress_bandsw_v``, ``stress_bank_v``). It is held against the 1.65 V that the kit's process
+specification gives for thin-oxide MOS in its LV MOS sections.
+
+.. list-table:: Largest gate-to-drain or gate-to-source voltage, V
+   :header-rows: 1
+
+   * - Crossing, band
+     - Pair
+     - Band switch
+     - Bank switches
+   * - slow_hot_low, low
+     - 0.60
+     - 1.25
+     - 1.09
+   * - slow_hot_low, high
+     - 0.64
+     - 1.08
+     - 1.20
+   * - fast_hot_low, low
+     - 0.48
+     - 1.28
+     - 1.09
+   * - fast_hot_low, high
+     - 0.53
+     - 1.08
+     - 1.22
+   * - fast_cold_high, low
+     - 0.55
+     - 1.55
+     - 1.33
+   * - fast_cold_high, high
+     - 0.60
+     - 1.32
+     - 1.50
+   * - slow_fast_passives, low
+     - 0.67
+     - 1.30
+     - 1.09
+   * - slow_fast_passives, high
+     - 0.72
+     - 1.08
+     - 1.24
+   * - fast_slow_passives, low
+     - 0.47
+     - 1.50
+     - 1.33
+   * - fast_slow_passives, high
+     - 0.52
+     - 1.32
+     - 1.45
+
+The largest is 1.55 V, on the off band switch in the low band at fast_cold_high, 0.10 V inside the bar. At
+fast_hot in the low band at code 255 the signed-off corner gives 1.52 V on the same device (bench ``startup``,
+schematic, scratch run on 2026-12-23).

@@ -1,0 +1,177 @@
+Run cost
+========
+
+Every bench runs one ngspice process on one thread. The decks print ngspice's own count of time points,
+rejected points, iterations and analysis time after each transient (``rusage``), so each run's log in the
+signoff output folder carries its cost. ``benches/run_cost.py`` sums the runs of a signoff output folder into the
+per-bench table below.
+
+Where the time went
+-------------------
+
+Each bench was run once at tt with the configuration's settings (gear, reltol 1e-4) before any change, in
+scratch copies of the decks that signoff wrote, with a free core for each run. Device loading took 85 to 90% of
+every run.
+
+.. list-table:: One run of each bench at tt, before the cut (schematic)
+   :header-rows: 1
+
+   * - Bench
+     - Time points
+     - Rejected
+     - Iterations
+     - CPU
+   * - startup, high band, code 127, ``tran 2p 80n``
+     - 40,014
+     - 0
+     - 116,189
+     - 91 s
+   * - tuning, four transients of ``tran 2p 30n``
+     - 15,020 each
+     - 0
+     - 44,549 each
+     - 142 s
+   * - vtune, three transients of ``tran 2p 30n``
+     - 15,020 each
+     - 0
+     - 44,544 each
+     - 106 s
+   * - prescaler, six frequencies
+     - 12,024 at 6.3 GHz
+     - 0
+     - 36,217 at 6.3 GHz
+     - 122 s
+   * - whole, low band, code 255
+     - 130,888
+     - 37,189
+     - 393,372
+     - 383 s
+   * - whole, high band, code 0
+     - 348,473
+     - 100,057
+     - 1,053,066
+     - 1,051 s
+
+Two causes stood out. The plain decks gave ``tran`` a 2 ps step, which ngspice also takes as the largest step,
+so start-up, tuning and vtune took a point every 2 ps whatever the waveform needed. The whole-circuit deck holds
+the logic as an XSPICE device, and ngspice then drops trtol from 7 to 1 ("Reducing trtol to 1 for xspice 'A'
+devices"), which nearly doubles the points a tank cycle. Its option ``xtrtol`` sets the value used instead.
+
+Relaxed settings and their checks
+---------------------------------
+
+A setting was relaxed only where the same run at the tighter setting moves each figure by less than a tenth of
+its margin to the limit. All runs below are at tt on the schematic, except where a corner is named.
+
+.. list-table:: Whole circuit, high band, code 0 (count margin 1 count, so a tenth is 0.1)
+   :header-rows: 1
+
+   * - Setting
+     - CPU
+     - Tank frequency
+     - Count error
+   * - gear, reltol 1e-4, trtol 1 (the configuration)
+     - 1,051 s
+     - 5.7908 GHz
+     - 0.096
+   * - gear, reltol 1e-4, xtrtol 7
+     - 607 s
+     - 5.7731 GHz
+     - 0.041
+   * - trap, reltol 1e-4, xtrtol 7
+     - 424 s
+     - 5.7835 GHz
+     - 0.073
+   * - trap, reltol 1e-4, xtrtol 20 (chosen)
+     - 299 s
+     - 5.7673 GHz
+     - 0.023
+   * - gear, reltol 1e-4, xtrtol 20
+     - 433 s
+     - 5.7471 GHz
+     - 0.040
+   * - trap, reltol 1e-3, trtol 1
+     - 367 s
+     - 5.7793 GHz
+     - 0.060
+   * - gear, reltol 1e-3, trtol 1
+     - 502 s
+     - 5.7647 GHz
+     - 0.015
+   * - trap, reltol 1e-3, xtrtol 7
+     - 212 s
+     - 5.6985 GHz
+     - 0.192
+   * - gear, reltol 1e-3, xtrtol 7
+     - 249 s
+     - 5.6175 GHz
+     - 0.445
+
+.. list-table:: Whole circuit, low band, code 255
+   :header-rows: 1
+
+   * - Setting
+     - CPU
+     - Tank frequency
+     - Count error
+   * - gear, reltol 1e-4, trtol 1 (the configuration)
+     - 383 s
+     - 2.0808 GHz
+     - 0.498
+   * - gear, reltol 1e-4, xtrtol 7
+     - 259 s
+     - 2.0695 GHz
+     - 0.533
+   * - trap, reltol 1e-4, xtrtol 7
+     - 162 s
+     - 2.0764 GHz
+     - 0.511
+   * - trap, reltol 1e-3, xtrtol 7
+     - 99 s
+     - 2.0287 GHz
+     - 0.660
+
+The whole-circuit deck now sets ``method=trap xtrtol=20`` for itself, with the configuration's reltol of 1e-4.
+The high band's count error moves by 0.073 and its frequency by 0.4%. A looser reltol moved the frequency by 1.6
+to 3.0%, so reltol stays. The chosen setting was also run in the low band (count error 0.473 at tt) and at
+slow_cold and fast_hot in both bands, after the band wait went into the logic; these runs are not a comparison
+at equal conditions, since the sequence changed between them, and they are listed for the steps' stability only:
+no run stopped on a time step, and the worst count error was 0.32.
+
+The start-up bench's step went from 2 ps to 4 ps, and the window of its thermal kick became a PWL source, so that
+ngspice puts a time point on each edge of the 20 ps pulse whatever the step.
+
+.. list-table:: Start-up, 4 ps against 2 ps (swing margin 104 mV at slow_cold, start-up margin 28 ns)
+   :header-rows: 1
+
+   * - Run
+     - Step
+     - CPU
+     - Start-up
+     - Swing
+   * - slow_cold, high band, code 127
+     - 2 ps
+     - 105 s
+     - 12.68 ns
+     - 504.1 mVpp
+   * - slow_cold, high band, code 127
+     - 4 ps
+     - 55 s
+     - 12.72 ns
+     - 500.6 mVpp
+   * - fast_hot, low band, code 255
+     - 2 ps
+     - 101 s
+     - 21.98 ns
+     - 542.9 mVpp
+   * - fast_hot, low band, code 255
+     - 4 ps
+     - 47 s
+     - 21.99 ns
+     - 542.5 mVpp
+
+A 10 ps step moved the slow_cold swing by 9 mV, too close to its tenth, so 4 ps was kept.
+
+The tuning and vtune benches went from a 2 ps to a 10 ps step. At tt the four end-code frequencies moved by 0.32,
+0.50, 0.21 and 0.66% (the last at the high band's code 127, whose margin is 10.9%), and CPU fell from 142 to 90 s.
+vtune's two reaches moved from +1.435% and -0.546% to +1.436% and -0.545%, and CPU fell from 106 to 50 s.

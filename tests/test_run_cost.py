@@ -1,0 +1,39 @@
+import os
+
+import pytest
+
+import run_cost
+
+
+def make_run(root, bench, name, minutes, group="spec"):
+    folder = root / group / bench / name
+    folder.mkdir(parents=True)
+    command, log = folder / "run.log.cmd", folder / "run.log"
+    command.write_text("ngspice -b run.sp\n")
+    log.write_text("done\n")
+    os.utime(command, (1000.0, 1000.0))
+    os.utime(log, (1000.0 + 60 * minutes, 1000.0 + 60 * minutes))
+
+
+def test_minutes_per_bench_in_both_orders(tmp_path):
+    make_run(tmp_path, "whole", "tt_band_0", 3.0)
+    make_run(tmp_path, "whole", "tt_band_1", 6.5)
+    make_run(tmp_path, "startup", "tt_band_1_end_0", 1.5)
+    found = sorted(run_cost.runs(tmp_path))
+    assert [(bench, round(minutes, 3)) for _, bench, minutes in found] == [
+        ("startup", 1.5), ("whole", 3.0), ("whole", 6.5)]
+    text = run_cost.table(found)
+    assert f"| {tmp_path.name} | whole | 2 | 6.5 | 9.5 |" in text
+    assert "| all | | 3 | 6.5 | 11.0 |" in text
+
+
+def test_a_run_without_its_log_fails(tmp_path):
+    make_run(tmp_path, "whole", "tt_band_0", 3.0)
+    (tmp_path / "spec" / "whole" / "tt_band_0" / "run.log").unlink()
+    with pytest.raises(FileNotFoundError):
+        run_cost.runs(tmp_path)
+
+
+def test_an_empty_folder_fails(tmp_path):
+    with pytest.raises(ValueError):
+        run_cost.runs(tmp_path)
