@@ -162,3 +162,33 @@ specification gives for thin-oxide MOS in its LV MOS sections.
 The largest is 1.55 V, on the off band switch in the low band at fast_cold_high, 0.10 V inside the bar. At
 fast_hot in the low band at code 255 the signed-off corner gives 1.52 V on the same device (bench ``startup``,
 schematic, scratch run on 2026-12-23).
+
+Mismatch
+--------
+
+``make mismatch`` runs the prescaler bench and the bank-steps bench over 30 fixed-seed mismatch samples at tt
+(``benches/mismatch.toml``). The figures are from that run on 2026-12-23, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Yield
+     - Worst of 30
+     - Limit
+   * - Prescaler, worst departure of a div period from 64 input cycles, 1.9 to 6.3 GHz
+     - 30 of 30
+     - 0.0044 cycle
+     - divides by exactly 64
+   * - Largest step between adjacent codes, low band
+     - 30 of 30
+     - 0.248% (codes 3 to 15 hold the largest step)
+     - 0.8%
+   * - Largest step between adjacent codes, high band
+     - 30 of 30
+     - 0.301%
+     - 0.8%
+
+No step turned negative in any sample: the bench stops with an error, naming the codes, when the frequency
+does not fall from one code to the next, and all 30 samples finished. At the bit 6 and bit 7 transitions of the
+low band the steps were 0.18 to 0.20% and 0.12 to 0.15%.

@@ -8,8 +8,10 @@ An 8-bit binary bank of MIM capacitors sets the coarse frequency and pMOS invers
 to the tank, tune finely. A CML buffer drives the LO outputs and a prescaler divides by 64 for the calibration
 logic, which counts the divided clock against a 40 MHz reference.
 
-Every figure below is from the schematic (transistors with estimated wire loads), since the core is not drawn
-yet, and names the run that made it. The model figures are not available yet, because the model is not built.
+The performance table below is from the first landing's CI run on the schematic (transistors with estimated wire
+loads). dl_core and dl_bandsw are now drawn, and the figures of this revision's CI run on their extracted
+netlists are in the README's table of results. The model figures are not available yet, because the model is not
+built.
 
 Operating conditions
 --------------------
@@ -225,6 +227,27 @@ Design-review runs outside CI, on the schematic:
      - divides by exactly 64 from 1.9 to 6.3 GHz at every corner with 400 mVpp at the tank source
    * - ``make review-vtune`` at tt
      - vtune at 0 and vdd moves the frequency +1.44% and -0.55% at 2.46 GHz, +1.90% and -0.74% at 4.99 GHz
+
+Layout
+------
+
+dl_core and dl_bandsw are drawn by ``layout/dl_core.tcl`` and ``layout/dl_bandsw.tcl`` from the kit's Magic device
+generators. The pair is common-centroid by fingers (rows ABBA and BAAB) with dummies at both ends, and the bias
+diode sits at the centre of the tail mirror's six rows. The band switch and its blocking caps are symmetric about
+the centre line. dl_core is 62.0 by 69.7 um and dl_bandsw 146.0 by 168.4 um. The pictures are drawn by
+``doc/plots/layout_png.py`` from the GDS of ``make layout``.
+
+.. figure:: plots/dl_core_layout.png
+
+   dl_core, extracted wiring 1148 fF in all, of which about 153 fF is differential at the tank.
+
+.. figure:: plots/dl_bandsw_layout.png
+
+   dl_bandsw, extracted wiring 685 fF in all, of which 273 fF lies between the switch's terminals.
+
+Magic extracts each finger of the core as a device of its own (538 in all). ``flow/merge_fingers.py`` merges
+them into one instance a device, with ng fingers, as the schematic has them, keeping every wiring capacitor, and
+the configurations sign off on that netlist.
 
 Known limits
 ------------

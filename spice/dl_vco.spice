@@ -7,7 +7,8 @@ xcoils tank_p tank_n sw_p sw_n vss dl_coils
 xbandsw vdd vss band sw_p sw_n dl_bandsw
 xtune vdd vss vtune c0 c1 c2 c3 c4 c5 c6 c7 tank_p tank_n dl_tune
 
-* wire estimates until the core is drawn, 0.1 pf differential at the tank
+* wire estimates for the routing between blocks and to the coils, which is not drawn
+* 0.1 pf differential at the tank; the drawn cells bring their own wiring
 xwire_p tank_p vss cparasitic c=200f
 xwire_n tank_n vss cparasitic c=200f
 xwire_swp sw_p vss cparasitic c=30f

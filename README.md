@@ -30,22 +30,26 @@ calibration logic counts the divided clock against a 40 MHz reference at power-u
 
 ## Results
 
-Every figure comes from `signoff run signoff/dawnlock.toml` (the CI run of the commit that added this table) on
-the schematic: transistors with estimated wire loads, since the core is not drawn yet. The worst corner is given.
-Rows that need the model, the search or the drawn core are listed in `signoff/pending`.
+The figures below come from `.ci/run` in a fresh clone of commit 1a6328d, read from its run logs while it ran
+on 2026-12-23. dl_core and dl_bandsw are drawn, and every row simulates their extracted netlists; the other
+blocks are schematics with estimated wire loads. The worst corner is given. Rows that need the model, the search
+or the logic bench, and the rows still missed, are listed in `signoff/pending`.
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
-| start-up, enable to 90% of the swing | 50 ns at most | 22.0 ns | fast_hot, low band, code 255 | schematic, bench `startup` |
-| swing at the buffer input | 400 mVpp at least at slow_cold | 504 mVpp | slow_cold, high band, code 127 | schematic, bench `startup` |
-| low band, code 0 | 2.60 GHz at least | 3.123 GHz | fast_hot | schematic, bench `tuning` |
-| low band, code 255 | 2.30 GHz at most | 2.157 GHz | fast_hot | schematic, bench `tuning` |
-| high band, code 0 | 5.45 GHz at least | 5.779 GHz | fast_hot | schematic, bench `tuning` |
-| high band, code 127 | 5.00 GHz at most | 4.592 GHz | fast_hot | schematic, bench `tuning` |
-| power, logic included | 14 mW at most at tt | 11.30 mW | tt, high band | schematic, bench `power` |
-| count against the simulated frequency | 1 count at most | 0.50 count (7 counted, 6.50 expected) | tt, low band, code 255 | schematic, bench `whole` |
-| logic outputs unknown after reset | 0 | 0 | Icarus | RTL, bench `logic` |
-| phase noise at 1 MHz from 2.45 GHz (stretch, an estimate) | -105 dBc/Hz or better | -121.2 dBc/Hz | tt | estimate from .noise and tank Q on the schematic, bench `pnoise` |
+| start-up, enable to 90% of the swing | 50 ns at most | 26.3 ns | fast_hot, low band, code 255 | extracted core and switch, bench `startup` |
+| swing at the buffer input | 400 mVpp at least at slow_cold | 475 mVpp | slow_cold, low band, code 255 | extracted core and switch, bench `startup` |
+| low band, code 0 | 2.60 GHz at least | 2.801 GHz | slow_cold | extracted core and switch, bench `tuning` |
+| low band, code 255 | 2.30 GHz at most | 2.059 GHz | fast_hot | extracted core and switch, bench `tuning` |
+| high band, code 0 | 5.45 GHz at least | 5.903 GHz | slow_cold | extracted core and switch, bench `tuning` |
+| high band, code 127 | 5.00 GHz at most | 4.625 GHz | fast_hot | extracted core and switch, bench `tuning` |
+| vtune at 0, rise from mid-control | 0.5% at least | 0.54% | slow_cold, low band | extracted core and switch, bench `vtune` |
+| vtune at vdd, fall from mid-control | 0.5% at least | 0.497%, missed | fast_hot, low band | extracted core and switch, bench `vtune` |
+| power, logic included | 14 mW at most at tt | 11.30 mW | tt, high band | extracted core and switch, bench `power` |
+| count against the simulated frequency | 1 count at most | 0.78 count | tt, low band, code 255 | extracted core and switch, bench `whole` |
+
+The phase-noise estimate, the logic's reset test and the analog configurations' own rows are in the CI output.
+`make crossings` and `make mismatch` are recorded in `doc/crossings.rst`, and the run cost in `doc/run_cost.rst`.
 
 ## Tools
 
@@ -61,8 +65,9 @@ On a fresh machine, from the repository's root:
 
 | command | what it does |
 |---|---|
-| `make whole` | builds the logic and runs the whole circuit at the typical corner in both bands; prints the tank frequency, the swing at the buffer input and the count |
-| `make test` | builds the logic and runs the tests |
+| `make whole` | builds the logic and the drawn core, and runs the whole circuit at the typical corner in both bands side by side (about 3 to 6 CPU-minutes each); prints each band's tank frequency, swing at the buffer input and count |
+| `make test` | builds the logic and the drawn core, and runs the tests |
+| `make layout` | draws dl_core and dl_bandsw with Magic into `build/layout/`, and merges the core's extracted fingers for simulation |
 
 `make signoff` runs `signoff run` on every configuration in `signoff/`, as CI does. The design-review runs are
 `make review-steps`, `make review-margin` and `make review-prescaler`. Their results are kept in
@@ -74,6 +79,7 @@ On a fresh machine, from the repository's root:
 |---|---|
 | `spice/` | one block a file, hand-written SPICE: dl_core, dl_bandsw, dl_tune, dl_coils, dl_buffer, dl_prescaler, and the analog top dl_vco |
 | `rtl/` | dl_cal, the calibration logic |
+| `layout/` | Magic Tcl for the drawn dl_core and dl_bandsw |
 | `benches/` | ngspice decks and their Python measurements |
 | `flow/` | synthesis of the logic onto the kit's cells |
 | `signoff/` | the sign-off configuration, the copy of the locked limits, and the pending list |
