@@ -1,6 +1,7 @@
 """One batch run of ngspice on a deck that a bench script wrote, with its log kept beside the deck."""
 
 import re
+from pathlib import Path
 import subprocess
 
 FAILED = re.compile(r"(?m)^\s*meas\w* .* failed!|^Error|^Warning from checkvalid|Timestep too small")
@@ -15,3 +16,25 @@ def run(deck, name, folder):
     if done.returncode or FAILED.search(done.stdout + done.stderr):
         raise ValueError(f"ngspice failed in {name}; see {path.with_suffix('.log')}")
     return done.stdout
+
+
+def pair_device(netlist):
+    """The instance name, in lower case, of the pair device in dl_core whose gate is tank_n and drain tank_p.
+
+    The schematic calls it xpair_p; an extracted core numbers its devices, so the name is found by its terminals
+    (drain and source may come either way round from extraction). Raises if dl_core has no such device.
+    """
+    inside = False
+    for line in Path(netlist).read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt":
+            inside = len(fields) > 1 and fields[1] == "dl_core"
+        elif fields[0].lower() == ".ends":
+            inside = False
+        elif inside and fields[0][0] in "xX" and len(fields) > 5 and "pmos" in fields[5]:
+            drain, gate, source = fields[1:4]
+            if gate == "tank_n" and {drain, source} == {"tank_p", "tail"}:
+                return fields[0].lower()
+    raise ValueError(f"no pair device with gate tank_n in dl_core of {netlist}")

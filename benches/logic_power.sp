@@ -3,8 +3,9 @@ dl_cal gate netlist supply current through reset release and one count
 .include $ROOT/build/logic/dl_cal.spice
 .param vdd=1.2
 
-* Newton at reltol 1e-3 with a tight abstol: trtol=70 stalled with a timestep too small during the band wait.
-.options method=gear reltol=1e-3 abstol=1e-10 klu
+* reltol 1e-3 with a tight abstol and trtol 40; trtol 70, reltol 2e-3 and a 5 ns step limit all stopped on a
+* timestep too small (doc/run_cost.rst)
+.options method=gear reltol=1e-3 abstol=1e-10 trtol=40 klu
 
 * logic supply alone, drivers and loads on their own
 vlogic vdd_logic 0 {vdd}
@@ -73,29 +74,19 @@ save i(vlogic) v(charge) v(vdd_logic) v(done) v(stall) v(vco_en)
 
 * done comes on the 64th reference edge after release, near 1586 ns
 tran 100p 1592n 0 1n
+rusage time totiter tranpoints rejected
 
 meas tran supply find v(vdd_logic) at=1n
 let half = supply/2
 meas tran t_vco_en when v(vco_en)=$&half rise=1
 meas tran t_done when v(done)=$&half rise=1
 
-* count read back
-meas tran stall_end find v(stall) at=1591n
-meas tran b0 find v(n0) at=1591n
-meas tran b1 find v(n1) at=1591n
-meas tran b2 find v(n2) at=1591n
-meas tran b3 find v(n3) at=1591n
-meas tran b4 find v(n4) at=1591n
-meas tran b5 find v(n5) at=1591n
-meas tran b6 find v(n6) at=1591n
-meas tran b7 find v(n7) at=1591n
-meas tran b8 find v(n8) at=1591n
-meas tran b9 find v(n9) at=1591n
-meas tran b10 find v(n10) at=1591n
-meas tran b11 find v(n11) at=1591n
-meas tran b12 find v(n12) at=1591n
-let count_read = (b0+2*b1+4*b2+8*b3+16*b4+32*b5+64*b6+128*b7+256*b8+512*b9+1024*b10+2048*b11+4096*b12)/supply
+* count read back at the end of the run, the last point
+let half_supply=supply/2
+.include $ROOT/benches/count_decode.inc
+let count_read=count
 echo "count_read = $&count_read"
+echo "stall_end = $&stalled"
 
 * average from release to done
 meas tran q_release find v(charge) at=5.1n

@@ -13,7 +13,7 @@ import re
 import sys
 from pathlib import Path
 
-from batch import run
+from batch import pair_device, run
 
 ROOT = Path(__file__).resolve().parent.parent
 BOLTZMANN = 1.380649e-23
@@ -28,6 +28,7 @@ WRAPPER = """* {kind} run at code {code}
 .param code={code}
 .control
 set rawfile = noise_{code}.raw
+set gm_vector = @n.xvco.xcore.{pair}.nsg13_lv_pmos[gm]
 .endc
 .include {root}/benches/pnoise_{kind}.sp
 .end
@@ -36,7 +37,8 @@ set rawfile = noise_{code}.raw
 
 def simulate(kind, code, folder):
     deck = WRAPPER.format(kind=kind, code=code, header=os.environ["SIGNOFF_HEADER"],
-                          netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT)
+                          netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
+                          pair=pair_device(os.environ["SIGNOFF_NETLIST"]))
     return run(deck, f"pnoise_{kind}_{code}.sp", folder)
 
 

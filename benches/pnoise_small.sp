@@ -1,4 +1,4 @@
-* tank admittance and noise at one code, core enabled
+* tank admittance and noise at one code, core enabled, with the gm of the pair device named by $gm_vector (set by the script)
 ven en 0 {vdd}
 xsources vdd ibias vtune band c0 c1 c2 c3 c4 c5 c6 c7 dl_vco_sources band=0 code={code}
 xvco vdd 0 ibias vtune en band c0 c1 c2 c3 c4 c5 c6 c7 lo_p lo_n div dl_vco
@@ -8,7 +8,7 @@ iac xvco.tank_n xvco.tank_p dc 0 ac 1
 
 .control
 op
-let gm=@n.xvco.xcore.xpair_p.nsg13_lv_pmos[gm]
+let gm=$gm_vector
 set gm_text=$&gm
 ac lin 801 1.8g 3.4g
 let y=1/(v(xvco.tank_p)-v(xvco.tank_n))

@@ -41,9 +41,16 @@ def analog_current(text):
 
 
 def logic_power(text):
+    """The logic's power; the run must also have counted its 80 MHz div to 16 over the 8-cycle window."""
     match = re.search(r"(?m)^p_logic_mw\s*=\s*(\S+)", text)
     if not match:
         raise ValueError("no logic power in the logic run")
+    count = re.search(r"(?m)^count_read\s*=\s*(\S+)", text)
+    stall = re.search(r"(?m)^stall_end\s*=\s*(\S+)", text)
+    if not count or not stall:
+        raise ValueError("no count read back in the logic run")
+    if float(count[1]) != 16 or float(stall[1]) != 0:
+        raise ValueError(f"the logic counted {count[1]} (stall {stall[1]}) where 16 was due")
     return float(match[1])
 
 

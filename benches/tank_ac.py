@@ -26,6 +26,7 @@ WRAPPER = """* tank admittance, band {band}, codes {first} to {last}
 set codes = ( {codes} )
 set fmin = {fmin}
 set fmax = {fmax}
+set gm_vector = @n.xvco.xcore.{pair}.nsg13_lv_pmos[gm]
 .endc
 .include {root}/benches/tank_ac.sp
 .end
@@ -36,7 +37,7 @@ def run(band, codes, folder, name):
     fmin, fmax, _ = BANDS[band]
     deck = WRAPPER.format(band=band, first=codes[0], last=codes[-1], header=os.environ["SIGNOFF_HEADER"],
                           netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, codes=" ".join(map(str, codes)),
-                          fmin=fmin, fmax=fmax)
+                          fmin=fmin, fmax=fmax, pair=batch.pair_device(os.environ["SIGNOFF_NETLIST"]))
     return parse(batch.run(deck, f"{name}.sp", folder), codes)
 
 

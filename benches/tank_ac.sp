@@ -1,4 +1,4 @@
-* tank admittance at each code of $codes, core enabled, with the pair's gm
+* tank admittance at each code of $codes, core enabled, with the gm of the pair device named by $gm_vector (set by the script)
 ven en 0 {vdd}
 xsources vdd ibias vtune band c0 c1 c2 c3 c4 c5 c6 c7 dl_vco_sources band={band} code={code}
 xvco vdd 0 ibias vtune en band c0 c1 c2 c3 c4 c5 c6 c7 lo_p lo_n div dl_vco
@@ -11,7 +11,7 @@ foreach code_now $codes
   alterparam code=$code_now
   reset
   op
-  let gm=@n.xvco.xcore.xpair_p.nsg13_lv_pmos[gm]
+  let gm=$gm_vector
   set gm_text=$&gm
   ac lin 401 $fmin $fmax
   let y=1/(v(xvco.tank_p)-v(xvco.tank_n))

@@ -90,14 +90,8 @@ let t_kick=t_en+10e-9
 meas tran kick_q integ i(vkick1) from=0 to=$&t_kick
 let prescaler_kick_fc=abs(kick_q)*1e15
 
-let count=0
-let weight=1
-foreach bit n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12
-  let level=v($bit)[length(time)-1]
-  let count=count+weight*(level gt 0.6)
-  let weight=2*weight
-end
-let stalled=v(stall)[length(time)-1] gt 0.6
+let half_supply=0.6
+.include count_decode.inc
 * the window is 8 reference cycles, counted in div
 let expected=f_ghz*1e9/64*8*25e-9
 let count_error=abs(count-expected)

@@ -175,3 +175,56 @@ A 10 ps step moved the slow_cold swing by 9 mV, too close to its tenth, so 4 ps 
 The tuning and vtune benches went from a 2 ps to a 10 ps step. At tt the four end-code frequencies moved by 0.32,
 0.50, 0.21 and 0.66% (the last at the high band's code 127, whose margin is 10.9%), and CPU fell from 142 to 90 s.
 vtune's two reaches moved from +1.435% and -0.546% to +1.436% and -0.545%, and CPU fell from 106 to 50 s.
+
+The logic's own deck inside the power bench (benches/logic_power.sp, the gate netlist on the kit's cell
+netlists from reset release to done, about 1.6 us) took most of a power run. Its settings were compared at tt in
+scratch copies of the deck, run side by side with other work on the machine, so the CPU figures carry some load.
+The power row's margin is 2.7 mW, so a tenth is 0.27 mW; the logic's whole share is under 0.05 mW.
+
+.. list-table:: Logic power deck, tt (every run counted 16 and ended without stall unless it stopped)
+   :header-rows: 1
+
+   * - Setting
+     - CPU
+     - Time points
+     - Rejected
+     - Logic power
+   * - gear, reltol 1e-3, trtol 7 (before)
+     - 533 to 592 s
+     - 5,925
+     - 690
+     - 0.04713 mW
+   * - gear, reltol 1e-3, trtol 20
+     - 429 s
+     - 4,496
+     - 142
+     - 0.04788 mW
+   * - gear, reltol 1e-3, trtol 40 (chosen)
+     - 370 s
+     - 4,113
+     - 121
+     - 0.04880 mW
+   * - gear, reltol 1e-3, trtol 7, step limit 5 ns
+     - stopped at 585 ns
+     - 
+     - 
+     - timestep too small
+   * - gear, reltol 2e-3, trtol 20
+     - stopped at 1.16 us
+     - 
+     - 
+     - timestep too small
+   * - gear, reltol 1e-2
+     - stopped at 173 ns
+     - 
+     - 
+     - timestep too small
+   * - trap, reltol 3e-3
+     - stopped at 860 ns
+     - 
+     - 
+     - timestep too small
+
+The chosen setting moves the logic's power by 0.0017 mW. Removing the supply charge meter in favour of an
+integral of the sampled current did not help: at reltol 3e-3 with trap the run took 428 s and the count read
+back was lost.

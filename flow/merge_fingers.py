@@ -22,13 +22,19 @@ def number(text):
 
 
 def merge(text):
+    """The netlist of one subcircuit with its MOS fingers merged; raises on anything it cannot read."""
+    if len(re.findall(r"(?im)^\.subckt\b", text)) != 1 or len(re.findall(r"(?im)^\.ends\b", text)) != 1:
+        raise ValueError("the netlist must hold exactly one subcircuit")
     devices, order, other = {}, [], []
     for line in text.splitlines():
         fields = line.split()
-        if not fields or not fields[0].upper().startswith("X") or not re.match(r"sg13_(lv|hv)_[np]mos$", fields[5]):
+        if not fields or not fields[0].upper().startswith("X") or len(fields) < 6 \
+                or not re.match(r"sg13_(lv|hv)_[np]mos$", fields[5]):
             other.append(line)
             continue
         drain, gate, source, bulk, model = fields[1:6]
+        if any("=" not in field for field in fields[6:]):
+            raise ValueError(f"cannot read the device line {line!r}")
         params = dict(field.split("=", 1) for field in fields[6:])
         key = (model, gate, bulk, frozenset((drain, source)), params["l"])
         if key not in devices:
@@ -40,7 +46,7 @@ def merge(text):
             source_name = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}.get(name, name) if swapped else name
             device["sums"][name] += number(params[source_name])
         device["ng"] += int(params.get("ng", "1"))
-    lines = [line for line in other if not line.startswith(".ends")]
+    lines = [line for line in other if not line.lower().startswith(".ends")]
     for index, key in enumerate(order):
         device = devices[key]
         drain, source = device["nets"]
@@ -48,7 +54,7 @@ def merge(text):
         sums = device["sums"]
         lines.append(f"Xm{index} {drain} {gate} {source} {bulk} {model} w={sums['w']:.6g} l={length} ng={device['ng']} "
                      f"ad={sums['ad']:.6g} as={sums['as']:.6g} pd={sums['pd']:.6g} ps={sums['ps']:.6g} pre_layout=0")
-    lines += [line for line in other if line.startswith(".ends")]
+    lines += [line for line in other if line.lower().startswith(".ends")]
     if not order:
         raise ValueError("no MOS device in the netlist")
     return "\n".join(lines) + "\n"

@@ -2,24 +2,28 @@
 .subckt dl_tune vdd vss vtune c0 c1 c2 c3 c4 c5 c6 c7 tank_p tank_n
 
 * mid-control reference and varactor gate bias
-* The replica hangs one pmos vsg below 0.6 vdd, not vdd/2: at vdd/2 the varactor sat near the top of its
-* C-V curve and vtune at vdd moved the frequency by only 0.55%.
-xrmid_t vdd vmid vss rhigh w=0.5u l=6.8u
-xrmid_b vmid vss vss rhigh w=0.5u l=10.2u
+* The replica hangs one pmos vsg below 0.611 vdd, not vdd/2: at vdd/2 the varactor sat near the top of its
+* C-V curve and vtune at vdd moved the frequency by only 0.55%. The ratio balances the two weakest reaches of
+* the low band, vtune at vdd at fast_hot and vtune at 0 at slow_cold (doc/notes/varactor-centre.rst).
+xrmid_t vdd vmid vss rhigh w=0.5u l=6.615u
+xrmid_b vmid vss vss rhigh w=0.5u l=10.385u
 xrep vgb vgb vmid vmid sg13_lv_pmos w=2u l=0.65u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xrrep vgb vss vss rhigh w=0.5u l=34u
 xcgb vgb vss cap_cmim w=20u l=20u
 xctune vtune vss cap_cmim w=30u l=30u
 
 * varactors, ac coupled through 1 pf
+* 100 um a side: at 80 um the low band's total reach at fast_hot was 1.6%, too little to hold 0.5% each way
+* at both fast_hot and slow_cold, whose centres differ by about 0.6%
 xcc_p tank_p vg_p cap_cmim w=25.8u l=25.8u
 xcc_n tank_n vg_n cap_cmim w=25.8u l=25.8u
 xrg_p vg_p vgb vss rhigh w=0.5u l=34u
 xrg_n vg_n vgb vss rhigh w=0.5u l=34u
-xvar_p vtune vg_p vtune vtune sg13_lv_pmos w=80u l=0.65u ng=40 ad=15.2p as=15.8p pd=95.2u ps=99.2u
-xvar_n vtune vg_n vtune vtune sg13_lv_pmos w=80u l=0.65u ng=40 ad=15.2p as=15.8p pd=95.2u ps=99.2u
+xvar_p vtune vg_p vtune vtune sg13_lv_pmos w=100u l=0.65u ng=50 ad=19.0p as=19.6p pd=119.0u ps=123.0u
+xvar_n vtune vg_n vtune vtune sg13_lv_pmos w=100u l=0.65u ng=50 ad=19.0p as=19.6p pd=119.0u ps=123.0u
 
-* bank bits: 22.4 fF plates and 10 um switch per unit, binary copies
+* bank bits: bit 0 has 22.4 fF plates and a 10 um switch; each higher bit doubles the plate area (one square
+* plate each side) and the switch width
 * off plates sit at vdd and on plates at vss, so the swing forward-biases no junction
 
 * bit 0

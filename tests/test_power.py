@@ -18,7 +18,17 @@ def test_analog_current_fails_on_garbled_numbers():
 
 
 def test_logic_power_reads_its_figure():
-    assert power.logic_power("i_logic_ma = 0.0655\np_logic_mw = 0.0786\n") == pytest.approx(0.0786)
+    text = "count_read = 16\nstall_end = 0\ni_logic_ma = 0.0655\np_logic_mw = 0.0786\n"
+    assert power.logic_power(text) == pytest.approx(0.0786)
+
+
+def test_logic_power_fails_on_a_wrong_count_or_a_stall():
+    with pytest.raises(ValueError):
+        power.logic_power("count_read = 15\nstall_end = 0\np_logic_mw = 0.0786\n")
+    with pytest.raises(ValueError):
+        power.logic_power("count_read = 16\nstall_end = 1\np_logic_mw = 0.0786\n")
+    with pytest.raises(ValueError):
+        power.logic_power("p_logic_mw = 0.0786\n")
 
 
 def test_logic_power_fails_without_a_figure():
