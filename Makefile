@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all test signoff whole layout layout-png crossings mismatch review-steps review-margin review-prescaler review-vtune clean
+.PHONY: all test signoff whole layout layout-png crossings mismatch logic-flow logic-power model-params review-steps review-margin review-prescaler review-vtune clean
 
 all: logic layout
 
@@ -51,6 +51,19 @@ crossings: all layout
 
 mismatch: all layout
 	$(SIGNOFF) sim benches/mismatch.toml prescaler bank_steps --corner tt --samples 30 --out build/mismatch
+
+# the logic through the stock OpenROAD flow, as the flow bench runs it, about 5 CPU-minutes
+logic-flow:
+	$(PYTHON) benches/flow.py
+
+# outside CI: the logic's power on transistors against the power bench's gate-level figure, about 8 CPU-minutes
+logic-power: logic
+	$(SIGNOFF) sim benches/logic_reference.toml logic_reference --corner tt --out build/logic_power
+
+# the logic bench's model parameters, regenerated from block runs at tt
+model-params: layout
+	$(SIGNOFF) sim benches/model_params.toml model_params --corner tt --out build/model_params
+	cp build/model_params/spec/model_params/tt/dl_vco_params.txt tests/cases/dl_vco_params_tt.txt
 
 # runs for the design review, recorded in doc/design_review.rst
 review-steps:

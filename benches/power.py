@@ -1,7 +1,13 @@
 """Supply power of the macro in one band: the analog blocks on transistors plus the synthesised logic.
 
 The analog part is dl_vco oscillating at code 0 of the band, averaged over 10 ns once settled. The logic part is
-the gate netlist on the kit's standard-cell SPICE through reset release and one count (benches/logic_power.sp).
+not simulated on transistors here. It is the gate netlist (build/logic/dl_cal_synth.v) run in Icarus on the kit's
+Verilog cell models from reset release to done, with its toggles priced by OpenSTA from the kit's typical Liberty
+(benches/logic_power_sta.py), so it holds at tt only. On the 279-cell logic it read 0.052 mW where the transistor
+deck benches/logic_power.sp read 0.049 mW (doc/run_cost.rst).
+
+With the argument transistor-logic the script runs that transistor deck at tt in place of the analog run, and prints
+both logic figures for the same netlist; make logic-power runs it outside CI.
 """
 
 import os
@@ -10,6 +16,7 @@ import sys
 from pathlib import Path
 
 from batch import run
+import logic_power_sta
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -54,15 +61,35 @@ def logic_power(text):
     return float(match[1])
 
 
+def gate_level_power(folder):
+    """The logic's power from its gate-level activity, at tt only, where the Liberty is characterised."""
+    process, vdd = os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_VDD"])
+    if process != "tt" or abs(vdd - logic_power_sta.LIBERTY_VDD) > 1e-6:
+        raise ValueError(f"no Liberty for the logic at process {process} and {vdd} V")
+    power, _ = logic_power_sta.logic_power(ROOT / "build" / "logic" / "dl_cal_synth.v", folder / "logic")
+    return power
+
+
+def transistor_logic(folder, header):
+    logic = logic_power(run(logic_deck(header), "logic.sp", folder))
+    print(f"p_logic_transistor_mw = {logic:.4g}")
+    print(f"p_logic_mw = {gate_level_power(folder):.4g}")
+    return 0
+
+
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    if sys.argv[1:] == ["transistor-logic"]:
+        return transistor_logic(folder, header)
+    if sys.argv[1:]:
+        raise ValueError(f"unknown arguments {sys.argv[1:]}")
     band = int(float(os.environ["SIGNOFF_BAND"]))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    logic = gate_level_power(folder)
     current = analog_current(run(ANALOG.format(band=band, header=header, netlist=netlist, root=ROOT), "analog.sp", folder))
     if current <= 0:
         raise ValueError("the analog blocks drew no current")
-    logic = logic_power(run(logic_deck(header), "logic.sp", folder))
     print(f"i_analog_ma = {current * 1e3:.4g}")
     print(f"p_analog_mw = {current * vdd * 1e3:.4g}")
     print(f"p_logic_mw = {logic:.4g}")

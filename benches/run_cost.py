@@ -17,9 +17,15 @@ def runs(folder):
         if not log.is_file():
             raise FileNotFoundError(f"{log} is missing")
         minutes = (log.stat().st_mtime - command.stat().st_mtime) / 60
-        parts = command.relative_to(folder).parts
-        group = parts[0] if parts[0] != "spec" else Path(folder).name
-        found.append((group, parts[-3], minutes))
+        parts = command.relative_to(folder).parts[:-1]
+        if "spec" in parts:
+            # a bench's run, perhaps inside a fault's copy of the project
+            at = parts.index("spec")
+            group = " ".join([Path(folder).name, "/".join(parts[:at])]) if at else Path(folder).name
+            bench = parts[at + 1] if len(parts) > at + 1 else "spec"
+        else:
+            group, bench = Path(folder).name, "/".join(parts) or "."
+        found.append((group, bench, minutes))
     if not found:
         raise ValueError(f"no runs under {folder}")
     return found

@@ -228,3 +228,136 @@ The power row's margin is 2.7 mW, so a tenth is 0.27 mW; the logic's whole share
 The chosen setting moves the logic's power by 0.0017 mW. Removing the supply charge meter in favour of an
 integral of the sampled current did not help: at reltol 3e-3 with trap the run took 428 s and the count read
 back was lost.
+
+Logic power from gate-level activity
+------------------------------------
+
+The power bench now takes the logic's share from its gate-level activity and not from the transistor deck. The
+synthesised netlist (build/logic/dl_cal_synth.v) runs in Icarus on the kit's Verilog cell models with the
+sequence of benches/logic_power.sp (benches/logic_activity_tb.sv), and the testbench fails unless the count read
+back is 16 without stall. The VCD spans reset release to done (5.1 to 1585 ns). OpenSTA reads it with the kit's
+typical Liberty (benches/logic_activity.tcl) and report_power gives the average over that span. The bench checks
+that the span is release to done, and that the activity which report_power took for div is the VCD's count of
+div edges divided by that span. Before the run, the bench copies the Liberty into the run folder without the
+unconditional internal_power groups of the input pins that also have conditional ones (57 pins of flip-flops,
+latches, multiplexers and gates with an inverted input). OpenSTA adds such a group on top of the conditional
+ones, which counts the clock energy of every flip-flop about twice.
+
+The logic's figure was compared at tt on the committed RTL, synthesised by flow/synth.tcl in a scratch folder
+(279 cells, the same netlist as build/logic). The transistor deck was benches/logic_power.sp as the bench filled
+it in before this change, with the configuration's tt header and a start-up file loading the kit's OSDI models on
+one thread, and counted 16 without stall. The gate-level runs were made with benches/logic_power_sta.py. The
+working tree's RTL with the search (uncommitted, sha256 5c981a87) synthesised to 998 cells in a scratch folder,
+and it also counted 16 without stall.
+
+.. list-table:: Logic power at tt, reset release to done
+   :header-rows: 1
+
+   * - Run
+     - Logic
+     - CPU
+     - Logic power
+   * - transistor deck (gear, reltol 1e-3, trtol 40)
+     - committed, 279 cells
+     - 397 s
+     - 0.04878 mW
+   * - gate level, kit Liberty unchanged
+     - committed, 279 cells
+     - under 1 s
+     - 0.1122 mW
+   * - gate level, as the bench runs it
+     - committed, 279 cells
+     - under 1 s
+     - 0.05204 mW
+   * - gate level, kit Liberty unchanged
+     - working tree, 998 cells
+     - under 1 s
+     - 0.2245 mW
+   * - gate level, as the bench runs it
+     - working tree, 998 cells
+     - under 1 s
+     - 0.09834 mW
+
+On the same netlist the gate-level figure is 0.0033 mW (7%) above the transistor deck, about a hundredth of the
+power row's tenth of margin. The gate-level run has no gate delays, so glitches are not counted, and the clock
+pins take their activity from the 25 ns clock rather than from the VCD, which differs by 0.5% over this span.
+One power run at tt in the high band (``signoff sim signoff/dawnlock.toml power --corner tt --at band=1``, the
+committed logic in build/logic) took 71 CPU-seconds in all and gave 0.05204 mW for the logic and 11.3 mW in
+total. The transistor deck is kept outside CI as ``make logic-power``, which prints both logic figures for the
+netlist in build/logic.
+
+CI runs
+-------
+
+``.ci/run`` in a fresh clone of commit b88c1fe, with ../shared beside it and HOME empty, on 8 cores, passed
+(dawnlock SIGNOFF OPEN on its pending rows, dl_core and dl_bandsw SIGNOFF PASS). Four helper processes of other
+work ran on the machine at the same time (load average 10 to 11), so the times are those of a loaded machine: 27.0
+minutes of wall time and 112 CPU-minutes (6,700 s user, 40 s system). The power bench still ran the logic's
+transistor deck in this run. Minutes per run are wall times from each run's command and log files
+(``python3 benches/run_cost.py build/signoff/dawnlock build/signoff/dl_core build/signoff/dl_bandsw``), with
+runs under 0.05 minutes left out.
+
+.. list-table:: CI of b88c1fe, loaded machine
+   :header-rows: 1
+
+   * - Configuration
+     - Bench
+     - Runs
+     - Longest run, minutes
+     - Minutes in all
+   * - dawnlock
+     - whole
+     - 9
+     - 12.0
+     - 79.5
+   * - dawnlock
+     - startup
+     - 12
+     - 3.7
+     - 27.1
+   * - dawnlock
+     - power
+     - 2
+     - 11.8
+     - 23.0
+   * - dawnlock
+     - tuning
+     - 3
+     - 3.4
+     - 9.7
+   * - dawnlock
+     - vtune
+     - 6
+     - 2.1
+     - 9.0
+   * - dawnlock
+     - pnoise
+     - 1
+     - 1.2
+     - 1.2
+   * - dawnlock, fault tail_ratio_half
+     - make layout, then startup at slow_cold
+     - 3 + 4
+     - 2.2
+     - 9.2
+   * - dl_core
+     - startup, drc, fault
+     - 10
+     - 1.9
+     - 5.4
+   * - dl_bandsw
+     - tuning, drc
+     - 6
+     - 1.9
+     - 6.0
+   * - all
+     -
+     - 73
+     - 12.0
+     - 170.1
+
+On this loaded machine the high band's whole-circuit runs took 640 to 720 CPU-seconds by ngspice's own count, over
+the 10 CPU-minute budget; the same run took 299 s on a quiet machine before the band wait went into the logic,
+with the same settings. The logic's transistor deck took 589 to 623 s here against 370 s when run beside one or
+two other jobs. The sum of wall minutes per run (170) is above the CPU total (112) because
+runs waited for cores.

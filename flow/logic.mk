@@ -17,4 +17,4 @@ $(LOGIC_BUILD)/dl_cal.vvp: $(LOGIC_RTL)
 	iverilog -g2012 -o $@ $(LOGIC_RTL)
 
 test-logic:
-	$(PYTHON) -m pytest -q tests/test_dl_cal.py
+	$(PYTHON) -m pytest -q tests/test_dl_cal.py tests/test_logic_bench.py

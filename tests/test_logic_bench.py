@@ -1,5 +1,6 @@
 import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -8,6 +9,13 @@ import pytest
 import logic
 
 SCRIPT = logic.ROOT / "benches" / "logic.py"
+WINDOW_SHORT = logic.ROOT / "tests" / "faults" / "window_short.patch"
+CASES = ["first case", "second case", "third case"]
+
+
+def cases_text(verdicts, failures):
+    lines = [f"case {name}: {verdict}  window 64 band 0 code 12" for name, verdict in zip(CASES, verdicts)]
+    return "\n".join(lines + [f"failures = {failures}", ""])
 
 
 def test_known_answer():
@@ -33,23 +41,115 @@ def test_two_results_fail():
         logic.reset_unknowns("reset_unknowns = 0\nreset_unknowns = 3\n")
 
 
+def test_failures_known_answer():
+    count, results = logic.failures(cases_text(["PASS", "FAIL", "PASS"], 3), CASES)
+    assert count == 3
+    assert [results[name][0] for name in CASES] == [True, False, True]
+    assert results["second case"][1] == "window 64 band 0 code 12"
+    assert logic.failures(cases_text(["PASS"] * 3, 0), CASES)[0] == 0
+
+
+@pytest.mark.parametrize("line", ["failures = ", "failures = 2x", "failures = -1", "failures=1",
+                                  "failures = 1.0", "failures = 1 2"])
+def test_garbled_failures_fails(line):
+    text = cases_text(["PASS", "FAIL", "PASS"], 1).replace("failures = 1", line)
+    with pytest.raises(ValueError):
+        logic.failures(text, CASES)
+
+
+def test_missing_failures_fails():
+    text = cases_text(["PASS"] * 3, 0).replace("failures = 0\n", "")
+    with pytest.raises(ValueError):
+        logic.failures(text, CASES)
+
+
+def test_two_failures_lines_fail():
+    with pytest.raises(ValueError):
+        logic.failures(cases_text(["PASS"] * 3, 0) + "failures = 0\n", CASES)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("case third case: PASS  window 64 band 0 code 12\n", ""),
+    lambda text: text + "case first case: PASS\n",
+    lambda text: text + "case fourth case: PASS\n",
+    lambda text: text.replace("case second case: PASS", "case second case: MAYBE"),
+    lambda text: text.replace("case second case: PASS", "case second case PASS"),
+])
+def test_case_lines_checked(edit):
+    with pytest.raises(ValueError):
+        logic.failures(edit(cases_text(["PASS"] * 3, 0)), CASES)
+
+
+def test_failures_agree_with_cases():
+    with pytest.raises(ValueError):
+        logic.failures(cases_text(["PASS", "FAIL", "PASS"], 0), CASES)
+    with pytest.raises(ValueError):
+        logic.failures(cases_text(["PASS"] * 3, 2), CASES)
+
+
 def test_reset_clean(tmp_path):
     output = logic.simulate(tmp_path)
     assert logic.reset_unknowns(output) == 0, output
     assert "FAIL" not in output, output
+    assert re.search(r"(?m)^clocks running: vco_en 1 done 1 stall 0 band 1 code \d+ count \d+$", output), output
 
 
 def test_unreset_register_is_counted(tmp_path):
     # stall left out of the reset stays unknown at every checked instant in all three cases
     source = logic.DESIGN.read_text()
-    broken = source.replace("      stall    <= 1'b0;\n", "", 1)
+    broken = source.replace("      stall         <= 1'b0;\n", "", 1)
     assert broken != source
     design = tmp_path / "dl_cal_stall_unreset.sv"
     design.write_text(broken)
     output = logic.simulate(tmp_path, design)
     instants = int(re.search(r"(?m)^checked_instants = (\d+)$", output)[1])
-    assert instants > 40
+    assert instants > 100
     assert logic.reset_unknowns(output) == 3 * instants, output
+
+
+def test_unreset_register_seen_after_a_count(tmp_path):
+    # edges and armed left out of the reset reach count only through the first count
+    source = logic.DESIGN.read_text()
+    broken = source.replace("      armed     <= 1'b0;\n", "", 1).replace("      edges     <= 13'd0;\n", "", 1)
+    assert len(broken) < len(source) - 40
+    design = tmp_path / "dl_cal_armed_unreset.sv"
+    design.write_text(broken)
+    output = logic.simulate(tmp_path, design)
+    assert logic.reset_unknowns(output) > 0, output
+    cycles = [int(cycle) for cycle in re.findall(r"(?m)^FAIL .*clocks running, cycle (\d+) after release", output)]
+    assert cycles and min(cycles) > 48, output
+    assert not re.search(r"(?m)^FAIL .*(reset cycle|rst_n fell|1 ns after release|clk_ref stopped|no clocks)",
+                         output), output
+
+
+def test_model_bench_clean(tmp_path):
+    outputs = logic.simulate_model(tmp_path)
+    for name, text in outputs.items():
+        count, results = logic.failures(text, logic.MODEL_RUNS[name][1])
+        assert count == 0, text
+        assert all(passed for passed, _ in results.values()), text
+
+
+def test_window_short_fault_fails(tmp_path):
+    copy = tmp_path / "copy"
+    (copy / "rtl").mkdir(parents=True)
+    shutil.copy(logic.DESIGN, copy / "rtl" / "dl_cal.sv")
+    applied = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(WINDOW_SHORT)],
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    outputs = logic.simulate_model(tmp_path, design=copy / "rtl" / "dl_cal.sv", runs=["tank"])
+    count, _ = logic.failures(outputs["tank"], logic.MODEL_RUNS["tank"][1])
+    assert count > 0, outputs["tank"]
+
+
+def test_missing_parameters_fail(tmp_path):
+    with pytest.raises(RuntimeError):
+        logic.simulate_model(tmp_path, params=tmp_path / "missing_params.txt", runs=["tank"])
+
+
+def test_missing_model_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        logic.simulate_model(tmp_path, model=tmp_path / "dl_vco_model.sv", runs=["tank"])
 
 
 def test_script_fails_without_icarus(tmp_path):
@@ -57,13 +157,18 @@ def test_script_fails_without_icarus(tmp_path):
     run = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, env=environment)
     assert run.returncode != 0
     assert "reset_unknowns" not in run.stdout
+    assert "failures" not in run.stdout
 
 
 def test_script_prints_result(tmp_path):
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    run = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, env=environment, timeout=600)
+    run = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, env=environment, timeout=900)
     assert run.returncode == 0, run.stderr
-    assert run.stdout == "reset_unknowns = 0\n"
+    lines = run.stdout.splitlines()
+    assert lines[-2:] == ["reset_unknowns = 0", "failures = 0"], run.stdout
+    expected = [case for _, cases in logic.MODEL_RUNS.values() for case in cases]
+    assert [line.split(":")[0][len("case "):] for line in lines[:-2]] == expected, run.stdout
+    assert all(": PASS" in line for line in lines[:-2]), run.stdout
 
 
 def test_compile_error_fails(tmp_path):

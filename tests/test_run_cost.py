@@ -37,3 +37,16 @@ def test_a_run_without_its_log_fails(tmp_path):
 def test_an_empty_folder_fails(tmp_path):
     with pytest.raises(ValueError):
         run_cost.runs(tmp_path)
+
+
+def test_fault_runs_and_tool_runs_are_named_by_their_folders(tmp_path):
+    make_run(tmp_path, "startup", "slow_cold_band_1_end_1", 2.0, group="faults/tail/run/spec")
+    tool = tmp_path / "drc"
+    tool.mkdir()
+    (tool / "magic.log.cmd").write_text("magic\n")
+    (tool / "magic.log").write_text("done\n")
+    os.utime(tool / "magic.log.cmd", (1000.0, 1000.0))
+    os.utime(tool / "magic.log", (1030.0, 1030.0))
+    found = sorted(run_cost.runs(tmp_path))
+    assert [(group.split(" ", 1)[-1], bench, round(minutes, 3)) for group, bench, minutes in found] == [
+        (tmp_path.name, "drc", 0.5), ("faults/tail/run", "startup", 2.0)]

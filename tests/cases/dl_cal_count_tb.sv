@@ -167,6 +167,40 @@ module dl_cal_count_tb;
              name, window_cycles(window_value), div_level, count, stall, cycles);
   endtask
 
+  // search with div running at a fixed rate, as from a free-running prescaler
+  task automatic run_free(input string name, input real period_ns, input logic [1:0] window_value,
+                          input logic [12:0] target_value);
+    int  cycles;
+    int  limit;
+    real expected;
+
+    apply_reset(1'b0, 8'hA5, window_value, 1'b1);
+    target = target_value;
+    div_period = 0.0;
+    @(negedge clk_ref);
+    rst_n = 1'b1;
+    div_period = period_ns;
+
+    cycles = 0;
+    limit = 2 * BAND_WAIT + 4 * (window_cycles(window_value) + 40);
+    while (!done && cycles < limit) begin
+      @(negedge clk_ref);
+      cycles++;
+    end
+
+    expected = window_cycles(window_value) * REF_PERIOD / period_ns;
+    check(done === 1'b1, $sformatf("%s: no done within %0d cycles", name, limit));
+    check(stall === 1'b1, {name, ": no stall"});
+    check(count >= expected - 1.0 && count <= expected + 1.0,
+          $sformatf("%s: count %0d, expected %.2f", name, count, expected));
+    check(code === {~band, 7'h7f}, $sformatf("%s: code %0d, expected the band's top code", name, code));
+    $display("%-28s window %4d  div %6.2f MHz  count %5d  stall %b  band %b  code %3d  %0d cycles",
+             name, window_cycles(window_value), 1000.0 / period_ns, count, stall, band, code, cycles);
+    target = 13'd0;
+    div_period = 0.0;
+    #(period_ns);
+  endtask
+
   // band and code follow their inputs in reset, with code[7] masked in the high band
   task automatic run_reset_follow();
     apply_reset(1'b0, 8'hFF, 2'd0, 1'b0);
@@ -212,7 +246,9 @@ module dl_cal_count_tb;
     run_count("div 100 MHz",         10.0,   2.2, 2'd2, 1'b0);
     run_count("div 78.7 MHz",        1000.0 / 78.7, 1.3, 2'd3, 1'b0);
     run_count("div 31.4 MHz",        1000.0 / 31.4, 9.9, 2'd1, 1'b0);
-    run_count("div 80 MHz, search",  12.5,   4.4, 2'd0, 1'b1);
+
+    run_free("div 80 MHz, search, low band",  12.5, 2'd0, 13'd9);
+    run_free("div 80 MHz, search, high band", 12.5, 2'd1, 13'd130);
 
     run_stall("div held low",  1'b0, 2'd0);
     run_stall("div held high", 1'b1, 2'd1);

@@ -8,11 +8,12 @@ module dl_cal_reset_tb;
   logic        clk_ref = 1'b0;
   logic        div = 1'b0;
   logic        rst_n = 1'b1;
-  logic        search = 1'b0;
+  logic        search = 1'b1;
   logic [1:0]  window = 2'd0;
-  logic [12:0] target = 13'd160;
+  logic [12:0] target = 13'd14;
   logic        band_in = 1'b1;
   logic [7:0]  code_in = 8'hC3;
+  logic        div_tuned = 1'b0;
 
   int reset_unknowns = 0;
   int checked_instants = 0;
@@ -24,6 +25,12 @@ module dl_cal_reset_tb;
     forever #6.25 div = ~div;
   end
 
+  // case 0 runs the search on a div that slows as its code rises
+  initial begin
+    #5.1;
+    forever #(6.25 + 0.01 * (unit[0].code === 8'bx ? 0 : unit[0].code)) div_tuned = ~div_tuned;
+  end
+
   // case 0 sees both clocks, case 1 no clk_ref, case 2 neither
   for (genvar i = 0; i < CASES; i++) begin : unit
     logic        vco_en;
@@ -33,9 +40,24 @@ module dl_cal_reset_tb;
     logic        done;
     logic        stall;
     wire  [OUTPUT_BITS-1:0] outputs = {vco_en, band, code, count, done, stall};
+    wire                    clk_unit;
+    wire                    div_unit;
+
+    // Icarus merges both arms of a port's genvar ternary, so each case gets
+    // its clocks from a generate branch
+    if (i == 0) begin : tuned
+      assign clk_unit = clk_ref;
+      assign div_unit = div_tuned;
+    end else if (i == 1) begin : fixed
+      assign clk_unit = 1'b0;
+      assign div_unit = div;
+    end else begin : still
+      assign clk_unit = 1'b0;
+      assign div_unit = 1'b0;
+    end
 
     dl_cal dut (
-      .clk_ref(i == 0 ? clk_ref : 1'b0), .rst_n(rst_n), .div(i == 2 ? 1'b0 : div),
+      .clk_ref(clk_unit), .rst_n(rst_n), .div(div_unit),
       .search(search), .window(window), .target(target), .band_in(band_in), .code_in(code_in),
       .vco_en(vco_en), .band(band), .code(code), .count(count), .done(done), .stall(stall)
     );
@@ -98,15 +120,23 @@ module dl_cal_reset_tb;
       check($sformatf("reset cycle %0d", cycle));
     end
 
-    // release, then one count in case 0
+    // release, then the first count and the search in case 0
     rst_n = 1'b1;
     #1 check("1 ns after release");
-    for (int cycle = 1; cycle <= 80; cycle++) begin
+    for (int cycle = 1; cycle <= 1000 && unit[0].done !== 1'b1; cycle++) begin
       @(negedge clk_ref);
       check($sformatf("cycle %0d after release", cycle));
     end
-    $display("%s: vco_en %b done %b stall %b count %0d", case_name(0),
-             unit[0].vco_en, unit[0].done, unit[0].stall, unit[0].count);
+    if (unit[0].done !== 1'b1)
+      $fatal(1, "%s: the search did not end within 1000 cycles", case_name(0));
+    if (unit[1].vco_en !== 1'b0 || unit[2].vco_en !== 1'b0)
+      $fatal(1, "vco_en rose without clk_ref, so the stopped-clock cases were clocked");
+    for (int cycle = 1; cycle <= 10; cycle++) begin
+      @(negedge clk_ref);
+      check($sformatf("cycle %0d after done", cycle));
+    end
+    $display("%s: vco_en %b done %b stall %b band %b code %0d count %0d", case_name(0),
+             unit[0].vco_en, unit[0].done, unit[0].stall, unit[0].band, unit[0].code, unit[0].count);
 
     $display("checked_instants = %0d", checked_instants);
     $display("reset_unknowns = %0d", reset_unknowns);

@@ -1,0 +1,177 @@
+"""Frequency error after calibration: dl_cal searches band and code on the real-number model for each target.
+
+The model's parameters come from block runs at this corner and sample (model_params.py). Targets run from band
+edge to band edge in both bands, spaced at a quarter of the band's largest step on the model, with targets
+added across the bit 6 and bit 7 transitions. The error of a target is that of the model's frequency at
+the band and code that the search chose.
+"""
+
+import argparse
+import math
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import model_params
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL = ROOT / "model" / "dl_vco_model.sv"
+BAND_EDGES = {0: (2.30e9, 2.60e9), 1: (5.00e9, 5.45e9)}
+TOPS = {0: 255, 1: 127}
+TRANSITIONS = (63, 127, 191)
+
+
+def icarus(sources, folder, name, plusargs, timeout=3600):
+    """Compile the sources with Icarus and run them; returns what the run printed. Any failure raises."""
+    for tool in ("iverilog", "vvp"):
+        if not shutil.which(tool):
+            raise RuntimeError(f"{tool} not found")
+    image = folder / f"{name}.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)],
+                           capture_output=True, text=True, timeout=600)
+    (folder / f"{name}_compile.log").write_text(build.stdout + build.stderr)
+    if build.returncode:
+        raise RuntimeError(f"iverilog failed on {name}:\n{build.stdout}{build.stderr}")
+    done = subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True, text=True, timeout=timeout,
+                          cwd=folder)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode or re.search(r"(?m)^(FATAL|ERROR)", done.stdout + done.stderr):
+        raise RuntimeError(f"vvp failed on {name}; see {folder / name}.log")
+    return done.stdout
+
+
+def parse_codes(text):
+    """The codes testbench's lines as {band: [f_osc by code]}; every code of both bands must be there, and div must
+    run at f_osc / 64."""
+    rows = {}
+    for line in text.splitlines():
+        if not line.startswith("code "):
+            continue
+        match = re.fullmatch(r"code (\d) (\d+) (\S+) (\S+)", line.strip())
+        if not match:
+            raise ValueError(f"garbled line from the codes testbench: {line!r}")
+        band, code, f_osc, f_div = int(match[1]), int(match[2]), float(match[3]), float(match[4])
+        if not f_osc > 0 or abs(f_div * 64 / f_osc - 1) > 1e-4:
+            raise ValueError(f"band {band} code {code}: div runs at {f_div:.6g} Hz for {f_osc:.6g} Hz")
+        rows[(band, code)] = f_osc
+    frequencies = {}
+    for band, top in TOPS.items():
+        missing = [code for code in range(top + 1) if (band, code) not in rows]
+        if missing:
+            raise ValueError(f"the codes testbench gave no frequency for band {band} codes {missing[:8]}")
+        frequencies[band] = [rows[(band, code)] for code in range(top + 1)]
+    return frequencies
+
+
+def largest_step(frequencies):
+    """The largest gap between the band's frequencies in order of frequency, as a share of the lower one. With the
+    frequency falling with code this is the largest step between adjacent codes."""
+    if len(frequencies) < 2:
+        raise ValueError("fewer than two codes")
+    ordered = sorted(frequencies)
+    if ordered[0] <= 0:
+        raise ValueError("a code has no frequency")
+    return max((b - a) / a for a, b in zip(ordered, ordered[1:]))
+
+
+def targets(frequencies, low, high):
+    """Targets from low to high spaced at a quarter of the largest step, plus the middle of each bit 6 and bit 7
+    transition inside the band's range and a quarter step either side of it."""
+    quarter = largest_step(frequencies) / 4
+    found = []
+    target = low
+    while target < high:
+        found.append(target)
+        target *= 1 + quarter
+    found.append(high)
+    for code in TRANSITIONS:
+        if code + 1 < len(frequencies):
+            middle = math.sqrt(frequencies[code] * frequencies[code + 1])
+            found += [middle * (1 + share * quarter) for share in (-1, 0, 1)
+                      if low <= middle * (1 + share * quarter) <= high]
+    return sorted(set(found))
+
+
+def parse_results(text, expected):
+    """Rows of target, band, code and model frequency; a timeout, a stall or a missing target is an error."""
+    timeouts = re.findall(r"(?m)^timeout (\S+)", text)
+    if timeouts:
+        raise ValueError(f"the search did not finish for {len(timeouts)} targets, first {float(timeouts[0]):.6g} Hz")
+    rows = []
+    for line in text.splitlines():
+        if line.startswith("result "):
+            fields = line.split()
+            if len(fields) != 7:
+                raise ValueError(f"garbled result line: {line!r}")
+            target, band, code, frequency, stall, count = fields[1:]
+            if int(stall):
+                raise ValueError(f"the search stalled at target {float(target):.6g} Hz")
+            rows.append((float(target), int(band), int(code), float(frequency)))
+    if len(rows) != expected:
+        raise ValueError(f"{len(rows)} results for {expected} targets")
+    return rows
+
+
+def worst_error(rows):
+    """The largest |f - target| / target in percent, and its target."""
+    if not rows:
+        raise ValueError("no results")
+    worst = None
+    for target, band, code, frequency in rows:
+        if not frequency > 0:
+            raise ValueError(f"the model gave no frequency at band {band} code {code}")
+        error = abs(frequency - target) / target * 100
+        if worst is None or error > worst[0]:
+            worst = (error, target)
+    return worst
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def model_codes(folder, parameters):
+    text = icarus([MODEL, ROOT / "model" / "codes_tb.sv"], folder, "codes", [f"+dl_vco_params={parameters}"])
+    return parse_codes(text)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--design", default=str(ROOT / "rtl" / "dl_cal.sv"), help="calibration logic")
+    args = parser.parse_args()
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+
+    start = children_cpu()
+    parameters, spice_cpu, _, _ = model_params.generate(folder)
+    frequencies = model_codes(folder, parameters)
+
+    chosen = []
+    for band, (low, high) in BAND_EDGES.items():
+        chosen += targets(frequencies[band], low, high)
+        print(f"step_b{band}_max_pct = {largest_step(frequencies[band]) * 100:.4g}")
+    (folder / "targets.txt").write_text("".join(f"{target:.9e}\n" for target in chosen))
+
+    before = children_cpu()
+    text = icarus([MODEL, args.design, ROOT / "model" / "calibration_tb.sv"], folder, "calibration",
+                  [f"+dl_vco_params={parameters}", f"+targets={folder / 'targets.txt'}"])
+    icarus_cpu = children_cpu() - before
+    error, target = worst_error(parse_results(text, len(chosen)))
+    print(f"targets = {len(chosen)}")
+    print(f"error_pct = {error:.4g}")
+    print(f"worst_target_ghz = {target / 1e9:.6g}")
+    print(f"block_runs_cpu_s = {spice_cpu:.1f}")
+    print(f"icarus_cpu_s = {icarus_cpu:.1f}")
+    print(f"cpu_s = {children_cpu() - start:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RuntimeError, ValueError, subprocess.TimeoutExpired) as error:
+        sys.exit(f"calibration bench: {error}")

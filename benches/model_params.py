@@ -1,0 +1,444 @@
+"""Parameters of the real-number model of dl_vco, from block runs at the run's corner and mismatch sample.
+
+One ngspice run holds one instance of each tank block, each held at its tank pins by its own pair of sources, so
+the blocks are measured apart and the whole file comes from one mismatch draw. No run holds the oscillator.
+
+- AC sweeps: the coils with the band switch (the Y_L table), dl_tune at code 0 and with each bit on alone, the
+  varactor through its vtune pin with one side driven at a time, the core, the buffer and the wiring.
+- Transients with the tank pins driven by a differential sine at several amplitudes: the effective conductance
+  and capacitance of dl_tune, the core and the buffer. The oscillation amplitude is where the core's
+  conductance meets the loss of the rest at the band's centre, and the effective values are read there.
+- A dead tank (the first divider running free), an enable step (tail rise) and a band step (switch settling).
+
+c_fixed + c_var is the large-signal capacitance of dl_tune at code 0, the core and the buffer, plus the wiring of
+dl_vco at the tank. c_var is the varactor's small-signal value plus the large-signal shift of dl_tune at code 0.
+"""
+
+import argparse
+import math
+import os
+import resource
+import sys
+from pathlib import Path
+
+import batch
+
+ROOT = Path(__file__).resolve().parent.parent
+BOLTZMANN = 1.380649e-23
+BANDS = {
+    0: {"fmin": 1.6e9, "fmax": 3.4e9, "points": 181, "top": 255, "centre": 2.45e9},
+    1: {"fmin": 3.8e9, "fmax": 6.6e9, "points": 141, "top": 127, "centre": 5.2e9},
+}
+AMPLITUDES = (0.1, 0.4, 0.7, 1.0, 1.3, 1.6)
+DRIVE_CYCLES = 8
+MEASURED_CYCLES = 4
+STEPS_PER_CYCLE = 60
+ENABLE_RUN = 6e-9
+ENABLE_EDGE = 1.025e-9
+FREE_RUN = 12e-9
+FREE_RUN_FROM = 4e-9
+BAND_STEP = 20.1e-9
+SETTLE_RUN = 2.5e-6
+PAIRS = {"coils": "vl", "tune": "vt", "core": "vk", "buffer": "vb", "wiring": "vw"}
+NODES = {"tank_p": "w_p", "tank_n": "w_n", "sw_p": "sw_p", "sw_n": "sw_n", "lo_p": "lo_p", "lo_n": "lo_n",
+         "vss": "0", "0": "0"}
+SAVED_AC = "i(vl_p) i(vl_n) i(vt_p) i(vt_n) i(vk_p) i(vk_n) i(vb_p) i(vb_n) i(vw_p) i(vw_n) i(vtune_src)"
+SAVED_TRAN = SAVED_AC + " i(vsupply) v(xpre.q1_p) v(xpre.q1_n) v(xbandsw.a) v(xbandsw.b)"
+
+WRAPPER = """* dawnlock model parameters from block runs
+.include {header}
+.include {netlist}
+.param band=0 band_from=0 en_from=1 en_to=1 code=0 amp=0 freq=2.45e9 tune_p=0.5 tune_n=-0.5
+
+* capacitors of dl_vco outside its blocks, from {vco}
+{capacitors}
+
+.include {root}/benches/model_blocks.sp
+
+.control
+set wr_singlescale
+set wr_vecnames
+save {saved}
+{control}
+.endc
+.end
+"""
+
+
+def vco_capacitors(text):
+    """Capacitor instances of the dl_vco subcircuit as (name, node, node, model and parameters), nets renamed
+    to those of the block runs. A capacitor on a net that the block runs do not hold is an error."""
+    found = []
+    inside = False
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            inside = len(fields) > 1 and fields[1] == "dl_vco"
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        device = keyword[0]
+        if device == "x" and len(fields) >= 4 and fields[3].lower() in ("cparasitic", "cap_cmim"):
+            nodes, rest = fields[1:3], " ".join(fields[3:])
+        elif device == "c" and len(fields) >= 4:
+            nodes, rest = fields[1:3], " ".join(fields[3:])
+        else:
+            continue
+        mapped = []
+        for node in nodes:
+            if node.lower() not in NODES:
+                raise ValueError(f"capacitor {fields[0]} of dl_vco sits on net {node}, which no block run holds")
+            mapped.append(NODES[node.lower()])
+        found.append((fields[0], *mapped, rest))
+    if not found:
+        raise ValueError("dl_vco has no capacitor instance; the netlist was not read")
+    return found
+
+
+def read_columns(text, name="table"):
+    """An ngspice wrdata table (one scale, vector names on the first line) as name: list. A complex vector
+    takes two columns of the same name, real then imaginary, and comes back complex."""
+    lines = [line for line in text.splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise ValueError(f"{name} holds no data")
+    names = lines[0].split()
+    rows = []
+    for line in lines[1:]:
+        try:
+            row = [float(token) for token in line.split()]
+        except ValueError:
+            raise ValueError(f"{name} has a line that is not numbers: {line.strip()[:60]}") from None
+        if len(row) != len(names):
+            raise ValueError(f"{name} has a row of {len(row)} values under {len(names)} names")
+        if not all(math.isfinite(value) for value in row):
+            raise ValueError(f"{name} holds a value that is not finite")
+        rows.append(row)
+    columns = {}
+    index = 0
+    while index < len(names):
+        if index + 1 < len(names) and names[index + 1] == names[index]:
+            columns[names[index]] = [complex(row[index], row[index + 1]) for row in rows]
+            index += 2
+        else:
+            columns[names[index]] = [row[index] for row in rows]
+            index += 1
+    return columns
+
+
+def column(columns, name, where):
+    if name not in columns:
+        raise ValueError(f"{where} has no vector {name}")
+    return columns[name]
+
+
+def differential(columns, prefix, where):
+    """Current into a block from its pair of sources, per volt of differential drive when the drive is 1 V.
+    A source's current runs from the circuit into it, so the block takes minus that at p and that at n."""
+    return [(n - p) / 2 for p, n in zip(column(columns, f"i({prefix}_p)", where),
+                                       column(columns, f"i({prefix}_n)", where))]
+
+
+def interpolate(x, xs, ys):
+    """ys read linearly at x; x must lie within xs, which rise."""
+    if not xs[0] <= x <= xs[-1]:
+        raise ValueError(f"{x:.6g} lies outside {xs[0]:.6g} to {xs[-1]:.6g}")
+    for index in range(len(xs) - 1):
+        if x <= xs[index + 1]:
+            share = (x - xs[index]) / (xs[index + 1] - xs[index])
+            return ys[index] + share * (ys[index + 1] - ys[index])
+    return ys[-1]
+
+
+def mean_over(times, values, start):
+    picked = [value for time, value in zip(times, values) if time >= start]
+    if not picked:
+        raise ValueError("no points in the averaging window")
+    return sum(picked) / len(picked)
+
+
+def fundamental(times, values, frequency, cycles):
+    """Sine and cosine amplitudes at frequency over the last whole cycles of a waveform, by the trapezoid rule."""
+    span = cycles / frequency
+    start = times[-1] - span
+    if start < times[0] or len(times) < 8 * cycles:
+        raise ValueError("the waveform is too short for its Fourier window")
+    steps = 64 * cycles
+    sine = cosine = 0.0
+    for index in range(steps + 1):
+        time = start + span * index / steps
+        weight = 0.5 if index in (0, steps) else 1.0
+        value = interpolate(min(time, times[-1]), times, values) * weight
+        phase = 2 * math.pi * frequency * time
+        sine += value * math.sin(phase)
+        cosine += value * math.cos(phase)
+    return 2 * sine / steps, 2 * cosine / steps
+
+
+def large_signal(columns, prefix, amplitude, frequency, where):
+    """Conductance and capacitance of a block at the fundamental of a differential sine of peak amplitude."""
+    in_phase, quadrature = fundamental(column(columns, "time", where), differential(columns, prefix, where),
+                                       frequency, MEASURED_CYCLES)
+    return in_phase / amplitude, quadrature / amplitude / (2 * math.pi * frequency)
+
+
+def crossing(xs, ys, level=0.0):
+    """First x where ys, read linearly between points, rises through level; None if it never does."""
+    for index in range(len(xs) - 1):
+        below, above = ys[index] - level, ys[index + 1] - level
+        if below <= 0 < above or below < 0 <= above:
+            return xs[index] + (xs[index + 1] - xs[index]) * (-below) / (above - below)
+    return None
+
+
+def settle_time(times, values, rail, tolerance, start):
+    """Time from start until values enter and stay within tolerance of rail; error if they never do."""
+    outside = [index for index, value in enumerate(values) if abs(value - rail) > tolerance]
+    if not outside:
+        raise ValueError("the terminal was at its rail before the step")
+    if outside[-1] == len(times) - 1:
+        raise ValueError("the terminal did not settle within the run")
+    return times[outside[-1] + 1] - start
+
+
+def rising_edges(times, values, level):
+    edges = []
+    for index in range(len(times) - 1):
+        if values[index] < level <= values[index + 1]:
+            share = (level - values[index]) / (values[index + 1] - values[index])
+            edges.append(times[index] + share * (times[index + 1] - times[index]))
+    return edges
+
+
+def control():
+    """The ngspice control lines of every run; each writes its vectors to a file named after it."""
+    lines = []
+    for band, spec in BANDS.items():
+        sweep = f"ac lin {spec['points']} {spec['fmin']:g} {spec['fmax']:g}"
+        lines += ["", f"* band {band}", f"alterparam band={band}", f"alterparam band_from={band}",
+                  "alterparam en_from=1", "alterparam amp=0", f"alterparam freq={spec['centre']:g}"]
+
+        # small signal, code by code, then the varactor one side at a time
+        for code in codes(band):
+            lines += [f"alterparam code={code}", "reset", sweep, f"wrdata ac_b{band}_c{code}.txt {SAVED_AC}"]
+        lines.append("alterparam code=0")
+        for side, (p, n) in (("p", (1, 0)), ("n", (0, 1))):
+            lines += [f"alterparam tune_p={p}", f"alterparam tune_n={n}", "reset", sweep,
+                      f"wrdata var_b{band}_{side}.txt {SAVED_AC}"]
+        lines += ["alterparam tune_p=0.5", "alterparam tune_n=-0.5"]
+
+        # driven tank, amplitude by amplitude
+        period = 1 / spec["centre"]
+        step = period / STEPS_PER_CYCLE
+        for index, amplitude in enumerate(AMPLITUDES):
+            lines += [f"alterparam amp={amplitude:g}", "reset",
+                      f"tran {step:.4g} {DRIVE_CYCLES * period:.4g} 0 {step:.4g}",
+                      f"wrdata ls_b{band}_a{index}.txt {SAVED_TRAN}"]
+
+        # dead tank, the first divider running free; an enable step; a band step with the core off
+        lines.append("alterparam amp=0")
+        if band == 0:
+            lines += ["reset", f"tran 10p {FREE_RUN:g} 0 10p", f"wrdata free.txt {SAVED_TRAN}"]
+        lines += ["alterparam en_from=0", "reset",
+                  f"tran 10p {ENABLE_RUN:g} 0 10p", f"wrdata en_b{band}.txt {SAVED_TRAN}",
+                  f"alterparam band_from={1 - band}", "alterparam en_to=0", "reset",
+                  f"tran 2n {SETTLE_RUN:g} 0 2n", f"wrdata band_b{band}.txt {SAVED_TRAN}",
+                  "alterparam en_to=1"]
+    lines.append("rusage time totiter tranpoints rejected")
+    return "\n".join(lines)
+
+
+def codes(band):
+    return [0] + [2 ** bit for bit in range(8)] + [BANDS[band]["top"]]
+
+
+def deck():
+    vco = ROOT / "spice" / "dl_vco.spice"
+    lines = []
+    for name, a, b, rest in vco_capacitors(vco.read_text()):
+        lines.append(f"{name[0]}vco_{name[1:]} {a} {b} {rest}")
+    return WRAPPER.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], vco=vco,
+                          root=ROOT, capacitors="\n".join(lines), saved=SAVED_TRAN, control=control())
+
+
+def read(folder, stem):
+    path = folder / f"{stem}.txt"
+    if not path.exists():
+        raise ValueError(f"the block runs wrote no {path.name}")
+    return read_columns(path.read_text(), path.name)
+
+
+def band_parameters(folder, band, vdd, temperature):
+    """The model's parameters of one band from its runs' files, and the intermediate figures."""
+    spec = BANDS[band]
+    centre = spec["centre"]
+    omega = 2 * math.pi * centre
+    sweeps = {code: read(folder, f"ac_b{band}_c{code}") for code in codes(band)}
+    frequencies = column(sweeps[0], "frequency", "the AC run")
+    y = {block: differential(sweeps[0], prefix, f"ac_b{band}_c0") for block, prefix in PAIRS.items()}
+    tune = {code: differential(sweeps[code], "vt", f"ac_b{band}_c{code}") for code in codes(band)}
+
+    def at_centre(values):
+        return interpolate(centre, frequencies, values)
+
+    # bank, bit by bit
+    tune_off = at_centre(tune[0]).imag / omega
+    bits = {bit: at_centre(tune[2 ** bit]).imag / omega - tune_off for bit in range(8)}
+
+    # varactor through its vtune pin, one side driven at a time; the sides add in series
+    sides = [at_centre(column(read(folder, f"var_b{band}_{side}"), "i(vtune_src)", "varactor run")).imag / omega
+             for side in ("p", "n")]
+    if min(sides) <= 0:
+        raise ValueError(f"band {band}: the varactor's capacitance came out {min(sides):.3g} F")
+    varactor = sum(sides) / 4
+
+    # effective values against amplitude, and the amplitude where the tank's loss meets the core's gain
+    loss = at_centre([a + b for a, b in zip(y["coils"], y["wiring"])]).real
+    rows = []
+    for index, amplitude in enumerate(AMPLITUDES):
+        where = f"ls_b{band}_a{index}"
+        columns = read(folder, where)
+        row = {block: large_signal(columns, PAIRS[block], amplitude, centre, where)
+               for block in ("tune", "core", "buffer")}
+        times = column(columns, "time", where)
+        supply = column(columns, "i(vsupply)", where)
+        row["supply"] = -mean_over(times, supply, times[-1] - MEASURED_CYCLES / centre)
+        rows.append(row)
+    net = [loss + sum(row[block][0] for block in ("tune", "core", "buffer")) for row in rows]
+    amplitude = crossing(AMPLITUDES, net)
+    if amplitude is None:
+        raise ValueError(f"band {band}: the core's conductance never meets the tank's loss between "
+                         f"{AMPLITUDES[0]} and {AMPLITUDES[-1]} V")
+
+    def effective(block):
+        return interpolate(amplitude, AMPLITUDES, [row[block][1] for row in rows])
+
+    wiring = at_centre(y["wiring"]).imag / omega
+    tune_large = effective("tune")
+    c_var = varactor + tune_large - tune_off
+    c_fixed = tune_off - varactor + effective("core") + effective("buffer") + wiring
+    supply = interpolate(amplitude, AMPLITUDES, [row["supply"] for row in rows])
+
+    # tail rise after enable
+    enable = read(folder, f"en_b{band}")
+    times = column(enable, "time", "enable run")
+    tail = [p + n for p, n in zip(column(enable, "i(vk_p)", "enable run"), column(enable, "i(vk_n)", "enable run"))]
+    final = mean_over(times, tail, times[-1] - 2e-9)
+    rise = crossing(times, tail, 0.9 * final) if final > 0 else None
+    if rise is None:
+        raise ValueError(f"band {band}: the core's tail did not rise after enable")
+    t_tail = rise - ENABLE_EDGE
+    # start-up at each end code from the small-signal growth rate, kicked by the tank's thermal noise
+    growth = []
+    for code in (0, spec["top"]):
+        total = [sum(values) for values in zip(y["coils"], y["wiring"], tune[code], y["core"], y["buffer"])]
+        f0 = crossing(frequencies, [value.imag for value in total])
+        if f0 is None:
+            raise ValueError(f"band {band}, code {code}: no resonance in the sweep")
+        conductance = interpolate(f0, frequencies, total).real
+        c_total = (interpolate(f0, frequencies, total) - interpolate(f0, frequencies, y["coils"])).imag
+        c_total /= 2 * math.pi * f0
+        if conductance >= 0:
+            raise ValueError(f"band {band}, code {code}: the core does not overcome the tank's loss")
+        kick = math.sqrt(BOLTZMANN * temperature / c_total)
+        growth.append(math.log(0.9 * amplitude / kick) * 2 * c_total / -conductance)
+
+    # band switch, terminals within 10% of vdd of their rail
+    step = read(folder, f"band_b{band}")
+    times = column(step, "time", "band step run")
+    rail = 0.0 if band else vdd
+    settle = max(settle_time(times, column(step, f"v(xbandsw.{node})", "band step run"), rail, 0.1 * vdd,
+                             BAND_STEP) for node in ("a", "b"))
+    idle = -mean_over(times, column(step, "i(vsupply)", "band step run"), times[-1] - 100e-9)
+
+    parameters = {
+        f"c_fixed_b{band}": c_fixed,
+        f"c_var_b{band}": c_var,
+        **{f"c_bit_b{band}_{bit}": value for bit, value in bits.items()},
+        f"tau_settle_b{band}": settle / math.log(10),
+        f"t_start_b{band}": t_tail + max(growth),
+        f"i_supply_b{band}": supply,
+        f"i_idle_b{band}": idle,
+        f"amplitude_b{band}": amplitude,
+    }
+    table = [(f, value.imag) for f, value in zip(frequencies, y["coils"])]
+    notes = {"tune_small_f": tune_off, "tune_large_f": tune_large,
+             "varactor_small_f": varactor, "core_f": effective("core"), "buffer_f": effective("buffer"),
+             "wiring_f": wiring, "t_tail_s": t_tail}
+    return parameters, table, notes
+
+
+def free_running(columns):
+    """div rate with a dead tank: the first divider's own rate over the 32 that the stages after it divide by.
+
+    A divider whose latches settle and hold (seen at some mismatch samples) gives fewer than three edges, and its
+    rate is 0: a dead tank then leaves div still.
+    """
+    times = column(columns, "time", "free-running run")
+    first = [p - n for p, n in zip(column(columns, "v(xpre.q1_p)", "free-running run"),
+                                   column(columns, "v(xpre.q1_n)", "free-running run"))]
+    edges = [edge for edge in rising_edges(times, first, 0.0) if edge > FREE_RUN_FROM]
+    if len(edges) < 3:
+        return 0.0
+    return (len(edges) - 1) / (edges[-1] - edges[0]) / 32
+
+
+def write(path, parameters, tables, header):
+    lines = [f"# {line}" for line in header]
+    for name, value in parameters.items():
+        lines.append(f"{name} {value:.9g}")
+    for band, table in tables.items():
+        lines += [f"yl_b{band} {f:.9g} {b:.9g}" for f, b in table]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def generate(folder, header_lines=()):
+    """Run the blocks in folder and write folder/dl_vco_params.txt. Returns its path, the runs' CPU seconds,
+    the parameters and the intermediate figures by band."""
+    folder = Path(folder)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    batch.run(deck(), "model_blocks_run.sp", folder)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    parameters, tables, notes = {}, {}, {}
+    for band in BANDS:
+        values, tables[band], notes[band] = band_parameters(folder, band, vdd, temperature)
+        parameters.update(values)
+    parameters["f_div_free_hz"] = free_running(read(folder, "free"))
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    sample = f"mismatch seed {seed}" if seed else "no mismatch"
+    path = folder / "dl_vco_params.txt"
+    write(path, parameters, tables,
+          [f"generated by benches/model_params.py from block runs at corner {corner}, {sample}", *header_lines])
+    return path, cpu, parameters, notes
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--note", action="append", default=[], help="a comment line for the file's head")
+    args = parser.parse_args()
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    path, cpu, parameters, notes = generate(folder, args.note)
+    for band in BANDS:
+        for name in ("c_fixed", "c_var"):
+            print(f"{name}_b{band}_ff = {parameters[f'{name}_b{band}'] * 1e15:.5g}")
+        print(f"amplitude_b{band}_v = {parameters[f'amplitude_b{band}']:.4g}")
+        print(f"tau_settle_b{band}_ns = {parameters[f'tau_settle_b{band}'] * 1e9:.4g}")
+        print(f"t_start_b{band}_ns = {parameters[f't_start_b{band}'] * 1e9:.4g}")
+        print(f"i_supply_b{band}_ma = {parameters[f'i_supply_b{band}'] * 1e3:.4g}")
+        for name, value in notes[band].items():
+            print(f"block_b{band}_{name} = {value:.5g}")
+    print(f"model_params_cpu_s = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,70 @@
+`timescale 1ns/1ps
+
+module calibration_tb;
+
+  localparam real REF_HZ = 40.0e6;
+  localparam int  WINDOW_CYCLES = 2048;
+  localparam real TIMEOUT_NS = 3.0e6;
+
+  logic        clk_ref = 1'b0;
+  logic        rst_n;
+  logic [12:0] target = '0;
+  logic        band_in = 1'b0;
+  logic [7:0]  code_in = '0;
+  logic        vco_en, band, div, done, stall;
+  logic [7:0]  code;
+  logic [12:0] count;
+
+  always #(0.5e9 / REF_HZ) clk_ref = ~clk_ref;
+
+  dl_cal cal (
+    .clk_ref(clk_ref), .rst_n(rst_n), .div(div), .search(1'b1), .window(2'd3), .target(target),
+    .band_in(band_in), .code_in(code_in), .vco_en(vco_en), .band(band), .code(code), .count(count),
+    .done(done), .stall(stall)
+  );
+
+  dl_vco_model vco (.vco_en(vco_en), .band(band), .code(code), .div(div));
+
+  string path;
+  int    fd;
+  real   target_hz;
+  bit    finished;
+
+  initial begin
+    if (!$value$plusargs("targets=%s", path))
+      $fatal(1, "calibration_tb: no +targets=PATH");
+    fd = $fopen(path, "r");
+    if (fd == 0)
+      $fatal(1, "calibration_tb: cannot open %s", path);
+
+    while ($fscanf(fd, "%g", target_hz) == 1) begin
+      // reset, then one search from code 0 of the target's band
+      rst_n = 1'b0;
+      band_in = target_hz > 3.8e9;
+      code_in = '0;
+      target = $rtoi(target_hz / 64.0 * WINDOW_CYCLES / REF_HZ + 0.5);
+      repeat (4) @(posedge clk_ref);
+      #1 rst_n = 1'b1;
+
+      finished = 1'b0;
+      fork
+        begin
+          wait (done === 1'b1);
+          finished = 1'b1;
+        end
+        #(TIMEOUT_NS);
+      join_any
+      disable fork;
+
+      // done must hold, and the result must stand still, for a while after it rises
+      repeat (32) @(posedge clk_ref);
+      if (!finished || done !== 1'b1)
+        $display("timeout %.9e", target_hz);
+      else
+        $display("result %.9e %0d %0d %.9e %0d %0d", target_hz, band, code, vco.resonance(band, code), stall, count);
+    end
+    $fclose(fd);
+    $finish;
+  end
+
+endmodule

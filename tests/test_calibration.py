@@ -1,0 +1,132 @@
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import pytest
+
+import calibration
+
+
+def band_of(f_top, ratio, count):
+    return [f_top / ratio ** code for code in range(count)]
+
+
+def codes_text(frequencies, skip=None, div_share=1.0):
+    lines = []
+    for band, values in frequencies.items():
+        for code, f in enumerate(values):
+            if (band, code) != skip:
+                lines.append(f"code {band} {code} {f:.9e} {f / 64 * div_share:.9e}")
+    return "\n".join(lines)
+
+
+FREQUENCIES = {0: band_of(2.8e9, 1.0014, 256), 1: band_of(5.9e9, 1.003, 128)}
+
+
+def test_parse_codes_reads_every_code():
+    found = calibration.parse_codes("noise\n" + codes_text(FREQUENCIES))
+    assert len(found[0]) == 256 and len(found[1]) == 128
+    assert found[1][127] == pytest.approx(FREQUENCIES[1][127], rel=1e-8)
+
+
+def test_parse_codes_fails_on_a_missing_code():
+    with pytest.raises(ValueError):
+        calibration.parse_codes(codes_text(FREQUENCIES, skip=(0, 128)))
+
+
+def test_parse_codes_fails_when_div_is_not_a_64th():
+    with pytest.raises(ValueError):
+        calibration.parse_codes(codes_text(FREQUENCIES, div_share=2.0))
+
+
+def test_parse_codes_fails_on_a_garbled_line():
+    with pytest.raises(ValueError):
+        calibration.parse_codes(codes_text(FREQUENCIES) + "\ncode 0 3 fast 1e7")
+
+
+@pytest.mark.parametrize("values, worst", [
+    ([5.0e9, 4.9e9, 4.89e9], 0.1 / 4.9),
+    ([5.0e9, 4.99e9, 4.89e9], 0.1 / 4.89),
+    # out of order, the gaps between neighbouring frequencies count
+    ([5.0e9, 4.8e9, 4.9e9], 0.1 / 4.8),
+    ([4.8e9, 5.0e9, 4.95e9], 0.15 / 4.8),
+])
+def test_largest_step_anywhere_and_in_any_order(values, worst):
+    assert calibration.largest_step(values) == pytest.approx(worst, rel=1e-9)
+
+
+def test_largest_step_needs_two_codes_with_frequencies():
+    with pytest.raises(ValueError):
+        calibration.largest_step([5e9])
+    with pytest.raises(ValueError):
+        calibration.largest_step([5e9, 0.0])
+
+
+def test_targets_cover_the_range_at_a_quarter_step():
+    values = FREQUENCIES[0]
+    chosen = calibration.targets(values, 2.30e9, 2.60e9)
+    assert chosen[0] == pytest.approx(2.30e9) and chosen[-1] == pytest.approx(2.60e9)
+    assert max(b / a - 1 for a, b in zip(chosen, chosen[1:])) <= 0.0014 / 4 * (1 + 1e-9)
+    # about ln(2.6 / 2.3) / (0.0014 / 4) grid points, a factor of 2 off either way would show
+    assert 330 <= len(chosen) <= 360
+
+
+def test_targets_straddle_the_bit_transitions_in_range():
+    values = FREQUENCIES[0]
+    chosen = calibration.targets(values, 2.30e9, 2.60e9)
+    for code in (63, 127):
+        middle = math.sqrt(values[code] * values[code + 1])
+        assert 2.30e9 <= middle <= 2.60e9
+        assert any(abs(target / middle - 1) < 1e-12 for target in chosen)
+    # code 191 to 192 lies below 2.30 GHz here, so nothing is added for it
+    middle = math.sqrt(values[191] * values[192])
+    assert middle < 2.30e9 and all(target >= 2.30e9 for target in chosen)
+
+
+def result_text(rows, stall=0):
+    return "\n".join(f"result {t:.9e} {b} {c} {f:.9e} {stall} 1840" for t, b, c, f in rows)
+
+
+ROWS = [(2.30e9, 0, 180, 2.301e9), (2.40e9, 0, 120, 2.397e9), (5.0e9, 1, 100, 5.004e9)]
+
+
+def test_parse_results_reads_every_target():
+    rows = calibration.parse_results(result_text(ROWS), 3)
+    assert rows[1] == (2.40e9, 0, 120, 2.397e9)
+
+
+def test_parse_results_fails_on_a_missing_target():
+    with pytest.raises(ValueError):
+        calibration.parse_results(result_text(ROWS[:2]), 3)
+
+
+def test_parse_results_fails_on_a_timeout():
+    with pytest.raises(ValueError):
+        calibration.parse_results(result_text(ROWS) + "\ntimeout 2.5e9", 3)
+
+
+def test_parse_results_fails_on_a_stall():
+    with pytest.raises(ValueError):
+        calibration.parse_results(result_text(ROWS, stall=1), 3)
+
+
+def test_parse_results_fails_on_a_garbled_line():
+    with pytest.raises(ValueError):
+        calibration.parse_results(result_text(ROWS) + "\nresult 2.5e9 0 12", 4)
+
+
+def test_worst_error_in_either_order():
+    error, target = calibration.worst_error(ROWS)
+    assert error == pytest.approx(0.125, rel=1e-9)
+    assert target == 2.40e9
+    error, target = calibration.worst_error(list(reversed(ROWS)))
+    assert error == pytest.approx(0.125, rel=1e-9)
+    assert target == 2.40e9
+
+
+def test_worst_error_refuses_no_frequency():
+    with pytest.raises(ValueError):
+        calibration.worst_error([(2.4e9, 0, 3, 0.0)])
+    with pytest.raises(ValueError):
+        calibration.worst_error([])

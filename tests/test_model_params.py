@@ -1,0 +1,144 @@
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import pytest
+
+import model_params
+
+
+def sine_table(frequency, amplitude, capacitance, conductance, cycles=8, points=80):
+    """Source currents of a block of differential admittance G + j omega C under a differential sine."""
+    lines = ["time i(vx_p) i(vx_n)"]
+    omega = 2 * math.pi * frequency
+    for index in range(cycles * points + 1):
+        time = index / (frequency * points)
+        current = amplitude * (conductance * math.sin(omega * time) + capacitance * omega * math.cos(omega * time))
+        # the block takes current at p and gives it back at n; the sources see the opposite
+        lines.append(f"{time:.9e} {-current:.9e} {current:.9e}")
+    return "\n".join(lines)
+
+
+def test_read_columns_joins_complex_pairs():
+    text = " frequency i(v1) i(v1) v(b)\n 1e6 -1 2 0.5\n 2e6 -3 4 0.25\n"
+    columns = model_params.read_columns(text)
+    assert columns["frequency"] == [1e6, 2e6]
+    assert columns["i(v1)"] == [complex(-1, 2), complex(-3, 4)]
+    assert columns["v(b)"] == [0.5, 0.25]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "time v(a)\n",
+    "time v(a)\n0 1\n1e-9 nonsense\n",
+    "time v(a)\n0 1\n1e-9\n",
+    "time v(a)\n0 nan\n",
+])
+def test_read_columns_refuses_missing_or_garbled_tables(text):
+    with pytest.raises(ValueError):
+        model_params.read_columns(text, "table")
+
+
+def test_differential_admittance_of_a_capacitor():
+    # 1 pF across the pins at 1 GHz with 1 V between them: the block takes j 6.28 mA at p
+    current = 2j * math.pi * 1e9 * 1e-12
+    columns = {"i(vx_p)": [-current], "i(vx_n)": [current]}
+    value = model_params.differential(columns, "vx", "test")[0]
+    assert value.imag / (2 * math.pi * 1e9) == pytest.approx(1e-12, rel=1e-9, abs=0)
+    assert value.real == pytest.approx(0, abs=1e-15)
+
+
+def test_fundamental_separates_sine_and_cosine():
+    frequency = 2e9
+    times = [index / (frequency * 100) for index in range(1001)]
+    values = [0.3 * math.sin(2 * math.pi * frequency * t) - 0.7 * math.cos(2 * math.pi * frequency * t) + 0.1
+              for t in times]
+    sine, cosine = model_params.fundamental(times, values, frequency, 4)
+    assert sine == pytest.approx(0.3, abs=1e-3)
+    assert cosine == pytest.approx(-0.7, abs=1e-3)
+
+
+def test_fundamental_refuses_a_short_waveform():
+    with pytest.raises(ValueError):
+        model_params.fundamental([0, 1e-10, 2e-10], [0, 1, 0], 1e9, 4)
+
+
+def test_large_signal_gives_the_block_values_back():
+    columns = model_params.read_columns(sine_table(5e9, 0.8, 0.5e-12, -2e-3))
+    conductance, capacitance = model_params.large_signal(columns, "vx", 0.8, 5e9, "test")
+    assert capacitance == pytest.approx(0.5e-12, rel=2e-3, abs=0)
+    assert conductance == pytest.approx(-2e-3, rel=2e-3, abs=0)
+
+
+def test_crossing_reads_between_points():
+    assert model_params.crossing([0, 1, 2], [-2, -1, 1]) == pytest.approx(1.5)
+    assert model_params.crossing([0, 1, 2], [1, 2, 3]) is None
+    assert model_params.crossing([0, 1], [0, 2], 1.0) == pytest.approx(0.5)
+
+
+def test_interpolate_refuses_points_outside():
+    assert model_params.interpolate(1.5, [1, 2], [10, 20]) == pytest.approx(15)
+    with pytest.raises(ValueError):
+        model_params.interpolate(2.5, [1, 2], [10, 20])
+
+
+def test_settle_time_of_an_exponential():
+    tau = 300e-9
+    times = [index * 1e-9 for index in range(3000)]
+    values = [1.2 if t < 20e-9 else 1.2 * math.exp(-(t - 20e-9) / tau) for t in times]
+    settle = model_params.settle_time(times, values, 0.0, 0.12, 20e-9)
+    assert settle == pytest.approx(tau * math.log(10), abs=2e-9)
+
+
+def test_settle_time_fails_when_never_settled():
+    times = [index * 1e-9 for index in range(100)]
+    with pytest.raises(ValueError):
+        model_params.settle_time(times, [1.2] * 100, 0.0, 0.12, 0.0)
+
+
+def test_free_running_rate_is_a_32nd_of_the_first_divider():
+    frequency = 2.5e9
+    times = [index * 4e-12 for index in range(3001)]
+    first = [math.sin(2 * math.pi * frequency * t) for t in times]
+    columns = {"time": times, "v(xpre.q1_p)": first, "v(xpre.q1_n)": [0.0] * len(times)}
+    assert model_params.free_running(columns) == pytest.approx(frequency / 32, rel=1e-3)
+
+
+def test_a_held_divider_runs_at_zero():
+    times = [index * 1e-11 for index in range(1201)]
+    columns = {"time": times, "v(xpre.q1_p)": [1.2] * len(times), "v(xpre.q1_n)": [0.4] * len(times)}
+    assert model_params.free_running(columns) == 0.0
+
+
+def test_free_running_fails_without_its_column():
+    times = [index * 1e-11 for index in range(1201)]
+    with pytest.raises(ValueError):
+        model_params.free_running({"time": times, "v(xpre.q1_p)": [1.2] * len(times)})
+
+
+VCO = """* top
+.subckt dl_vco vdd vss tank_p tank_n lo_p lo_n
+xcore vdd vss tank_p tank_n dl_core
+xwire_p tank_p vss cparasitic c=200f
+cside tank_n 0 150f
+.ends dl_vco
+.subckt other a b
+xwire a b cparasitic c=1p
+.ends other
+"""
+
+
+def test_vco_capacitors_are_read_and_renamed():
+    found = model_params.vco_capacitors(VCO)
+    assert found == [("xwire_p", "w_p", "0", "cparasitic c=200f"), ("cside", "w_n", "0", "150f")]
+
+
+def test_vco_capacitors_refuse_an_unknown_net():
+    with pytest.raises(ValueError):
+        model_params.vco_capacitors(VCO.replace("cside tank_n", "cside div"))
+
+
+def test_vco_capacitors_refuse_a_netlist_without_any():
+    with pytest.raises(ValueError):
+        model_params.vco_capacitors(".subckt dl_vco a b\n.ends dl_vco\n")
