@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all test signoff whole layout layout-png crossings mismatch logic-flow logic-power model-params review-steps review-margin review-prescaler review-vtune clean
+.PHONY: all test signoff whole layout layout-png crossings mismatch logic-flow logic-power model-params datasheet-data datasheet-plots performance-table review-steps review-margin review-prescaler review-vtune clean
 
 all: logic layout
 
@@ -64,6 +64,20 @@ logic-power: logic
 model-params: layout
 	$(SIGNOFF) sim benches/model_params.toml model_params --corner tt --out build/model_params
 	cp build/model_params/spec/model_params/tt/dl_vco_params.txt tests/cases/dl_vco_params_tt.txt
+
+# outside CI: the runs behind the datasheet's plots, one at a time, about 22 CPU-minutes
+datasheet-data: layout
+	$(PYTHON) doc/plots/datasheet_data.py all
+
+DATASHEET_PLOTS := frequency_vs_code_corners startup frequency_vs_vtune calibration_error
+
+datasheet-plots:
+	@for plot in $(DATASHEET_PLOTS); do $(PYTHON) doc/plots/$$plot.py || exit 1; done
+
+# the datasheet's table of rows by corner, from a finished run of dawnlock's configuration
+RUN_NAME ?= signoff run signoff/dawnlock.toml
+performance-table:
+	$(PYTHON) doc/performance_table.py build/signoff/dawnlock/spec/values.csv "$(RUN_NAME)"
 
 # runs for the design review, recorded in doc/design_review.rst
 review-steps:

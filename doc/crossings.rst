@@ -5,7 +5,11 @@ The three signed-off corners do not cover every combination that the operating r
 corners are defined in ``benches/crossings.toml``, which CI does not run, and ``make crossings`` runs each block's
 shortest bench there once: start-up at each band's slowest end code, tuning, prescaler, vtune and margin. The
 figures below are from that run on 2026-12-23, on the schematic of every block (the drawn cells were not yet
-included in the configuration when it ran).
+included in the configuration when it ran). The varactors were then 80 um wide with the mid-control reference at
+0.6 vdd; they have since been widened to 100 um and the reference moved to 0.611 vdd (doc/notes/varactor-centre.rst),
+and the vtune bench was run again at every crossing with that varactor and with dl_core and dl_bandsw extracted
+(``signoff sim benches/crossings.toml vtune --corner`` with the five crossings). Its two rows below are from that
+run; every other figure is from the first.
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -79,11 +83,11 @@ reach. The prescaler fails at one crossing.
      - slow_fast_passives
      - 5.00 GHz or less
    * - Frequency rise, vtune from mid-control to 0
-     - 0.73%
+     - 0.62%
      - slow_fast_passives, low band
      - 0.5% or more
    * - Frequency fall, vtune from mid-control to vdd
-     - 0.69%
+     - 0.64%
      - fast_hot_low, low band
      - 0.5% or more
    * - Start-up margin gm Rp / 2
@@ -95,11 +99,14 @@ reach. The prescaler fails at one crossing.
      - fast_hot_low
      - exactly 64 at every frequency
 
-The prescaler failure is open and listed in ``signoff/pending``. At ff, 1.08 V and 85 C with the low-resistance
-passives, the chain gives no edge on ``div`` with 400 mVpp at the tank source at 1.9 and 2.3 GHz, while 2.6 to
-6.3 GHz divide by exactly 64. The low band's lower end is therefore not counted at that crossing. The cause has
-not been traced yet; the earlier hold-gain failure (doc/notes/prescaler-hold-gain.rst) points at the first
-divider's hold loop at long hold phases with the lower load resistance.
+At ff, 1.08 V and 85 C with the low-resistance passives, the first run's chain gave no edge on ``div`` with
+400 mVpp at the tank source at 1.9 and 2.3 GHz, while 2.6 to 6.3 GHz divided by exactly 64. The first CML
+divider's hold loop gain falls to 1.09 there, and it followed the clock instead of dividing it. Its loads went
+from 4.5 to 4.75 um (doc/notes/prescaler-crossing.rst): 2.3 GHz and above now divide by 64 at that crossing, but
+1.9 GHz still gives no edge, and at ss, 1.08 V and 85 C the higher load resistance gives 72.8 input cycles a div
+period at 6.3 GHz (``signoff sim benches/crossings.toml prescaler --corner fast_hot_low,slow_hot_low``, on the
+schematic of dl_prescaler). Both misses lie beyond the specified bands, and the case is listed in
+``signoff/pending``.
 
 The start-up margin of 1.30 at slow_hot_low is below the plan's 1.5 budget, although start-up and swing still hold
 there. It is recorded, not mended.

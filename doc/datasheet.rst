@@ -8,10 +8,12 @@ An 8-bit binary bank of MIM capacitors sets the coarse frequency and pMOS invers
 to the tank, tune finely. A CML buffer drives the LO outputs and a prescaler divides by 64 for the calibration
 logic, which counts the divided clock against a 40 MHz reference.
 
-The performance table below is from the first landing's CI run on the schematic (transistors with estimated wire
-loads). dl_core and dl_bandsw are now drawn, and the figures of this revision's CI run on their extracted
-netlists are in the README's table of results. The model figures are not available yet, because the model is not
-built.
+At power-up the logic counts div over a window of reference cycles and searches band and code for a target
+count, so that the tank comes up within about half a bank step of the target frequency with vtune at mid-control. The
+search and its error over every target are shown on a real-number model of the tank, whose parameters come from
+simulations of the blocks at the same corner. Every figure below names its run and whether it comes from the
+model, the schematic or the extracted layout; dl_core and dl_bandsw are drawn, and every transistor row simulates
+their extracted netlists.
 
 Operating conditions
 --------------------
@@ -98,30 +100,34 @@ Logic ports (dl_cal)
      - prescaled clock, asynchronous to clk_ref
    * - search
      - in
-     - 1 asks for a search after the first count. The search is not built yet, so the logic counts once and
-       stops with either level.
+     - 1: search band and code after the first count; 0: count once and stop. Taken at reset release.
    * - window[1:0]
      - in
      - count window of 8, 64, 512 or 2048 reference cycles
    * - target[12:0]
      - in
-     - count expected at the target frequency over the window (used by the search)
+     - count expected at the target frequency over the window, target / 64 times the window's length; it must
+       stay steady through a search
    * - band_in, code_in[7:0]
      - in
      - band and code of the first count, taken as rst_n rises; they must be steady then
    * - vco_en, band, code[7:0]
      - out
      - to dl_vco; during reset band and code follow band_in and code_in, with code[7] masked in the high band,
-       and from reset release on they hold the values taken at release
+       and from reset release on they hold the values taken at release until the search writes its own
    * - count[12:0]
      - out
-     - last count
+     - the last count, or after a search the count of the code kept
    * - done
      - out
-     - end of a count
+     - end of the count (search low) or of the search
    * - stall
      - out
-     - no div edge arrived within the window and 16 more cycles; count is then 0
+     - the oscillator is dead: no div edge within the window and 16 more cycles (count 0), or with search high
+       a count that does not move with the code (count nonzero), see below
+
+Calibration sequence
+--------------------
 
 After reset release the logic holds vco_en low through the first 48 reference cycles, so that the band switch's
 blocking caps recharge, and raises it on the 49th rising edge of clk_ref. It then waits 3 reference cycles,
@@ -129,104 +135,107 @@ counts div over the window, and raises done with the count. For the 8-cycle wind
 edge of clk_ref after reset release with div at 80 MHz, and on the 63rd to the 67th with div from 29 to 100 MHz,
 since the end of the window crosses into the div domain and back.
 
+With search high the logic goes on after that first count:
+
+#. The band follows the target. A target count above that of 3.8 GHz over the window (11, 95, 760 and 3040 for
+   windows of 8, 64, 512 and 2048 cycles) selects the high band. A band change is followed by 48 cycles with
+   vco_en low and the 3-cycle wait, as at reset release.
+#. Code 0 and the band's top code (255 in the low band, 127 in the high band) are counted.
+#. A successive approximation runs over the band's code bits, 8 in the low band and 7 in the high band, from the
+   top bit down. A bit stays set while the count is at or above the target, since a higher code is a lower
+   frequency.
+#. The result's two neighbours are counted, clamped to the band's codes.
+#. The code with the smallest difference between count and target, of every code counted in the band, is kept;
+   count then holds that code's count, and done rises.
+
+Every code change is followed by 8 reference cycles of settling before its count. A search takes about 13 counts,
+so 0.67 ms at the 2048-cycle window, and its error to the target is at most half a bank step plus the count's
+own quantisation (one count, 0.06% of the frequency at the 2048-cycle window).
+
+A dead oscillator ends the search with done and stall. If div stops, the count times out with count 0. If the
+tank is dead but the first CML divider runs free, div keeps a rate of its own that does not follow the code, so
+a count that does not fall by more than target / 32 from code 0 to the top code ends the search with stall and
+done and a nonzero count. At the 8-cycle window this test only catches a count that does not fall at all.
+
+Note that band and code take the search's values through a flag set on its first write. That flag is cleared
+by rst_n falling, so a reset must be asserted once after power-up before band and code are defined.
+
 Performance
 -----------
 
-.. list-table:: Performance on the schematic, from ``signoff run signoff/dawnlock.toml`` (CI)
-   :header-rows: 1
+.. include:: performance_table.rst
 
-   * - Parameter
-     - Condition
-     - tt
-     - slow_cold
-     - fast_hot
-     - Limit
-   * - Low band, code 0
-     - vtune at vdd/2
-     - 3.123 GHz
-     - 3.126 GHz
-     - 3.123 GHz
-     - 2.60 GHz or more
-   * - Low band, code 255
-     - vtune at vdd/2
-     - 2.086 GHz
-     - 2.021 GHz
-     - 2.157 GHz
-     - 2.30 GHz or less
-   * - High band, code 0
-     - vtune at vdd/2
-     - 5.793 GHz
-     - 5.806 GHz
-     - 5.779 GHz
-     - 5.45 GHz or more
-   * - High band, code 127
-     - vtune at vdd/2
-     - 4.454 GHz
-     - 4.331 GHz
-     - 4.592 GHz
-     - 5.00 GHz or less
-   * - Start-up, enable to 90% of the swing
-     - worst end code
-     - 20.9 ns
-     - 19.1 ns
-     - 22.0 ns
-     - 50 ns or less
-   * - Swing at the buffer input
-     - worst end code
-     - 540 mVpp
-     - 504 mVpp
-     - 536 mVpp
-     - 400 mVpp or more at slow_cold
-   * - Lowest voltage on the band switch's terminals
-     - low band
-     - 0.79 V
-     - 0.68 V
-     - 0.94 V
-     - above 0 V
-   * - Supply power, logic included
-     - high band / low band
-     - 11.30 / 9.09 mW
-     -
-     -
-     - 14 mW or less at tt
-   * - Count error of one 8-cycle count
-     - high band code 0 / low band code 255
-     - 0.10 / 0.50
-     - 0.14 / 0.30
-     - 0.05 / 0.28
-     - 1 count or less
-   * - Phase noise at 1 MHz, estimate
-     - low band code 119, 2.50 GHz
-     - -121.2 dBc/Hz
-     -
-     -
-     - -105 dBc/Hz (stretch)
+The calibration rows run the logic (rtl/dl_cal.sv) in Icarus around the model with the 2048-cycle window, over
+targets from band edge to band edge spaced at a quarter of the band's largest step or closer, with the extra
+targets across the bit 6 and bit 7 transitions. The mismatch row repeats this at 8 fixed-seed samples of every
+block that sets the model's parameters. The agreement row runs dl_vco on transistors at the four end codes and
+the model at the same codes. The power row adds dl_vco's supply current on transistors at code 0 to the logic's
+power from a gate-level run of its synthesised netlist over reset release and one count, priced with the kit's
+typical Liberty in OpenSTA (doc/run_cost.rst holds its comparison with a transistor run of the same netlist).
 
-The phase noise is an estimate from Leeson's formula, with the tank's Q (11.0) and loss from an AC run, the noise
-factor (4.2) from .noise of the biased core, and the settled swing from a transient. It is not a phase-noise
-simulation. The code is picked from the small-signal resonance nearest 2.45 GHz; it oscillates at 2.50 GHz.
+The phase noise is an estimate from Leeson's formula, with the tank's Q and loss from an AC run, the noise factor
+from .noise of the biased core, and the settled swing from a transient, at the low-band code whose oscillating
+frequency is nearest 2.45 GHz. It is not a phase-noise simulation.
 
-.. figure:: plots/frequency_vs_code.png
+Curves
+------
 
-   Small-signal tank resonance against code at tt, from ``make review-steps`` on the schematic, drawn by
-   ``doc/plots/frequency_vs_code.py``. The shaded bands are the specified ranges. The oscillating tank runs about
-   1.5% above the small-signal resonance (5.793 against 5.695 GHz at the high band's code 0).
+.. figure:: plots/frequency_vs_code_corners.png
 
-Design-review runs outside CI, on the schematic:
+   Frequency against code at tt, slow_cold and fast_hot, from the model with parameters from block runs at each
+   corner (extracted dl_core and dl_bandsw), ``make datasheet-data``. The shaded bands are the specified ranges.
+   Code 0 to the top code spans 2.814 to 1.997 GHz and 5.932 to 4.499 GHz at tt.
 
-.. list-table::
-   :header-rows: 1
+.. figure:: plots/startup.png
 
-   * - Run
-     - Result
-   * - ``make review-steps`` at tt
-     - largest step between adjacent codes 0.24% (low band) and 0.29% (high band)
-   * - ``make review-margin``
-     - start-up margin gm Rp / 2 of 1.51 or more at every end code and corner
-   * - ``make review-prescaler``
-     - divides by exactly 64 from 1.9 to 6.3 GHz at every corner with 400 mVpp at the tank source
-   * - ``make review-vtune`` at tt
-     - vtune at 0 and vdd moves the frequency +1.44% and -0.55% at 2.46 GHz, +1.90% and -0.74% at 4.99 GHz
+   Differential swing at the buffer input after vco_en at the slowest end codes, tt and slow_cold, from the
+   start-up bench rerun with its waveforms written (transistors, extracted dl_core and dl_bandsw). t90 is 24.7
+   and 12.9 ns at tt, 21.3 and 11.6 ns at slow_cold, in the low and high band.
+
+.. figure:: plots/frequency_vs_vtune.png
+
+   Frequency against vtune at tt, low band code 128 and high band code 64, from seven short transients of the
+   vtune bench (transistors, extracted dl_core and dl_bandsw). From mid-control, vtune at 0 raises the frequency
+   by 0.80% and 1.28% and vtune at vdd lowers it by 1.00% and 1.59% in the low and high band.
+
+.. figure:: plots/calibration_error.png
+
+   Frequency error after calibration against target at tt, 379 targets, from the calibration bench (the logic
+   searching on the model, parameters from block runs with extracted dl_core and dl_bandsw). The worst is
+   -0.139% at 5.3756 GHz.
+
+Model
+-----
+
+model/dl_vco_model.sv is a real-number model for Icarus. The tank's differential admittance is
+
+   Y(f) = j 2 pi f C(band, code) + Y_L(band, f)
+
+where C is the band's fixed capacitance, the varactor's at mid-control and the increment of every set bit, and
+Y_L is the band's inductive network (coils, switch and blocking caps), tabulated from an AC run. The frequency is
+where Im Y crosses zero, found at each change of band or code. div toggles every 32 periods. The oscillation
+starts a start-up time after vco_en, and after a band change only once the switch's terminals are within 10%
+of their rails (ln 10 times the pull resistance and blocking cap's time constant); until then div stands still.
+A dead tank can be set with div still or running free at the divider's own rate, for the logic's tests.
+
+benches/model_params.py takes every parameter from one ngspice run of the blocks at the run's corner and
+mismatch sample: AC runs of dl_coils with dl_bandsw in each band, AC runs of dl_tune with each bit on and off and
+with the varactor driven alone, large-signal runs of dl_core, dl_tune and the buffer's input at the oscillation
+amplitude, and every wiring capacitance of dl_vco outside the blocks, read from the simulated netlist. Nothing is
+fitted to the oscillating circuit. At tt the model reads 0.4 to 0.8% above the transistors at the end codes,
+since it has one effective amplitude a band and leaves out the shift from harmonics.
+
+Logic implementation
+--------------------
+
+dl_cal is synthesised by Yosys onto the kit's cells for the whole-circuit and power benches (988 cells, 13,758 um2),
+and placed and routed by the kit's stock OpenROAD flow (flow/run_flow.sh, flow/orfs/) with clk_ref at 25 ns and
+div at 10 ns as asynchronous clocks, at the slow and fast corners with a 5% derate. In the CI run of commit
+7c6db0d the routed block had no violation, 7.01 ns of setup slack and 0.12 ns of hold slack, 19,412 um2 of
+cells on a die of 63,809 um2 (core utilisation 40%), and 1.15 mW at the fast corner with OpenSTA's default activity.
+The logic's power over reset release and one count, from its real activity, is 0.098 mW (power bench, tt).
+The latches that hold band_in and code_in during reset are enabled by rst_n, not a clock, so their 9 data
+inputs are left unconstrained by the flow's timing.
 
 Layout
 ------
@@ -252,5 +261,13 @@ the configurations sign off on that netlist.
 Known limits
 ------------
 
-A dead tank with vco_en high still lets the first CML divider run at its own rate, so the logic's stall flag
-sees a missing ``div`` only when the prescaler itself is dead or disabled.
+A dead tank with vco_en high still lets the first CML divider run at its own rate (about 84 MHz at div at tt, from
+the model's parameter run). A single count with search low reports that rate as if it were the tank's, and only
+the search's test above flags it as stall.
+
+At the crossing of ff transistors, 1.08 V and 85 C with bcs passives, the prescaler gives no div at 1.9 GHz, and at
+ss, 1.08 V and 85 C with wcs passives it miscounts at 6.3 GHz (72.8 input cycles a div period). Both lie beyond
+the specified bands, which divide by 64 at both crossings (doc/crossings.rst).
+
+The varactor's reach from mid-control is 0.55% at its weakest (vtune at vdd, fast_hot, and vtune at 0,
+slow_cold, both in the low band), a tenth above its row.

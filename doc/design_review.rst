@@ -46,12 +46,14 @@ estimated wire loads) unless they say extracted.
      - Gates AC coupled through 1 pF and biased from a pMOS replica one threshold below vdd/2.
      - Rows ``vtune_low`` and ``vtune_high`` (bench ``vtune``, both bands, every corner): vtune at 0 and at vdd
        each move the frequency by 0.5% or more from mid-control, in opposite directions. The replica's
-       reference moved from vdd/2 to 0.6 vdd to centre the varactor.
+       reference moved from vdd/2 to 0.611 vdd and the varactors widened to 100 um to centre them between
+       fast_hot and slow_cold.
    * - Neighbour checks of the search could leave the band.
      - minor
      - Neighbours are clamped to the band's codes and code[7] is masked in the high band, the first count
        included.
-     - Masking of the first count: ``tests/test_dl_cal.py``. The search is not built yet.
+     - Masking of the first count: ``tests/test_dl_cal.py``. The clamps at both ends of both bands: bench ``logic``
+       (targets beyond each band's ends).
    * - A dead oscillator hung the logic, and div runs slower than clk_ref at the low band's top codes.
      - minor
      - A timeout of the window plus 16 cycles ends the count with stall, and window levels are held for three
@@ -70,7 +72,7 @@ estimated wire loads) unless they say extracted.
    * - Fine tuning was never tested, and a 1% capacitance rule moves the high band by only 0.44%.
      - serious
      - Bench ``vtune`` measures the frequency at vtune of 0, vdd/2 and vdd at a middle code of each band.
-     - ``make review-vtune``, run at tt only: +1.44% and -0.55% at 2.46 GHz, +1.90% and -0.74% at 4.99 GHz. No row holds it yet, as listed in ``signoff/pending``.
+     - Rows ``vtune_low`` and ``vtune_high`` in CI, both bands at every corner (doc/notes/varactor-centre.rst).
    * - A short reset with a new band_in lets the first count start before the band switch's caps recharge.
      - serious
      - The logic waits 48 reference cycles with vco_en low after reset release, so no timing rule falls on
@@ -85,13 +87,15 @@ estimated wire loads) unless they say extracted.
      - Bench ``whole`` at every corner and bench ``prescaler``; ``make mismatch`` over 30 samples.
    * - The model missed dl_vco's own wire loads (finding 11).
      - serious
-     - The model's fixed capacitance is to be read from the simulated netlist.
-     - Not yet covered: the model is not built, as listed in ``signoff/pending``.
+     - The model's fixed capacitance counts every wiring capacitor of dl_vco outside the blocks, read from the
+       simulated netlist.
+     - ``benches/model_params.py`` (bench ``calibration``), and row ``model_agreement`` at every corner.
    * - The band wait was three time constants only at the nominal corner (finding 12).
      - serious
      - The wait is 48 reference cycles, 1.2 us, about 3.3 time constants at slow_cold.
-     - ``tests/cases/dl_cal_wait_tb.sv``: vco_en stays low for exactly 48 cycles after release. The model's
-       settling check waits for the model.
+     - ``tests/cases/dl_cal_wait_tb.sv``: vco_en stays low for exactly 48 cycles after release. Bench ``logic`` checks
+       that vco_en stays low for 48 cycles after every band change, around a model that keeps div still until the
+       switch's terminals are within 10% of their rails (656 ns at tt, from block runs).
    * - band and code fell back to band_in and code_in whenever vco_en was low (finding 13).
      - serious
      - band and code follow the inputs during reset only and hold from release on.
@@ -107,8 +111,9 @@ estimated wire loads) unless they say extracted.
      - Bench ``whole`` at every corner: done comes 64 to 66 cycles after release.
    * - A dead tank does not raise stall, since the first divider runs free (finding 16).
      - minor
-     - The search is to check that the count moves with the code.
-     - Not yet covered: the search is not built, as listed in ``signoff/pending``.
+     - The search checks that the count falls by more than target / 32 from code 0 to the top code, and
+       otherwise ends with stall.
+     - Bench ``logic``: a dead tank with div running free, in both bands.
    * - The planted layout fault (drain and gate swapped in one pair finger) was caught by a 1.05% width change
        against netgen's 1% tolerance (finding 17).
      - minor

@@ -361,3 +361,100 @@ the 10 CPU-minute budget; the same run took 299 s on a quiet machine before the 
 with the same settings. The logic's transistor deck took 589 to 623 s here against 370 s when run beside one or
 two other jobs. The sum of wall minutes per run (170) is above the CPU total (112) because
 runs waited for cores.
+
+``.ci/run`` in a fresh clone of commit 7c6db0d, which added the model, the calibration and agreement benches, the
+flow, the logic bench and two more faults, and took the logic's power from gate-level activity, passed with
+SIGNOFF PASS for dawnlock, dl_core and dl_bandsw. Two helper jobs (datasheet curves and a prescaler trace) ran
+beside it for part of the time. It took 30.8 minutes of wall time and 171 CPU-minutes (10,213 s user, 75 s
+system). The high band's whole-circuit runs took 475 to 540 CPU-seconds and the low band's 183 to 191 by ngspice's
+own count; a calibration run takes about 165 CPU-seconds, half in the block runs for the model's parameters and
+half in Icarus.
+
+.. list-table:: CI of 7c6db0d
+   :header-rows: 1
+
+   * - Configuration
+     - Bench
+     - Runs
+     - Longest run, minutes
+     - Minutes in all
+   * - dawnlock
+     - whole
+     - 9
+     - 9.0
+     - 60.4
+   * - dawnlock
+     - calibration (3 corners, 8 samples at tt)
+     - 11
+     - 3.7
+     - 37.7
+   * - dawnlock
+     - startup
+     - 12
+     - 2.6
+     - 18.8
+   * - dawnlock
+     - agreement
+     - 3
+     - 3.8
+     - 11.2
+   * - dawnlock
+     - vtune
+     - 6
+     - 1.8
+     - 8.4
+   * - dawnlock
+     - flow
+     - 1
+     - 7.3
+     - 7.3
+   * - dawnlock
+     - tuning
+     - 3
+     - 2.2
+     - 6.4
+   * - dawnlock
+     - power
+     - 2
+     - 1.2
+     - 1.8
+   * - dawnlock
+     - pnoise
+     - 1
+     - 1.3
+     - 1.3
+   * - dawnlock
+     - logic
+     - 1
+     - 0.1
+     - 0.1
+   * - dawnlock, fault bank_bits_swap
+     - calibration at 3 corners, and the fault's own build
+     - 3 + 2
+     - 6.7
+     - 16.3
+   * - dawnlock, fault tail_ratio_half
+     - startup at slow_cold, and make layout
+     - 4 + 3
+     - 2.6
+     - 7.6
+   * - dawnlock, fault window_short
+     - logic
+     - 1 + 2
+     - 0.1
+     - 0.2
+   * - dl_core
+     - startup, drc, fault
+     - 10
+     - 1.6
+     - 4.4
+   * - dl_bandsw
+     - tuning, drc
+     - 6
+     - 2.0
+     - 6.0
+   * - all
+     -
+     - 101
+     - 9.0
+     - 187.8

@@ -11,8 +11,10 @@ xmd1 q_n d_p track vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68
 xmd2 q_p d_n track vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 xmh1 q_n q_p hold vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xmh2 q_p q_n hold vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xrp vdd q_p vss rppd w=1u l=4.5u
-xrn vdd q_n vss rppd w=1u l=4.5u
+* 4.75 um loads: with 4.5 um the hold loop gain fell to 1.09 at ff, 1.08 V, 85 C, and the divider
+* followed a 2.3 GHz clock instead of dividing it; 5 um was too slow at 6.3 GHz at ss, 1.08 V, 85 C
+xrp vdd q_p vss rppd w=1u l=4.75u
+xrn vdd q_n vss rppd w=1u l=4.75u
 xcwp q_p vss cparasitic c=3f
 xcwn q_n vss cparasitic c=3f
 .ends

@@ -1,0 +1,36 @@
+dawnlock frequency against vtune at a middle code of each band, for the datasheet
+.param band=0 vt=0.5
+
+.include ../../spice/dl_vco.spice
+.include ../../benches/dl_vco_sources.inc
+
+* as benches/vtune.sp, with seven vtune points in place of three
+xsources vdd ibias vtune band c0 c1 c2 c3 c4 c5 c6 c7 dl_vco_sources band={band} code={128-64*band} vt={vt}
+ven en_src 0 pwl(0 0 1n 0 1.05n {vdd})
+ren en_src en 100
+
+xvco vdd 0 ibias vtune en band c0 c1 c2 c3 c4 c5 c6 c7 lo_p lo_n div dl_vco
+clo_p lo_p 0 150f
+clo_n lo_n 0 150f
+cdiv div 0 5f
+ikick xvco.tank_n xvco.tank_p pwl(0 0 1.05n 0 1.1n 2m 1.15n 0)
+
+.control
+save xvco.tank_p xvco.tank_n vtune
+let k=0
+foreach share 0 0.2 0.4 0.5 0.6 0.8 1
+  alterparam vt=$share
+  reset
+  tran 10p 30n
+  rusage time totiter tranpoints rejected
+  let vtank=v(xvco.tank_p)-v(xvco.tank_n)
+  meas tran t_first when vtank=0 rise=2 from=22n
+  meas tran t_last when vtank=0 rise=12 from=22n
+  let f_ghz=10/(t_last-t_first)*1e-9
+  meas tran vtune_v avg v(vtune) from=22n to=30n
+  echo "point $&k $&vtune_v $&f_ghz"
+  let k=k+1
+end
+echo "points = $&k"
+.endc
+.end

@@ -4,7 +4,9 @@ Dawnlock is a dual-band LC VCO macro for a 2.4/5.2 GHz WLAN radio on IHP SG13G2.
 drives a tank whose inductor network is changed by a band switch, so the macro covers 2.30 to 2.60 GHz and 5.00
 to 5.45 GHz from one supply of 1.08 to 1.32 V over -40 to 85 C. An 8-bit binary MIM bank sets the coarse
 frequency and pMOS inversion-mode varactors tune finely. A prescaler divides the tank frequency by 64, and the
-calibration logic counts the divided clock against a 40 MHz reference at power-up.
+calibration logic counts the divided clock against a 40 MHz reference at power-up and searches band and code
+for a target frequency. A real-number model of the tank, with parameters from simulations of the blocks, carries
+that search over every target at every corner.
 
 ```
         vtune        code[7:0]       band
@@ -30,34 +32,44 @@ calibration logic counts the divided clock against a 40 MHz reference at power-u
 
 ## Results
 
-The figures below come from `.ci/run` in a fresh clone of commit 1a6328d, read from its run logs while it ran
-on 2026-12-23. dl_core and dl_bandsw are drawn, and every row simulates their extracted netlists; the other
-blocks are schematics with estimated wire loads. The worst corner is given. Rows that need the model, the search
-or the logic bench, and the rows still missed, are listed in `signoff/pending`.
+The figures below come from `.ci/run` in a fresh clone of commit 7c6db0d on 2026-12-23, which ended in
+`SIGNOFF PASS` for dawnlock, dl_core and dl_bandsw. dl_core and dl_bandsw are drawn, and every transistor row
+simulates their extracted netlists; the other blocks are schematics with estimated wire loads. The worst corner
+is given. The datasheet (`doc/datasheet.rst`) has every row at each corner.
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
-| start-up, enable to 90% of the swing | 50 ns at most | 26.3 ns | fast_hot, low band, code 255 | extracted core and switch, bench `startup` |
-| swing at the buffer input | 400 mVpp at least at slow_cold | 475 mVpp | slow_cold, low band, code 255 | extracted core and switch, bench `startup` |
-| low band, code 0 | 2.60 GHz at least | 2.801 GHz | slow_cold | extracted core and switch, bench `tuning` |
-| low band, code 255 | 2.30 GHz at most | 2.059 GHz | fast_hot | extracted core and switch, bench `tuning` |
-| high band, code 0 | 5.45 GHz at least | 5.903 GHz | slow_cold | extracted core and switch, bench `tuning` |
-| high band, code 127 | 5.00 GHz at most | 4.625 GHz | fast_hot | extracted core and switch, bench `tuning` |
-| vtune at 0, rise from mid-control | 0.5% at least | 0.54% | slow_cold, low band | extracted core and switch, bench `vtune` |
-| vtune at vdd, fall from mid-control | 0.5% at least | 0.497%, missed | fast_hot, low band | extracted core and switch, bench `vtune` |
-| power, logic included | 14 mW at most at tt | 11.30 mW | tt, high band | extracted core and switch, bench `power` |
-| count against the simulated frequency | 1 count at most | 0.78 count | tt, low band, code 255 | extracted core and switch, bench `whole` |
+| start-up, enable to 90% of the swing | 50 ns at most | 26.4 ns | fast_hot, low band, code 255 | transistors, bench `startup` |
+| swing at the buffer input | 400 mVpp at least at slow_cold | 474 mVpp | slow_cold, low band, code 255 | transistors, bench `startup` |
+| low band, code 0 | 2.60 GHz at least | 2.791 GHz | slow_cold | transistors, bench `tuning` |
+| low band, code 255 | 2.30 GHz at most | 2.054 GHz | fast_hot | transistors, bench `tuning` |
+| high band, code 0 | 5.45 GHz at least | 5.869 GHz | slow_cold | transistors, bench `tuning` |
+| high band, code 127 | 5.00 GHz at most | 4.607 GHz | fast_hot | transistors, bench `tuning` |
+| error after calibration | 0.5% at most | 0.144% | slow_cold | model, bench `calibration` |
+| error after calibration, 8 mismatch samples | 0.5% at most | 0.142% | tt | model, bench `calibration` |
+| model against transistors at the end codes | 1.5% at most | 0.81% | slow_cold, high band, code 0 | model and transistors, bench `agreement` |
+| power, logic included | 14 mW at most at tt | 11.35 mW | tt, high band | transistors, logic from gate-level activity, bench `power` |
+| count against the simulated frequency | 1 count at most | 0.79 count | tt, low band, code 255 | transistors, bench `whole` |
+| logic bench failures | 0 | 0 | | RTL and model in Icarus, bench `logic` |
+| outputs unknown after reset | 0 | 0 | | RTL in Icarus, bench `logic` |
+| routing violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 7.01 ns, 0.12 ns | slow and fast corners, 5% derate | stock OpenROAD flow, bench `flow` |
+| vtune at 0, rise from mid-control | 0.5% at least | 0.547% | slow_cold, low band | transistors, bench `vtune` |
+| vtune at vdd, fall from mid-control | 0.5% at least | 0.546% | fast_hot, low band | transistors, bench `vtune` |
+| phase noise at 1 MHz, estimate (stretch) | -105 dBc/Hz | -121.1 dBc/Hz | tt, 2.46 GHz | estimate from .noise and tank Q |
 
-The phase-noise estimate, the logic's reset test and the analog configurations' own rows are in the CI output.
-`make crossings` and `make mismatch` are recorded in `doc/crossings.rst`, and the run cost in `doc/run_cost.rst`.
+All four planted faults were caught in that run: the pair finger with its gate on its drain (lvs), the high
+band's tail branch cut off (swing), bank bits 2 and 3 swapped (calibration) and the window one cycle short (logic
+bench). `make crossings` and `make mismatch` are recorded in `doc/crossings.rst`, and the run cost in
+`doc/run_cost.rst`. What is still open is listed in `signoff/pending`.
 
 ## Tools
 
 The sign-off tool `signoff` must be installed on the machine (`signoff help`). It runs the benches at the three
 corners and holds every figure to the specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`. The machine also needs ngspice with
-its XSPICE code models and d_cosim, Icarus Verilog, Yosys with read_slang, and the IHP SG13G2 PDK under
-`$PDK_ROOT`.
+its XSPICE code models and d_cosim, Icarus Verilog, Yosys with read_slang, Magic, OpenROAD with OpenSTA (`sta`),
+OpenROAD-flow-scripts under `$FLOW_HOME`, and the IHP SG13G2 PDK under `$PDK_ROOT`. The plot generators in
+`doc/plots/` import matplotlib, which CI does not need.
 
 ## Use
 
@@ -68,10 +80,13 @@ On a fresh machine, from the repository's root:
 | `make whole` | builds the logic and the drawn core, and runs the whole circuit at the typical corner in both bands side by side (about 3 to 6 CPU-minutes each); prints each band's tank frequency, swing at the buffer input and count |
 | `make test` | builds the logic and the drawn core, and runs the tests |
 | `make layout` | draws dl_core and dl_bandsw with Magic into `build/layout/`, and merges the core's extracted fingers for simulation |
+| `make logic-flow` | places and routes the logic with the stock OpenROAD flow and prints its violations, slack, area and power (about 5 CPU-minutes) |
 
 `make signoff` runs `signoff run` on every configuration in `signoff/`, as CI does. The design-review runs are
 `make review-steps`, `make review-margin` and `make review-prescaler`. Their results are kept in
-`doc/design_review.rst`.
+`doc/design_review.rst`. Outside CI, `make crossings` and `make mismatch` run the crossings and 30 mismatch
+samples, `make logic-power` runs the logic's power on transistors, `make model-params` regenerates the logic
+bench's model parameters, and `make datasheet-data` and `make datasheet-plots` remake the datasheet's curves.
 
 ## Layout of the repository
 
@@ -79,9 +94,10 @@ On a fresh machine, from the repository's root:
 |---|---|
 | `spice/` | one block a file, hand-written SPICE: dl_core, dl_bandsw, dl_tune, dl_coils, dl_buffer, dl_prescaler, and the analog top dl_vco |
 | `rtl/` | dl_cal, the calibration logic |
+| `model/` | the real-number model of dl_vco and its Icarus testbenches |
 | `layout/` | Magic Tcl for the drawn dl_core and dl_bandsw |
 | `benches/` | ngspice decks and their Python measurements |
-| `flow/` | synthesis of the logic onto the kit's cells |
+| `flow/` | synthesis of the logic onto the kit's cells, the stock OpenROAD flow's configuration, and extraction of the core |
 | `signoff/` | the sign-off configuration, the copy of the locked limits, and the pending list |
 | `tests/` | pytest, with the project's own test inputs in `tests/cases/` |
 | `doc/` | datasheet, design review and notes on design failures |
