@@ -105,8 +105,8 @@ divider's hold loop gain falls to 1.09 there, and it followed the clock instead 
 from 4.5 to 4.75 um (doc/notes/prescaler-crossing.rst): 2.3 GHz and above now divide by 64 at that crossing, but
 1.9 GHz still gives no edge, and at ss, 1.08 V and 85 C the higher load resistance gives 72.8 input cycles a div
 period at 6.3 GHz (``signoff sim benches/crossings.toml prescaler --corner fast_hot_low,slow_hot_low``, on the
-schematic of dl_prescaler). Both misses lie beyond the specified bands, and the case is listed in
-``signoff/pending``.
+schematic of dl_prescaler). A wider hold pair mended 1.9 GHz but made 6.3 GHz worse (85.9). Both misses lie
+beyond the specified bands, and the case is listed in ``signoff/pending`` after three recorded attempts.
 
 The start-up margin of 1.30 at slow_hot_low is below the plan's 1.5 budget, although start-up and swing still hold
 there. It is recorded, not mended.

@@ -458,3 +458,100 @@ half in Icarus.
      - 101
      - 9.0
      - 187.8
+
+``.ci/run`` in a fresh clone of commit 83a0ff1 (the prescaler's first divider with 4.75 um loads, the datasheet
+and records), with ../shared beside it and HOME empty, on 8 cores with no other work on the machine, passed with
+SIGNOFF PASS for dawnlock, dl_core and dl_bandsw. It took 24.6 minutes of wall time and 141 CPU-minutes (8,406 s
+user, 64 s system), within the plan's 180 CPU-minutes and 30 minutes. By ngspice's own count the high band's
+whole-circuit runs took 357 to 406 CPU-seconds and the low band's 145 to 148; the longest run of any kind took
+6.8 minutes, under a third of signoff's 30-minute limit for one run. On 2 cores the same CPU time would take
+about 71 minutes.
+
+.. list-table:: CI of 83a0ff1, quiet machine
+   :header-rows: 1
+
+   * - Configuration
+     - Bench
+     - Runs
+     - Longest run, minutes
+     - Minutes in all
+   * - dawnlock
+     - whole
+     - 9
+     - 6.8
+     - 46.3
+   * - dawnlock
+     - calibration (3 corners, 8 samples at tt)
+     - 11
+     - 2.8
+     - 28.1
+   * - dawnlock
+     - startup
+     - 12
+     - 2.1
+     - 15.9
+   * - dawnlock
+     - agreement
+     - 3
+     - 3.1
+     - 8.5
+   * - dawnlock
+     - vtune
+     - 6
+     - 1.5
+     - 6.7
+   * - dawnlock
+     - flow
+     - 1
+     - 5.7
+     - 5.7
+   * - dawnlock
+     - tuning
+     - 3
+     - 1.8
+     - 5.5
+   * - dawnlock
+     - power
+     - 2
+     - 1.0
+     - 1.4
+   * - dawnlock
+     - pnoise
+     - 1
+     - 0.8
+     - 0.8
+   * - dawnlock
+     - logic
+     - 1
+     - 0.1
+     - 0.1
+   * - dawnlock, fault bank_bits_swap
+     - calibration at 3 corners, and the fault's own build
+     - 3 + 2
+     - 5.3
+     - 13.2
+   * - dawnlock, fault tail_ratio_half
+     - startup at slow_cold, and make layout
+     - 4 + 3
+     - 2.3
+     - 6.6
+   * - dawnlock, fault window_short
+     - logic
+     - 1 + 2
+     - 0.1
+     - 0.2
+   * - dl_core
+     - startup, drc, fault
+     - 10
+     - 1.6
+     - 4.4
+   * - dl_bandsw
+     - tuning, drc
+     - 6
+     - 1.6
+     - 5.1
+   * - all
+     -
+     - 101
+     - 6.8
+     - 148.5

@@ -146,6 +146,11 @@ Attempt 2. The loads were set to 4.75 um. At fast_hot_low 2.3 GHz and above then
 div edge, and at slow_hot_low 1.9 to 5.45 GHz divide by 64 and 6.3 GHz gives 72.8 input cycles a div period
 (``signoff sim benches/crossings.toml prescaler --corner fast_hot_low,slow_hot_low``).
 
+Attempt 3. With the 4.75 um loads, the first latch's hold pair was widened from 8 to 9 um in a scratch copy. At
+fast_hot_low every frequency from 1.9 to 6.3 GHz then divides by 64, but at slow_hot_low 6.3 GHz gives 85.9 input
+cycles a div period, worse than with 8 um, since the wider pair loads the latch's outputs (the same two
+crossings, run from a scratch worktree). The change was not kept.
+
 Result
 ------
 
@@ -153,5 +158,6 @@ The loads stay at 4.75 um. At the two crossings where it was run, every bench fr
 bands divides by 64, where 4.5 um lost 2.3 GHz at fast_hot_low. The other three crossings divided at every
 frequency with both 4.5 and 5 um and were not run again with 4.75 um. The load resistance alone trades the lowest input frequency at fast and hot
 against the highest at slow and hot, so the bench's margins of 1.9 and 6.3 GHz cannot both be met at the low
-supply this way. A change that raises the hold gain without slowing the latch (a larger tail current in the
-first divider, at some power) was not tried. The case stays listed as open.
+supply this way. A wider hold pair trades the same way. A change that raises the hold gain without slowing the latch (a larger
+tail current in the first divider, at some power) was not tried. The case stays listed as open after three
+recorded attempts.

@@ -32,7 +32,7 @@ that search over every target at every corner.
 
 ## Results
 
-The figures below come from `.ci/run` in a fresh clone of commit 7c6db0d on 2026-12-23, which ended in
+The figures below come from `.ci/run` in a fresh clone of commit 83a0ff1 on 2026-12-23, which ended in
 `SIGNOFF PASS` for dawnlock, dl_core and dl_bandsw. dl_core and dl_bandsw are drawn, and every transistor row
 simulates their extracted netlists; the other blocks are schematics with estimated wire loads. The worst corner
 is given. The datasheet (`doc/datasheet.rst`) has every row at each corner.
@@ -45,15 +45,15 @@ is given. The datasheet (`doc/datasheet.rst`) has every row at each corner.
 | low band, code 255 | 2.30 GHz at most | 2.054 GHz | fast_hot | transistors, bench `tuning` |
 | high band, code 0 | 5.45 GHz at least | 5.869 GHz | slow_cold | transistors, bench `tuning` |
 | high band, code 127 | 5.00 GHz at most | 4.607 GHz | fast_hot | transistors, bench `tuning` |
-| error after calibration | 0.5% at most | 0.144% | slow_cold | model, bench `calibration` |
-| error after calibration, 8 mismatch samples | 0.5% at most | 0.142% | tt | model, bench `calibration` |
+| error after calibration | 0.5% at most | 0.154% | slow_cold | model, bench `calibration` |
+| error after calibration, 8 mismatch samples | 0.5% at most | 0.145% | tt | model, bench `calibration` |
 | model against transistors at the end codes | 1.5% at most | 0.81% | slow_cold, high band, code 0 | model and transistors, bench `agreement` |
-| power, logic included | 14 mW at most at tt | 11.35 mW | tt, high band | transistors, logic from gate-level activity, bench `power` |
-| count against the simulated frequency | 1 count at most | 0.79 count | tt, low band, code 255 | transistors, bench `whole` |
+| power, logic included | 14 mW at most at tt | 11.34 mW | tt, high band | transistors, logic from gate-level activity, bench `power` |
+| count against the simulated frequency | 1 count at most | 0.67 count | tt, high band, code 0, mismatch sample 2 | transistors, bench `whole` |
 | logic bench failures | 0 | 0 | | RTL and model in Icarus, bench `logic` |
 | outputs unknown after reset | 0 | 0 | | RTL in Icarus, bench `logic` |
 | routing violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 7.01 ns, 0.12 ns | slow and fast corners, 5% derate | stock OpenROAD flow, bench `flow` |
-| vtune at 0, rise from mid-control | 0.5% at least | 0.547% | slow_cold, low band | transistors, bench `vtune` |
+| vtune at 0, rise from mid-control | 0.5% at least | 0.545% | slow_cold, low band | transistors, bench `vtune` |
 | vtune at vdd, fall from mid-control | 0.5% at least | 0.546% | fast_hot, low band | transistors, bench `vtune` |
 | phase noise at 1 MHz, estimate (stretch) | -105 dBc/Hz | -121.1 dBc/Hz | tt, 2.46 GHz | estimate from .noise and tank Q |
 
