@@ -555,3 +555,11 @@ about 71 minutes.
      - 101
      - 6.8
      - 148.5
+
+The same design ran again in ``.ci/run`` on commit 73bd55f, which changed only records, and passed with SIGNOFF
+PASS for all three configurations. A `make whole` of another clone shared the machine for its first 2 minutes.
+This time it took 33.1 minutes of wall time and 182 CPU-minutes (10,870 s user, 82 s system), and the high band's
+whole-circuit runs took 522 to 563 CPU-seconds against 357 to 406 s in the run of 83a0ff1. The longest run took
+9.8 minutes. Nothing in the benches changed between the two runs, so the machine's own speed moved CPU time by
+about 30%. This run is over the plan's 180 CPU-minutes and 30 minutes. The largest levers left are the high
+band's whole-circuit runs (about 40% of the total) and the calibration bench's Icarus time.
