@@ -11,11 +11,11 @@ import math
 import os
 import re
 import resource
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
+import icarus
 import model_params
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,25 +23,6 @@ MODEL = ROOT / "model" / "dl_vco_model.sv"
 BAND_EDGES = {0: (2.30e9, 2.60e9), 1: (5.00e9, 5.45e9)}
 TOPS = {0: 255, 1: 127}
 TRANSITIONS = (63, 127, 191)
-
-
-def icarus(sources, folder, name, plusargs, timeout=3600):
-    """Compile the sources with Icarus and run them; returns what the run printed. Any failure raises."""
-    for tool in ("iverilog", "vvp"):
-        if not shutil.which(tool):
-            raise RuntimeError(f"{tool} not found")
-    image = folder / f"{name}.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)],
-                           capture_output=True, text=True, timeout=600)
-    (folder / f"{name}_compile.log").write_text(build.stdout + build.stderr)
-    if build.returncode:
-        raise RuntimeError(f"iverilog failed on {name}:\n{build.stdout}{build.stderr}")
-    done = subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True, text=True, timeout=timeout,
-                          cwd=folder)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode or re.search(r"(?m)^(FATAL|ERROR)", done.stdout + done.stderr):
-        raise RuntimeError(f"vvp failed on {name}; see {folder / name}.log")
-    return done.stdout
 
 
 def parse_codes(text):
@@ -136,7 +117,8 @@ def children_cpu():
 
 
 def model_codes(folder, parameters):
-    text = icarus([MODEL, ROOT / "model" / "codes_tb.sv"], folder, "codes", [f"+dl_vco_params={parameters}"])
+    image = icarus.compile_image(folder, "codes", [MODEL, ROOT / "model" / "codes_tb.sv"])
+    text = icarus.run_image(folder, image, "codes.log", [f"+dl_vco_params={parameters}"])
     return parse_codes(text)
 
 
@@ -157,8 +139,9 @@ def main():
     (folder / "targets.txt").write_text("".join(f"{target:.9e}\n" for target in chosen))
 
     before = children_cpu()
-    text = icarus([MODEL, args.design, ROOT / "model" / "calibration_tb.sv"], folder, "calibration",
-                  [f"+dl_vco_params={parameters}", f"+targets={folder / 'targets.txt'}"])
+    image = icarus.compile_image(folder, "calibration", [MODEL, args.design, ROOT / "model" / "calibration_tb.sv"])
+    text = icarus.run_image(folder, image, "calibration.log",
+                            [f"+dl_vco_params={parameters}", f"+targets={folder / 'targets.txt'}"], timeout=3600)
     icarus_cpu = children_cpu() - before
     error, target = worst_error(parse_results(text, len(chosen)))
     print(f"targets = {len(chosen)}")

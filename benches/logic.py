@@ -2,11 +2,12 @@
 
 import os
 import re
-import shutil
 import subprocess
 import sys
 import tempfile
 from pathlib import Path
+
+from icarus import compile_image, run_image
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "rtl" / "dl_cal.sv"
@@ -47,44 +48,12 @@ MODEL_RUNS = {
 }
 
 
-def check_tools():
-    for tool in ("iverilog", "vvp"):
-        if not shutil.which(tool):
-            raise RuntimeError(f"{tool} not found")
-
-
-def compile_image(folder, name, sources):
-    for source in sources:
-        if not Path(source).is_file():
-            raise RuntimeError(f"{source} not found")
-    image = (folder / f"{name}.vvp").resolve()
-    build = subprocess.run(
-        ["iverilog", "-g2012", "-o", str(image)] + [str(source) for source in sources],
-        capture_output=True, text=True, timeout=300,
-    )
-    (folder / f"{name}_compile.log").write_text(build.stdout + build.stderr)
-    if build.returncode:
-        raise RuntimeError(f"iverilog failed on {name}:\n" + build.stdout + build.stderr)
-    return image
-
-
-def run_image(folder, image, log_name, arguments=()):
-    run = subprocess.run(["vvp", "-n", str(image)] + list(arguments),
-                         capture_output=True, text=True, timeout=900, cwd=folder)
-    (folder / log_name).write_text(run.stdout + run.stderr)
-    if run.returncode:
-        raise RuntimeError(f"vvp failed in {log_name}:\n" + run.stdout + run.stderr)
-    return run.stdout
-
-
 def simulate(folder, design=DESIGN):
-    check_tools()
     image = compile_image(folder, "dl_cal_reset", [design, RESET_TB])
     return run_image(folder, image, "reset.log")
 
 
 def simulate_model(folder, design=DESIGN, model=MODEL, params=PARAMS, runs=None):
-    check_tools()
     if not Path(params).is_file():
         raise RuntimeError(f"{params} not found")
     image = compile_image(folder, "dl_cal_model", [design, model, MODEL_TB])

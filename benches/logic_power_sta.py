@@ -20,6 +20,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import icarus
+
 ROOT = Path(__file__).resolve().parent.parent
 COUNT_DUE = 16
 RELEASE_PS = 5100
@@ -204,14 +206,6 @@ def check_span(vcd_text, done_ns, report):
     return last - first
 
 
-def tool(command, folder, log):
-    done = subprocess.run(command, capture_output=True, text=True, cwd=folder)
-    (folder / log).write_text(done.stdout + done.stderr)
-    if done.returncode:
-        raise ValueError(f"{command[0]} failed; see {folder / log}")
-    return done.stdout + done.stderr
-
-
 def logic_power(netlist, folder):
     """The logic's average power in mW over reset release to done, and the span in seconds."""
     folder = Path(folder)
@@ -222,10 +216,9 @@ def logic_power(netlist, folder):
         if not path.is_file():
             raise ValueError(f"missing {path}")
 
-    image = folder / "logic_activity.vvp"
-    tool(["iverilog", "-g2012", "-o", str(image), str(ROOT / "benches" / "logic_activity_tb.sv"), str(netlist),
-          *map(str, models)], folder, "logic_compile.log")
-    done_ns = count_read(tool(["vvp", "-n", str(image), "+vcd=logic_activity.vcd"], folder, "logic_activity.log"))
+    image = icarus.compile_image(folder, "logic_activity",
+                                 [ROOT / "benches" / "logic_activity_tb.sv", netlist, *models])
+    done_ns = count_read(icarus.run_image(folder, image, "logic_activity.log", ["+vcd=logic_activity.vcd"]))
 
     liberty, dropped = drop_default_power((cells / "lib" / LIBERTY_NAME).read_text())
     if dropped == 0:

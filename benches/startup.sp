@@ -27,6 +27,10 @@ rktc ktc 0 1meg
 bct ct 0 v={ctank*1e12}
 rct ct 0 1meg
 
+* largest step 4 ps in the high band and 6 ps in the low band, each 40 points or more a period of the band's
+* fastest code; the checks against 4 ps in both bands are in doc/run_cost.rst
+.csparam tmax={band > 0.5 ? 4e-12 : 6e-12}
+
 .control
 save xvco.tank_p xvco.tank_n xvco.xbuf.gate_p xvco.xbuf.gate_n xvco.xbandsw.a xvco.xbandsw.b ktc ct @bkick[i]
 save xvco.xcore.tail xvco.xbandsw.gate
@@ -34,7 +38,7 @@ save xvco.xtune.g0 xvco.xtune.a0 xvco.xtune.b0 xvco.xtune.g1 xvco.xtune.a1 xvco.
 save xvco.xtune.g2 xvco.xtune.a2 xvco.xtune.b2 xvco.xtune.g3 xvco.xtune.a3 xvco.xtune.b3
 save xvco.xtune.g4 xvco.xtune.a4 xvco.xtune.b4 xvco.xtune.g5 xvco.xtune.a5 xvco.xtune.b5
 save xvco.xtune.g6 xvco.xtune.a6 xvco.xtune.b6 xvco.xtune.g7 xvco.xtune.a7 xvco.xtune.b7
-tran 4p 80n
+tran $&tmax 80n
 rusage time totiter tranpoints rejected
 let vtank=v(xvco.tank_p)-v(xvco.tank_n)
 let vin=v(xvco.xbuf.gate_p)-v(xvco.xbuf.gate_n)

@@ -286,6 +286,125 @@ committed logic in build/logic) took 71 CPU-seconds in all and gave 0.05204 mW f
 total. The transistor deck is kept outside CI as ``make logic-power``, which prints both logic figures for the
 netlist in build/logic.
 
+Second cut: the model's div, the low band's start-up step
+---------------------------------------------------------
+
+The CI run of 73bd55f took 182 CPU-minutes where the run of 83a0ff1 took 141 on the same benches, so the
+machine's own speed moves CPU time by about 30% and a run near the plan's 180 CPU-minutes can miss it. Three
+levers were measured on 23 December 2026, in scratch copies of the run folders that ``signoff sim`` wrote.
+
+**The model's div in Icarus.** A calibration run spent about half its CPU in Icarus. Profiled with valgrind's
+callgrind (instructions counted, not seconds), 672 us of the model alone in the high band (about the length of
+one search) took 2.63 G instructions and dl_cal alone 1.48 G. Most of the model's share was the four reads of
+``$realtime`` at every div edge, each a VPI call. The edge loop now waits a fixed half period between changes of
+rate and reads the time only when the rate changes, where it carries the share of the half period still to run
+over to the new rate; the model's time precision went from 1 ps to 1 fs, so the rounding of the wait stays
+below 1e-6 of a period. The same 672 us then took 0.93 G instructions. Over every code of both bands at the
+committed tt parameters (model/codes_tb.sv), the largest difference between div's rate and the model's frequency
+over 64 went from 1.7e-5 (the 1 ps rounding of the measured edges) to 8.8e-8. On 20 targets in each band
+(every second one of the first and last 40 targets of a tt calibration run) the old and new models chose the same
+band and code for every target, in about 2.3 s against 4.1 s (low band) and 2.9 s against 7.6 s (high band). A
+calibration run at tt through ``signoff sim`` then gave the same error as the CI run of 83a0ff1 (0.1386%, and
+0.1449% worst over the 8 mismatch samples), with 40 to 48 CPU-seconds in Icarus against 90 to 117 before.
+
+**The start-up bench's step in the low band.** A start-up run takes a point every 4 ps for 80 ns. The low band's
+fastest period is 357 ps, so 6 ps there still gives 59 points a period; the high band keeps 4 ps (42 points a
+period of 5.9 GHz). The deck sets the step from the band. The swing row's margin is 74 mV at its worst
+condition (slow_cold, low band, code 255), so a tenth is 7.4 mV; the start-up row's margin is 23.6 ns, so a
+tenth is 2.4 ns.
+
+.. list-table:: Start-up, 6 ps against 4 ps (schematic of the blocks not drawn, dl_core and dl_bandsw extracted)
+   :header-rows: 1
+
+   * - Run
+     - Step
+     - CPU
+     - Start-up
+     - Swing
+   * - slow_cold, low band, code 255
+     - 4 ps
+     - 60 s
+     - 21.31 ns
+     - 473.9 mVpp
+   * - slow_cold, low band, code 255
+     - 6 ps
+     - 44 s
+     - 21.33 ns
+     - 472.9 mVpp
+   * - fast_hot, low band, code 255
+     - 4 ps
+     - 73 s
+     - 26.38 ns
+     - 499.6 mVpp
+   * - fast_hot, low band, code 255
+     - 6 ps
+     - 45 s
+     - 26.42 ns
+     - 498.0 mVpp
+   * - slow_cold, high band, code 127
+     - 4 ps
+     - 80 s
+     - 11.58 ns
+     - 563.9 mVpp
+   * - slow_cold, high band, code 127
+     - 6 ps
+     - 56 s
+     - 11.86 ns
+     - 556.6 mVpp
+   * - fast_hot, high band, code 127
+     - 4 ps
+     - 68 s
+     - 13.77 ns
+     - 577.1 mVpp
+   * - fast_hot, high band, code 127
+     - 6 ps
+     - 63 s
+     - 14.27 ns
+     - 569.4 mVpp
+
+In the low band the figures moved by at most 1.6 mV and 0.04 ns. In the high band the swing moved by 7.3 and
+7.7 mV, at or above the row's tenth, and the run at fast_hot saved little, so the high band stays at 4 ps. Some of
+these runs shared the machine with other runs, so their CPU figures carry some load.
+
+**The whole-circuit bench, tried and not changed.** One high-band run at tt (code 0, ``trap``, reltol 1e-4,
+xtrtol 20, as committed) took 515 s: 99,877 time points, 27,421 rejected, 336,467 iterations. Its first 1.22 us,
+the band wait with the oscillator off, took 40 s and 12,982 points; the rest is the oscillation, at about 27
+accepted points a tank cycle. The same run with other settings, up to four runs sharing the machine:
+
+.. list-table:: Whole circuit, high band, code 0, tt (count margin 1 count, so a tenth is 0.1)
+   :header-rows: 1
+
+   * - Setting
+     - CPU
+     - Tank frequency
+     - Count error
+   * - trap, reltol 1e-4, xtrtol 20 (kept)
+     - 515 s
+     - 5.8699 GHz
+     - 0.344
+   * - trap, reltol 1e-4, xtrtol 30
+     - 463 s
+     - 5.8560 GHz
+     - 0.300
+   * - trap, reltol 1e-4, xtrtol 40
+     - 378 s
+     - 5.8277 GHz
+     - 0.212
+   * - trap, reltol 5e-4, xtrtol 20
+     - 209 s
+     - 5.6793 GHz
+     - 0.748
+   * - trap, reltol 1e-3, xtrtol 20
+     - 147 s
+     - 5.3543 GHz
+     - 0.268
+
+A looser reltol moves the frequency by 3 to 9%, and xtrtol 40 moves the count error by 0.13. xtrtol 30 stays
+within the tenth but saves about a tenth of the run; it was not taken, so that the deck does not drift one
+allowed step at a time from the configuration's setting. A smaller largest step would cut the rejected points
+in the oscillation but adds a point every few picoseconds to the 1.2 us band wait as well, since a deck has one
+largest step for its whole run.
+
 CI runs
 -------
 

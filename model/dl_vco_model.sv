@@ -1,4 +1,4 @@
-`timescale 1ns/1ps
+`timescale 1ns/1fs
 
 module dl_vco_model (
   input  logic       vco_en,
@@ -246,35 +246,41 @@ module dl_vco_model (
   end
 
   // div: one edge every 32 periods, phase kept across changes of rate
+  // Between changes of rate the loop waits a fixed half period and reads no simulation time, which keeps the
+  // per-edge work small; the femtosecond precision keeps the rounding of that wait below 1e-6 of a period.
 
   real     edge_rate = 0.0;
-  real     edge_phase = 0.0;
-  realtime phase_at = 0.0;
+  real     half_ns = 0.0;
+  realtime edge_due = 0.0;
+  realtime wait_ns = 0.0;
   event    retime;
 
   task automatic set_rate(input real rate);
+    realtime now;
     if (rate == edge_rate) return;
-    edge_phase += ($realtime - phase_at) * 1.0e-9 * edge_rate;
-    phase_at = $realtime;
+    now = $realtime;
+    // the share of the half period still to run carries over to the new rate
+    if (rate == 0.0) wait_ns = 0.0;
+    else if (edge_rate == 0.0) wait_ns = 1.0e9 / rate;
+    else wait_ns = (edge_due - now) / half_ns * 1.0e9 / rate;
     edge_rate = rate;
-    if (rate == 0.0) edge_phase = 0.0;
+    half_ns = rate == 0.0 ? 0.0 : 1.0e9 / rate;
+    edge_due = now + wait_ns;
     ->retime;
   endtask
 
-  // a change of rate restarts the loop, which then waits out the rest of the half period at the new rate
+  // a change of rate restarts the loop
   always @(retime) disable edges;
 
   initial div = 1'b0;
 
   always begin : edges
-    realtime due;
     if (edge_rate > 0.0) begin
-      due = phase_at + (1.0 - edge_phase) / edge_rate * 1.0e9;
-      #(due > $realtime ? due - $realtime : 0.0);
-      div = ~div;
-      // the time step rounds each edge, so the next half period starts from the exact due time
-      edge_phase = ($realtime - due) * 1.0e-9 * edge_rate;
-      phase_at = $realtime;
+      #(wait_ns) div = ~div;
+      forever begin
+        edge_due += half_ns;
+        #(half_ns) div = ~div;
+      end
     end else begin
       @(retime);
     end

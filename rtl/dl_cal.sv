@@ -22,7 +22,7 @@ module dl_cal (
   localparam int CODE_SETTLE_CYCLES = 8;
   localparam int TIMEOUT_EXTRA = 16;
 
-  typedef enum logic [2:0] {IDLE, BAND_WAIT, SETTLE, CODE_WAIT, WINDOW, CLOSE, DECIDE, FINISH} state_t;
+  typedef enum logic [2:0] {IDLE, BAND_WAIT, SETTLE, WINDOW, CLOSE, DECIDE, FINISH} state_t;
   typedef enum logic [2:0] {FIRST, FASTEST, SLOWEST, APPROXIMATE, LOWER, UPPER} step_t;
 
   state_t      state;
@@ -154,26 +154,19 @@ module dl_cal (
           end
         end
 
+        // The settling wait after a code change is CODE_SETTLE_CYCLES long;
+        // after enable it is SETTLE_CYCLES, so timer starts past the cycles
+        // that the shorter wait leaves out.
         BAND_WAIT: begin
           timer <= timer + 12'd1;
           if (timer == BAND_WAIT_CYCLES) begin
             vco_en <= 1'b1;
-            timer  <= 12'd0;
+            timer  <= 12'(CODE_SETTLE_CYCLES - SETTLE_CYCLES);
             state  <= SETTLE;
           end
         end
 
         SETTLE: begin
-          timer <= timer + 12'd1;
-          if (timer == SETTLE_CYCLES - 1) begin
-            timer    <= 12'd0;
-            open     <= 1'b1;
-            reopened <= 1'b0;
-            state    <= WINDOW;
-          end
-        end
-
-        CODE_WAIT: begin
           timer <= timer + 12'd1;
           if (timer == CODE_SETTLE_CYCLES - 1) begin
             timer    <= 12'd0;
@@ -217,7 +210,7 @@ module dl_cal (
 
         DECIDE: begin
           timer <= 12'd0;
-          state <= CODE_WAIT;
+          state <= SETTLE;
           case (step)
             // band from the target, then the band's two end codes
             FIRST: begin

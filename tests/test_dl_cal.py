@@ -1,9 +1,9 @@
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+import icarus
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "rtl" / "dl_cal.sv"
@@ -11,20 +11,8 @@ CASES = ROOT / "tests" / "cases"
 
 
 def run_bench(tmp_path, bench):
-    for tool in ("iverilog", "vvp"):
-        assert shutil.which(tool), f"{tool} not found"
-    image = tmp_path / f"{bench}.vvp"
-    build = subprocess.run(
-        ["iverilog", "-g2012", "-o", str(image), str(DESIGN), str(CASES / f"{bench}_tb.sv")],
-        capture_output=True, text=True, timeout=120,
-    )
-    assert build.returncode == 0, build.stdout + build.stderr
-    run = subprocess.run(
-        ["vvp", "-n", str(image)],
-        capture_output=True, text=True, timeout=300, cwd=tmp_path,
-    )
-    assert run.returncode == 0, run.stdout + run.stderr
-    return run.stdout
+    image = icarus.compile_image(tmp_path, bench, [DESIGN, CASES / f"{bench}_tb.sv"])
+    return icarus.run_image(tmp_path, image, f"{bench}.log", timeout=300)
 
 
 def assert_passed(output, bench):
