@@ -228,12 +228,12 @@ since it has one effective amplitude a band and leaves out the shift from harmon
 Logic implementation
 --------------------
 
-dl_cal is synthesised by Yosys onto the kit's cells for the whole-circuit and power benches (988 cells, 13,758 um2),
+dl_cal is synthesised by Yosys onto the kit's cells for the whole-circuit and power benches (960 cells, 13,368 um2),
 and placed and routed by the kit's stock OpenROAD flow (flow/run_flow.sh, flow/orfs/) with clk_ref at 25 ns and
 div at 10 ns as asynchronous clocks, at the slow and fast corners with a 5% derate. In the CI run of commit
-83a0ff1 the routed block had no violation, 7.01 ns of setup slack and 0.12 ns of hold slack, 19,412 um2 of
-cells on a die of 63,809 um2 (core utilisation 40%), and 1.15 mW at the fast corner with OpenSTA's default activity.
-The logic's power over reset release and one count, from its real activity, is 0.098 mW (power bench, tt).
+ccf9ce1 the routed block had no violation, 7.12 ns of setup slack and 0.11 ns of hold slack, 18,547 um2 of
+cells on a die of 59,636 um2, and 0.82 mW at the fast corner with OpenSTA's default activity.
+The logic's power over reset release and one count, from its real activity, is 0.097 mW (power bench, tt, same run).
 The latches that hold band_in and code_in during reset are enabled by rst_n, not a clock, so their 9 data
 inputs are left unconstrained by the flow's timing.
 

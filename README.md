@@ -32,7 +32,7 @@ that search over every target at every corner.
 
 ## Results
 
-The figures below come from `.ci/run` in a fresh clone of commit 83a0ff1 on 2026-12-23, which ended in
+The figures below come from `.ci/run` in a fresh clone of commit ccf9ce1 on 2026-12-23, which ended in
 `SIGNOFF PASS` for dawnlock, dl_core and dl_bandsw. dl_core and dl_bandsw are drawn, and every transistor row
 simulates their extracted netlists; the other blocks are schematics with estimated wire loads. The worst corner
 is given. The datasheet (`doc/datasheet.rst`) has every row at each corner.
@@ -40,7 +40,7 @@ is given. The datasheet (`doc/datasheet.rst`) has every row at each corner.
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
 | start-up, enable to 90% of the swing | 50 ns at most | 26.4 ns | fast_hot, low band, code 255 | transistors, bench `startup` |
-| swing at the buffer input | 400 mVpp at least at slow_cold | 474 mVpp | slow_cold, low band, code 255 | transistors, bench `startup` |
+| swing at the buffer input | 400 mVpp at least at slow_cold | 473 mVpp | slow_cold, low band, code 255 | transistors, bench `startup` |
 | low band, code 0 | 2.60 GHz at least | 2.791 GHz | slow_cold | transistors, bench `tuning` |
 | low band, code 255 | 2.30 GHz at most | 2.054 GHz | fast_hot | transistors, bench `tuning` |
 | high band, code 0 | 5.45 GHz at least | 5.869 GHz | slow_cold | transistors, bench `tuning` |
@@ -52,7 +52,7 @@ is given. The datasheet (`doc/datasheet.rst`) has every row at each corner.
 | count against the simulated frequency | 1 count at most | 0.67 count | tt, high band, code 0, mismatch sample 2 | transistors, bench `whole` |
 | logic bench failures | 0 | 0 | | RTL and model in Icarus, bench `logic` |
 | outputs unknown after reset | 0 | 0 | | RTL in Icarus, bench `logic` |
-| routing violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 7.01 ns, 0.12 ns | slow and fast corners, 5% derate | stock OpenROAD flow, bench `flow` |
+| routing violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 7.12 ns, 0.11 ns | slow and fast corners, 5% derate | stock OpenROAD flow, bench `flow` |
 | vtune at 0, rise from mid-control | 0.5% at least | 0.545% | slow_cold, low band | transistors, bench `vtune` |
 | vtune at vdd, fall from mid-control | 0.5% at least | 0.546% | fast_hot, low band | transistors, bench `vtune` |
 | phase noise at 1 MHz, estimate (stretch) | -105 dBc/Hz | -121.1 dBc/Hz | tt, 2.46 GHz | estimate from .noise and tank Q |
@@ -77,7 +77,7 @@ On a fresh machine, from the repository's root:
 
 | command | what it does |
 |---|---|
-| `make whole` | builds the logic and the drawn core, and runs the whole circuit at the typical corner in both bands side by side (about 3 to 6 CPU-minutes each); prints each band's tank frequency, swing at the buffer input and count |
+| `make whole` | builds the logic and the drawn core, and runs the whole circuit at the typical corner in both bands side by side (low band about 3 CPU-minutes, high band 6 to 9); prints each band's tank frequency, swing at the buffer input and count |
 | `make test` | builds the logic and the drawn core, and runs the tests |
 | `make layout` | draws dl_core and dl_bandsw with Magic into `build/layout/`, and merges the core's extracted fingers for simulation |
 | `make logic-flow` | places and routes the logic with the stock OpenROAD flow and prints its violations, slack, area and power (about 5 CPU-minutes) |
