@@ -189,7 +189,7 @@ Curves
 .. figure:: plots/startup.png
 
    Differential swing at the buffer input after vco_en at the slowest end codes, tt and slow_cold, from the
-   start-up bench rerun with its waveforms written (transistors, extracted dl_core and dl_bandsw). t90 is 24.7
+   start-up bench rerun with its waveforms written (transistors, extracted dl_core and dl_bandsw). t90 is 24.8
    and 12.9 ns at tt, 21.3 and 11.6 ns at slow_cold, in the low and high band.
 
 .. figure:: plots/frequency_vs_vtune.png

@@ -682,3 +682,108 @@ whole-circuit runs took 522 to 563 CPU-seconds against 357 to 406 s in the run o
 9.8 minutes. Nothing in the benches changed between the two runs, so the machine's own speed moved CPU time by
 about 30%. This run is over the plan's 180 CPU-minutes and 30 minutes. The largest levers left are the high
 band's whole-circuit runs (about 40% of the total) and the calibration bench's Icarus time.
+
+``.ci/run`` in a fresh clone of commit ccf9ce1 (the model's div loop, the low band's start-up step, dl_cal's two
+settling waits in one state), with ../shared beside it and HOME empty, on 8 cores with no other work on the
+machine, passed with SIGNOFF PASS for dawnlock, dl_core and dl_bandsw. It took 24.6 minutes of wall time and 144
+CPU-minutes (8,546 s user, 70 s system), within the plan's 180 CPU-minutes and 30 minutes; on 2 cores the same
+CPU time would take about 72 minutes. By ngspice's own count the high band's whole-circuit runs took 411 to 477
+CPU-seconds and the low band's 176 to 180, against 357 to 406 and 145 to 148 in the run of 83a0ff1 on the same
+deck, so the machine ran ngspice about 15% slower than then. A calibration run took 115 to 127 CPU-seconds,
+65 to 83 in the block runs and 37 to 58 in Icarus; in the run of 83a0ff1 the calibration bench took 28.1 minutes
+in all, here 22.3, and its fault 9.4 against 13.2. The longest run took 8.0 minutes, a high-band whole-circuit
+run, under a third of signoff's 30-minute limit for one run.
+
+.. list-table:: CI of ccf9ce1
+   :header-rows: 1
+
+   * - Configuration
+     - Bench
+     - Runs
+     - Longest run, minutes
+     - Minutes in all
+   * - dawnlock
+     - whole
+     - 9
+     - 8.0
+     - 54.5
+   * - dawnlock
+     - calibration (3 corners, 8 samples at tt)
+     - 11
+     - 2.1
+     - 22.3
+   * - dawnlock
+     - startup
+     - 12
+     - 2.4
+     - 15.1
+   * - dawnlock
+     - agreement
+     - 3
+     - 3.2
+     - 9.5
+   * - dawnlock
+     - vtune
+     - 6
+     - 1.7
+     - 7.6
+   * - dawnlock
+     - tuning
+     - 3
+     - 2.1
+     - 5.8
+   * - dawnlock
+     - flow
+     - 1
+     - 5.3
+     - 5.3
+   * - dawnlock
+     - power
+     - 2
+     - 1.2
+     - 1.6
+   * - dawnlock
+     - pnoise
+     - 1
+     - 0.9
+     - 0.9
+   * - dawnlock
+     - logic
+     - 1
+     - 0.1
+     - 0.1
+   * - dawnlock, fault bank_bits_swap
+     - calibration at 3 corners, and the fault's own build
+     - 3 + 2
+     - 3.8
+     - 9.4
+   * - dawnlock, fault tail_ratio_half
+     - startup at slow_cold, and make layout
+     - 4 + 3
+     - 2.1
+     - 5.8
+   * - dawnlock, fault window_short
+     - logic
+     - 1 + 2
+     - 0.1
+     - 0.2
+   * - dl_core
+     - startup, drc, fault
+     - 10
+     - 1.8
+     - 5.1
+   * - dl_bandsw
+     - tuning, drc
+     - 6
+     - 2.1
+     - 6.1
+   * - all
+     -
+     - 101
+     - 8.0
+     - 149.2
+
+``make whole`` in a fresh clone of commit b49bb8a (the same design as ccf9ce1), with HOME empty, built the logic
+and the drawn core and ran both bands at tt side by side in 7.3 minutes of wall time and 9.9 CPU-minutes in all.
+It printed 1.9862 GHz, 489.5 mVpp and count 6 (count error 0.21) in the low band, and 5.8699 GHz, 1178.4 mVpp and
+count 18 (count error 0.34) in the high band.
