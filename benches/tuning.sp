@@ -4,18 +4,10 @@ dawnlock end-code frequencies, varactor at mid-control
 .include ../spice/dl_vco.spice
 .include dl_vco_sources.inc
 
-* supply, bias and controls, enable through its driver
+* supply, bias and controls at the end code; enable, loads and a large kick, since only the settled frequency is
+* measured here
 xsources vdd ibias vtune band c0 c1 c2 c3 c4 c5 c6 c7 dl_vco_sources band={band} code={end*(255-128*band)}
-ven en_src 0 pwl(0 0 1n 0 1.05n {vdd})
-ren en_src en 100
-
-xvco vdd 0 ibias vtune en band c0 c1 c2 c3 c4 c5 c6 c7 lo_p lo_n div dl_vco
-clo_p lo_p 0 150f
-clo_n lo_n 0 150f
-cdiv div 0 5f
-
-* a large kick, since only the settled frequency is measured here
-ikick xvco.tank_n xvco.tank_p pwl(0 0 1.05n 0 1.1n 2m 1.15n 0)
+.include dl_vco_kicked.inc
 
 .control
 save xvco.tank_p xvco.tank_n

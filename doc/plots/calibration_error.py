@@ -3,17 +3,15 @@
 import matplotlib
 
 matplotlib.use("Agg")
-import matplotlib.pyplot as plt
 
-from plot_data import output, read
+from plot_data import band_panels, read, save
 
 
 def main():
     rows = read("calibration_error", ("target_hz", "error_pct"))
     if any(not (2.0e9 <= row["target_hz"] <= 3.0e9 or 4.5e9 <= row["target_hz"] <= 6.0e9) for row in rows):
         raise ValueError("calibration_error.csv holds a target outside both bands")
-    figure, axes = plt.subplots(1, 2, figsize=(6, 3.4), dpi=100, sharey=True,
-                                gridspec_kw={"width_ratios": (0.30, 0.45)})
+    figure, axes, title = band_panels(sharey=True, gridspec_kw={"width_ratios": (0.30, 0.45)})
     # panels by target range, so a search that ends in the wrong band shows as a large error
     for axis, band, (low, high) in zip(axes, (0, 1), ((2.0e9, 3.0e9), (4.5e9, 6.0e9))):
         picked = sorted((row["target_hz"], row["error_pct"]) for row in rows if low <= row["target_hz"] <= high)
@@ -22,12 +20,11 @@ def main():
         axis.plot([target / 1e9 for target, _ in picked], [error for _, error in picked], marker=".",
                   markersize=4, linestyle="none")
         axis.axhline(0, color="0.5", linewidth=0.6)
-        axis.set_title(f"{'low' if band == 0 else 'high'} band", fontsize=9)
+        title(axis, band)
         axis.set_xlabel("target (GHz)")
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("error after calibration (%)")
-    figure.tight_layout()
-    figure.savefig(output(__file__))
+    save(figure, __file__)
 
 
 if __name__ == "__main__":

@@ -17,6 +17,9 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import calibration as calibration_bench  # noqa: E402
+
 DATA = ROOT / "doc" / "plots" / "data"
 RUNS = ROOT / "build" / "plots"
 CONFIG = "signoff/dawnlock.toml"
@@ -131,39 +134,6 @@ def provenance(subcommand, records, source):
 
 # frequency against code on the model, parameters from block runs at each corner
 
-def icarus_codes(parameters, folder):
-    for tool in ("iverilog", "vvp"):
-        if not shutil.which(tool):
-            raise RunError(f"{tool} not found")
-    folder.mkdir(parents=True, exist_ok=True)
-    image = folder / "codes.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "model" / "dl_vco_model.sv"),
-                            str(ROOT / "model" / "codes_tb.sv")], capture_output=True, text=True, timeout=600)
-    if build.returncode:
-        raise RunError(f"iverilog failed:\n{build.stdout}{build.stderr}")
-    done = subprocess.run(["vvp", "-n", str(image), f"+dl_vco_params={parameters}"], capture_output=True,
-                          text=True, timeout=SIM_TIMEOUT, cwd=folder)
-    (folder / "codes.log").write_text(done.stdout + done.stderr)
-    if done.returncode or re.search(r"(?m)^(FATAL|ERROR)", done.stdout + done.stderr):
-        raise RunError(f"vvp failed; see {(folder / 'codes.log').relative_to(ROOT)}")
-    frequencies = {}
-    for line in done.stdout.splitlines():
-        if not line.startswith("code "):
-            continue
-        match = re.fullmatch(r"code ([01]) (\d+) (\S+) (\S+)", line.strip())
-        if not match:
-            raise RunError(f"garbled line from codes_tb: {line!r}")
-        frequency = float(match[3])
-        if not frequency > 0:
-            raise RunError(f"codes_tb gave no frequency at band {match[1]} code {match[2]}")
-        frequencies[(int(match[1]), int(match[2]))] = frequency
-    for band, top in TOPS.items():
-        missing = [code for code in range(top + 1) if (band, code) not in frequencies]
-        if missing:
-            raise RunError(f"codes_tb gave no line for band {band} codes {missing[:8]}")
-    return frequencies
-
-
 def codes(rerun):
     records, rows = [], []
     for corner in CORNERS:
@@ -172,8 +142,11 @@ def codes(rerun):
         parameters = RUNS / name / "spec" / "model_params" / corner / "dl_vco_params.txt"
         if not parameters.is_file():
             raise RunError(f"{parameters.relative_to(ROOT)} is missing")
-        frequencies = icarus_codes(parameters, RUNS / f"codes_{corner}")
-        rows += [(corner, band, code, f"{frequency:.6e}") for (band, code), frequency in sorted(frequencies.items())]
+        folder = RUNS / f"codes_{corner}"
+        folder.mkdir(parents=True, exist_ok=True)
+        frequencies = calibration_bench.model_codes(folder, parameters)
+        rows += [(corner, band, code, f"{frequency:.6e}")
+                 for band, by_code in sorted(frequencies.items()) for code, frequency in enumerate(by_code)]
     netlist = records[0]["netlists"]
     source = (f"real-number model (model/dl_vco_model.sv, model/codes_tb.sv) with parameters from block runs "
               f"(benches/model_params.py) on {netlist}")
@@ -304,22 +277,8 @@ def calibration(rerun):
             raise RunError(f"{(folder / needed).relative_to(ROOT)} is missing")
     targets = [float(line) for line in (folder / "targets.txt").read_text().split()]
     text = (folder / "calibration.log").read_text()
-    if re.search(r"(?m)^timeout ", text):
-        raise RunError(f"the search timed out on a target; see {folder.relative_to(ROOT)}/calibration.log")
-    rows = []
-    for line in text.splitlines():
-        if not line.startswith("result "):
-            continue
-        fields = line.split()
-        if len(fields) != 7:
-            raise RunError(f"garbled result line: {line!r}")
-        target, band, code, frequency, stall = float(fields[1]), int(fields[2]), int(fields[3]), float(fields[4]), \
-            int(fields[5])
-        if stall or not frequency > 0:
-            raise RunError(f"target {target:.6g} Hz: stall {stall}, model frequency {frequency:.6g} Hz")
-        rows.append((f"{target:.6e}", band, code, f"{frequency:.6e}", f"{(frequency - target) / target * 100:.4f}"))
-    if len(rows) != len(targets):
-        raise RunError(f"{len(rows)} results for {len(targets)} targets")
+    rows = [(f"{target:.6e}", band, code, f"{frequency:.6e}", f"{(frequency - target) / target * 100:.4f}")
+            for target, band, code, frequency in calibration_bench.parse_results(text, len(targets))]
     source = (f"dl_cal (rtl/dl_cal.sv) searching on the real-number model, parameters from block runs on "
               f"{record['netlists']}")
     write_csv("calibration_error", provenance("calibration", [record], source),
@@ -335,7 +294,7 @@ def main():
     try:
         for step in steps if args.step == "all" else [args.step]:
             steps[step](not args.no_run)
-    except (RunError, OSError, subprocess.TimeoutExpired) as error:
+    except (RunError, RuntimeError, ValueError, OSError, subprocess.TimeoutExpired) as error:
         sys.exit(f"datasheet_data.py: {error}")
     return 0
 

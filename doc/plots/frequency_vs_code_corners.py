@@ -5,7 +5,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from plot_data import output, read
+from plot_data import read, save
 
 CORNERS = {"tt": "tab:blue", "slow_cold": "tab:orange", "fast_hot": "tab:red"}
 
@@ -29,8 +29,7 @@ def main():
                    fontsize=8)
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(output(__file__))
+    save(figure, __file__)
 
 
 if __name__ == "__main__":

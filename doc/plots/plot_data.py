@@ -32,5 +32,23 @@ def read(name, columns):
     return rows
 
 
-def output(script):
-    return Path(script).resolve().with_suffix(".png")
+BAND_NAMES = ("low", "high")
+
+
+def band_panels(**options):
+    """A figure of two panels side by side, low band then high band, each titled by its band and an optional
+    detail; returns the figure, its axes and the title function."""
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(1, 2, figsize=(6, 3.4), dpi=100, **options)
+
+    def title(axis, band, detail=""):
+        axis.set_title(f"{BAND_NAMES[band]} band{', ' + detail if detail else ''}", fontsize=9)
+
+    return figure, axes, title
+
+
+def save(figure, script):
+    """Lays out the figure and writes it beside its script, as the script's name with .png."""
+    figure.tight_layout()
+    figure.savefig(Path(script).resolve().with_suffix(".png"))

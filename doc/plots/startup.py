@@ -3,9 +3,8 @@
 import matplotlib
 
 matplotlib.use("Agg")
-import matplotlib.pyplot as plt
 
-from plot_data import output, read
+from plot_data import band_panels, read, save
 
 CORNERS = {"tt": "tab:blue", "slow_cold": "tab:orange"}
 
@@ -13,7 +12,7 @@ CORNERS = {"tt": "tab:blue", "slow_cold": "tab:orange"}
 def main():
     rows = read("startup", ("band", "code", "time_ns", "vin_max_v", "vin_min_v"))
     figures = read("startup_figures", ("band", "code", "t90_ns"))
-    figure, axes = plt.subplots(1, 2, figsize=(6, 3.4), dpi=100, sharey=True)
+    figure, axes, title = band_panels(sharey=True)
     for axis, band in zip(axes, (0, 1)):
         code = None
         for corner, colour in CORNERS.items():
@@ -31,14 +30,13 @@ def main():
             axis.axvline(t90[0], color=colour, linestyle="--", linewidth=0.8)
         if code is None:
             raise ValueError(f"startup.csv has no rows for band {band}")
-        axis.set_title(f"{'low' if band == 0 else 'high'} band, code {code}", fontsize=9)
+        title(axis, band, f"code {code}")
         axis.set_xlabel("time after vco_en (ns)")
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("buffer input, differential (V)")
     axes[0].plot([], [], color="0.4", linestyle="--", linewidth=0.8, label="t90, tank at 90 % of final peak")
     axes[0].legend(fontsize=7, loc="lower right")
-    figure.tight_layout()
-    figure.savefig(output(__file__))
+    save(figure, __file__)
 
 
 if __name__ == "__main__":
