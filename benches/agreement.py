@@ -22,17 +22,22 @@ END_CODES = {"f_low_top_ghz": (0, 0), "f_low_bottom_ghz": (0, 255), "f_high_top_
 WRAPPER = """* end-code frequencies on transistors, from benches/tuning.sp
 .include {header}
 .include {netlist}
-.include {root}/spice/dl_vco.spice
-.include {root}/benches/dl_vco_sources.inc
 {body}
 .end
 """
 
 
-def tuning_body(text):
-    """The tuning deck without its title line, its own includes and its .end, which the wrapper provides."""
-    lines = text.splitlines()[1:]
-    body = [line for line in lines if not re.match(r"(?i)\s*\.(include|end)\b", line)]
+def tuning_body(text, folder=TUNING.parent):
+    """The tuning deck without its title line and its .end, which the wrapper provides, with each include pointing
+    at its file from the deck's own folder, so that the run folder reads the same files."""
+    body = []
+    for line in text.splitlines()[1:]:
+        if re.match(r"(?i)\s*\.end\b", line):
+            continue
+        include = re.match(r"(?i)\s*\.include\s+(\S+)\s*$", line)
+        if include:
+            line = f".include {(Path(folder) / include[1]).resolve()}"
+        body.append(line)
     if not any(line.strip().lower() == ".control" for line in body):
         raise ValueError("the tuning deck has no control block")
     return "\n".join(body)

@@ -14,10 +14,10 @@ f_high_bottom_ghz = 4.4785
 """
 
 
-def test_tuning_body_drops_title_includes_and_end():
+def test_tuning_body_drops_title_and_end_and_resolves_includes(tmp_path):
     deck = "title line\n.param band=0\n.include ../spice/dl_vco.spice\n.control\nrun\n.endc\n.end\n"
-    body = agreement.tuning_body(deck)
-    assert body == ".param band=0\n.control\nrun\n.endc"
+    body = agreement.tuning_body(deck, tmp_path / "benches")
+    assert body == f".param band=0\n.include {tmp_path / 'spice' / 'dl_vco.spice'}\n.control\nrun\n.endc"
 
 
 def test_tuning_body_needs_a_control_block():
@@ -25,9 +25,11 @@ def test_tuning_body_needs_a_control_block():
         agreement.tuning_body("title\n.param band=0\n.end\n")
 
 
-def test_tuning_body_of_the_tuning_deck():
+def test_tuning_body_of_the_tuning_deck_names_files_that_exist():
     body = agreement.tuning_body(agreement.TUNING.read_text())
-    assert "dl_vco_sources" in body and ".include" not in body.lower()
+    includes = [line.split()[1] for line in body.splitlines() if line.lower().startswith(".include")]
+    assert "dl_vco_sources" in body and includes
+    assert all(Path(path).is_absolute() and Path(path).is_file() for path in includes)
 
 
 def test_parse_transistors_by_band_and_code():
