@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all test signoff whole layout layout-png crossings mismatch logic-flow logic-power model-params datasheet-data datasheet-plots performance-table review-steps review-margin review-prescaler review-vtune clean
+.PHONY: all test signoff whole layout layout-png crossings mismatch settle pnoise logic-flow logic-power model-params datasheet-data datasheet-plots performance-table review-steps review-margin review-prescaler review-vtune clean
 
 all: logic layout
 
@@ -29,9 +29,12 @@ LAYOUT_CELLS := dl_core dl_bandsw
 
 layout: $(foreach cell,$(LAYOUT_CELLS),build/layout/$(cell).gds) build/extracted/dl_core_merged.spice
 
+# Magic ends a script that stops with an error with status 0, so its log is read as well
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
-	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@rm -f $@
+	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@if grep -q '^Error' build/layout/$*.log; then grep '^Error' build/layout/$*.log; rm -f $@; exit 1; fi
 	@test -s $@
 
 # Magic gives every finger of the core a device of its own, about 540 in all, so they are merged for simulation
@@ -51,6 +54,15 @@ crossings: all layout
 
 mismatch: all layout
 	$(SIGNOFF) sim benches/mismatch.toml prescaler bank_steps --corner tt --samples 30 --out build/mismatch
+
+# outside CI: one run a band at tt to 3 us, high band code 37 and low band code 112, about 40 CPU-minutes each
+settle: all layout
+	$(SIGNOFF) sim benches/settle.toml settle --corner tt --at band=0 --at code=112 --out build/settle/low
+	$(SIGNOFF) sim benches/settle.toml settle --corner tt --at band=1 --at code=37 --out build/settle/high
+
+# outside CI: the phase-noise estimate in both bands at every corner, about 9 CPU-minutes
+pnoise: all layout
+	$(SIGNOFF) sim benches/pnoise.toml pnoise pnoise_high --corner tt,slow_cold,fast_hot --out build/pnoise
 
 # the logic through the stock OpenROAD flow, as the flow bench runs it, about 5 CPU-minutes
 logic-flow:

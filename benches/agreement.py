@@ -1,9 +1,13 @@
-"""The model's frequency against the oscillator on transistors at the four end codes, varactor at mid-control.
+"""The model's frequency against the oscillator on transistors, varactor at mid-control: at the four end codes, and
+at the two codes of the model's largest step inside each band.
 
-The transistor runs are those of the tuning deck (benches/tuning.sp), run here as they stand through this run's
-models and cells. The model takes its parameters from block runs at the same corner (model_params.py).
+The transistor runs are those of the tuning deck (benches/tuning.sp), run here through this run's models and cells
+with its list of runs extended by the step codes. The model takes its parameters from block runs at the same corner
+(model_params.py). At tt without mismatch those parameters are also compared, value by value as text, with the logic
+bench's committed file.
 """
 
+import math
 import os
 import re
 import subprocess
@@ -16,10 +20,13 @@ import model_params
 
 ROOT = Path(__file__).resolve().parent.parent
 TUNING = ROOT / "benches" / "tuning.sp"
+COMMITTED = ROOT / "tests" / "cases" / "dl_vco_params_tt.txt"
 END_CODES = {"f_low_top_ghz": (0, 0), "f_low_bottom_ghz": (0, 255), "f_high_top_ghz": (1, 0),
              "f_high_bottom_ghz": (1, 127)}
+BAND_NAMES = {0: "low", 1: "high"}
+COMPOSE = {"run_band": "compose run_band values 0 0 1 1", "run_code": "compose run_code values 0 255 0 127"}
 
-WRAPPER = """* end-code frequencies on transistors, from benches/tuning.sp
+WRAPPER = """* frequencies on transistors at listed band and code runs, from benches/tuning.sp
 .include {header}
 .include {netlist}
 {body}
@@ -43,25 +50,52 @@ def tuning_body(text, folder=TUNING.parent):
     return "\n".join(body)
 
 
-def parse_transistors(text):
-    """Frequencies in Hz by (band, code) from the tuning deck's printout; each end code must be there once."""
-    found = {}
-    for name, key in END_CODES.items():
-        values = re.findall(rf"(?m)^{name} = (\S+)\s*$", text)
-        if len(values) != 1:
-            raise ValueError(f"expected one {name} from the transistor runs, found {len(values)}")
-        try:
-            value = float(values[0]) * 1e9
-        except ValueError:
-            raise ValueError(f"garbled {name}: {values[0]}") from None
-        if not value > 0:
-            raise ValueError(f"{name} is {values[0]}")
-        found[key] = value
-    return found
+def with_runs(body, runs):
+    """The deck's body with its two compose lines replaced by the bands and codes of runs, a list of (band, code).
+    Each line must be there exactly once, as the deck's interface gives it."""
+    for line in COMPOSE.values():
+        if sum(text.strip() == line for text in body.splitlines()) != 1:
+            raise ValueError(f"the tuning deck does not hold the line '{line}' exactly once")
+    lines = body.splitlines()
+    for name, line in COMPOSE.items():
+        values = " ".join(str(band if name == "run_band" else code) for band, code in runs)
+        lines = [text.replace(line, f"compose {name} values {values}") if text.strip() == line else text
+                 for text in lines]
+    return "\n".join(lines)
+
+
+def number(text, name):
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"garbled {name}: {text}") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{name} is {text}")
+    return value
+
+
+def parse_runs(text, runs):
+    """Frequencies in Hz and drift in percent by (band, code) from the deck's run{k}_ghz and run{k}_drift_pct lines;
+    each run must print each once."""
+    frequencies, drifts = {}, {}
+    for index, key in enumerate(runs):
+        for suffix, found in (("ghz", frequencies), ("drift_pct", drifts)):
+            name = f"run{index}_{suffix}"
+            values = re.findall(rf"(?m)^{name} = (\S+)\s*$", text)
+            if len(values) != 1:
+                raise ValueError(f"expected one {name} from the transistor runs, found {len(values)}")
+            found[key] = number(values[0], name)
+        if not frequencies[key] > 0:
+            raise ValueError(f"run{index} (band {key[0]}, code {key[1]}) gave {frequencies[key]} GHz")
+        frequencies[key] *= 1e9
+    printed = len(re.findall(r"(?m)^run\d+_ghz = ", text))
+    if printed != len(runs):
+        raise ValueError(f"{printed} runs printed for {len(runs)} listed")
+    return frequencies, drifts
 
 
 def worst_difference(model, transistors):
-    """Largest |f_model - f_transistors| / f_transistors in percent over the end codes, and its (band, code)."""
+    """Largest |f_model - f_transistors| / f_transistors in percent over the codes, and its (band, code)."""
     if set(model) != set(transistors):
         raise ValueError("the model and transistor runs cover different codes")
     worst = None
@@ -72,28 +106,118 @@ def worst_difference(model, transistors):
     return worst
 
 
+def largest_step_in_band(frequencies, low, high):
+    """The largest step between adjacent codes whose frequencies overlap low to high, in percent of the lower
+    frequency, and the lower code of the pair. The frequency must fall with code there."""
+    worst = None
+    for code in range(len(frequencies) - 1):
+        upper, lower = frequencies[code], frequencies[code + 1]
+        if upper <= low or lower >= high:
+            continue
+        if not lower < upper:
+            raise ValueError(f"the model's frequency does not fall from code {code} to {code + 1}")
+        step = (upper - lower) / lower * 100
+        if worst is None or step > worst[0]:
+            worst = (step, code)
+    if worst is None:
+        raise ValueError(f"no code lies within {low / 1e9:.4g} to {high / 1e9:.4g} GHz")
+    return worst
+
+
+def step_pct(frequencies, band, code):
+    upper, lower = frequencies[(band, code)], frequencies[(band, code + 1)]
+    return (upper - lower) / lower * 100
+
+
+def worst_step_error(model_steps, transistor_steps):
+    """Largest |model step - transistor step| / transistor step in percent over the bands, and its band."""
+    if set(model_steps) != set(transistor_steps) or not model_steps:
+        raise ValueError("the model and transistor steps cover different bands")
+    worst = None
+    for band in sorted(transistor_steps):
+        if not transistor_steps[band] > 0:
+            raise ValueError(f"band {band}: the transistors' frequency does not fall across the step")
+        error = abs(model_steps[band] - transistor_steps[band]) / transistor_steps[band] * 100
+        if worst is None or error > worst[0]:
+            worst = (error, band)
+    return worst
+
+
+def parameter_values(text, name):
+    """The values of a parameter file by key (the name, and the frequency for a table row), as written."""
+    values = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        if len(fields) == 2:
+            key, value = fields[0], fields[1]
+        elif len(fields) == 3 and fields[0].startswith("yl_"):
+            key, value = f"{fields[0]} {fields[1]}", fields[2]
+        else:
+            raise ValueError(f"{name} has a garbled line: {line.strip()[:60]}")
+        if key in values:
+            raise ValueError(f"{name} holds {key} twice")
+        values[key] = value
+    if not values:
+        raise ValueError(f"{name} holds no values")
+    return values
+
+
+def parameter_differences(fresh, committed):
+    """Values that differ as text between two parameter files, a value missing from either counting once."""
+    new = parameter_values(fresh, "the fresh parameter file")
+    old = parameter_values(committed, "the committed parameter file")
+    return sum(new.get(key) != old.get(key) for key in set(new) | set(old))
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     start = calibration.children_cpu()
-    parameters, spice_cpu, _, _ = model_params.generate(folder)
+    parameters, spice_cpu, _, notes = model_params.generate(folder)
     frequencies = calibration.model_codes(folder, parameters)
-    model = {key: frequencies[key[0]][key[1]] for key in END_CODES.values()}
+
+    # the model's largest step inside each band, run beside the end codes
+    step_codes = {band: largest_step_in_band(frequencies[band], low, high)[1]
+                  for band, (low, high) in calibration.BAND_EDGES.items()}
+    runs = list(END_CODES.values()) + [(band, code + side) for band, code in step_codes.items() for side in (0, 1)]
+    model = {key: frequencies[key[0]][key[1]] for key in runs}
+    model_steps = {band: step_pct(model, band, code) for band, code in step_codes.items()}
 
     before = calibration.children_cpu()
-    deck = WRAPPER.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-                          body=tuning_body(TUNING.read_text()))
-    transistors = parse_transistors(batch.run(deck, "agreement_tuning.sp", folder))
+    body = with_runs(tuning_body(TUNING.read_text()), runs)
+    deck = WRAPPER.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], body=body)
+    transistors, drifts = parse_runs(batch.run(deck, "agreement_tuning.sp", folder), runs)
     oscillator_cpu = calibration.children_cpu() - before
 
     for name, key in END_CODES.items():
         stem = name[2:-4]
         print(f"model_{stem}_ghz = {model[key] / 1e9:.6g}")
         print(f"transistors_{stem}_ghz = {transistors[key] / 1e9:.6g}")
-    difference, (band, code) = worst_difference(model, transistors)
+    ends = {key: transistors[key] for key in END_CODES.values()}
+    difference, (band, code) = worst_difference({key: model[key] for key in ends}, ends)
     print(f"error_pct = {difference:.4g}")
     print(f"worst_band = {band}")
     print(f"worst_code = {code}")
+
+    transistor_steps = {band: step_pct(transistors, band, code) for band, code in step_codes.items()}
+    for band, code in step_codes.items():
+        name = BAND_NAMES[band]
+        print(f"step_{name}_code = {code}")
+        print(f"model_step_{name}_pct = {model_steps[band]:.5g}")
+        print(f"transistors_step_{name}_pct = {transistor_steps[band]:.5g}")
+    step_error, step_band = worst_step_error(model_steps, transistor_steps)
+    print(f"step_error_pct = {step_error:.4g}")
+    print(f"step_worst_band = {step_band}")
+    print(f"drift_pct = {max(abs(value) for value in drifts.values()):.4g}")
+
+    if os.environ.get("SIGNOFF_CORNER") == "tt" and not os.environ.get("SIGNOFF_SEED"):
+        print(f"params_differences = {parameter_differences(parameters.read_text(), COMMITTED.read_text())}")
+
+    for band in model_params.BANDS:
+        print(f"settle_drift_b{band}_pct = {notes[band]['settle_drift_pct']:.4g}")
     print(f"block_runs_cpu_s = {spice_cpu:.1f}")
+    print(f"settled_runs_cpu_s = {notes['settled_cpu_s']:.1f}")
     print(f"oscillator_cpu_s = {oscillator_cpu:.1f}")
     print(f"cpu_s = {calibration.children_cpu() - start:.1f}")
     return 0
@@ -102,5 +226,5 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (RuntimeError, ValueError, subprocess.TimeoutExpired) as error:
+    except (RuntimeError, ValueError, OSError, subprocess.TimeoutExpired) as error:
         sys.exit(f"agreement bench: {error}")

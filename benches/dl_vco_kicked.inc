@@ -7,3 +7,10 @@ clo_p lo_p 0 150f
 clo_n lo_n 0 150f
 cdiv div 0 5f
 ikick xvco.tank_n xvco.tank_p pwl(0 0 1.05n 0 1.1n 2m 1.15n 0)
+
+* symmetry kick of about 1 fC into one latch of each divider, as in the whole-circuit bench
+* A noiseless run holds a balanced divider at its balanced point, and its current then is not the running one.
+rkick en kick_slow 10k
+ckick_slow kick_slow 0 200f
+ckick1 kick_slow xvco.xpre.q1_p 1f
+ckick2 kick_slow xvco.xpre.q2_p 1f

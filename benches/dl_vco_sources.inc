@@ -4,7 +4,7 @@
 vsupply vdd 0 {vdd}
 ibias ibias 0 100u
 vtune_src tune_src 0 {vt*vdd}
-rtune tune_src vtune 10k
+rtune tune_src vtune 1k
 
 * controls through their drivers' resistance
 vband band_src 0 {band*vdd}

@@ -6,8 +6,11 @@ the blocks are measured apart and the whole file comes from one mismatch draw. N
 - AC sweeps: the coils with the band switch (the Y_L table), dl_tune at code 0 and with each bit on alone, the
   varactor through its vtune pin with one side driven at a time, the core, the buffer and the wiring.
 - Transients with the tank pins driven by a differential sine at several amplitudes: the effective conductance
-  and capacitance of dl_tune, the core and the buffer. The oscillation amplitude is where the core's
-  conductance meets the loss of the rest at the band's centre, and the effective values are read there.
+  of dl_tune, the core and the buffer. The oscillation amplitude is where the core's conductance meets the loss
+  of the rest at the band's centre.
+- A second ngspice run drives each band at its oscillation amplitude until the AC-coupled biases (varactor and
+  buffer gates, bank plates) have settled, and the effective capacitances are read from its last cycles. Their
+  change from a window 20 ns earlier is printed as the tank frequency's drift.
 - A dead tank (the first divider running free), an enable step (tail rise) and a band step (switch settling).
 
 c_fixed + c_var is the large-signal capacitance of dl_tune at code 0, the core and the buffer, plus the wiring of
@@ -15,6 +18,7 @@ dl_vco at the tank. c_var is the varactor's small-signal value plus the large-si
 """
 
 import argparse
+import bisect
 import math
 import os
 import resource
@@ -39,11 +43,14 @@ FREE_RUN = 12e-9
 FREE_RUN_FROM = 4e-9
 BAND_STEP = 20.1e-9
 SETTLE_RUN = 2.5e-6
+SETTLED_RUN = 40e-9
+EARLY_WINDOW_END = 20e-9
 PAIRS = {"coils": "vl", "tune": "vt", "core": "vk", "buffer": "vb", "wiring": "vw"}
 NODES = {"tank_p": "w_p", "tank_n": "w_n", "sw_p": "sw_p", "sw_n": "sw_n", "lo_p": "lo_p", "lo_n": "lo_n",
          "vss": "0", "0": "0"}
 SAVED_AC = "i(vl_p) i(vl_n) i(vt_p) i(vt_n) i(vk_p) i(vk_n) i(vb_p) i(vb_n) i(vw_p) i(vw_n) i(vtune_src)"
 SAVED_TRAN = SAVED_AC + " i(vsupply) v(xpre.q1_p) v(xpre.q1_n) v(xbandsw.a) v(xbandsw.b)"
+SAVED_SETTLED = "i(vt_p) i(vt_n) i(vk_p) i(vk_n) i(vb_p) i(vb_n)"
 
 WRAPPER = """* dawnlock model parameters from block runs
 .include {header}
@@ -148,11 +155,9 @@ def interpolate(x, xs, ys):
     """ys read linearly at x; x must lie within xs, which rise."""
     if not xs[0] <= x <= xs[-1]:
         raise ValueError(f"{x:.6g} lies outside {xs[0]:.6g} to {xs[-1]:.6g}")
-    for index in range(len(xs) - 1):
-        if x <= xs[index + 1]:
-            share = (x - xs[index]) / (xs[index + 1] - xs[index])
-            return ys[index] + share * (ys[index + 1] - ys[index])
-    return ys[-1]
+    index = min(max(bisect.bisect_left(xs, x), 1), len(xs) - 1)
+    share = (x - xs[index - 1]) / (xs[index] - xs[index - 1])
+    return ys[index - 1] + share * (ys[index] - ys[index - 1])
 
 
 def mean_over(times, values, start):
@@ -162,28 +167,30 @@ def mean_over(times, values, start):
     return sum(picked) / len(picked)
 
 
-def fundamental(times, values, frequency, cycles):
-    """Sine and cosine amplitudes at frequency over the last whole cycles of a waveform, by the trapezoid rule."""
+def fundamental(times, values, frequency, cycles, end=None):
+    """Sine and cosine amplitudes at frequency over whole cycles of a waveform ending at end (its last point by
+    default), by the trapezoid rule."""
     span = cycles / frequency
-    start = times[-1] - span
-    if start < times[0] or len(times) < 8 * cycles:
+    end = times[-1] if end is None else end
+    start = end - span
+    if start < times[0] or end > times[-1] or len(times) < 8 * cycles:
         raise ValueError("the waveform is too short for its Fourier window")
     steps = 64 * cycles
     sine = cosine = 0.0
     for index in range(steps + 1):
         time = start + span * index / steps
         weight = 0.5 if index in (0, steps) else 1.0
-        value = interpolate(min(time, times[-1]), times, values) * weight
+        value = interpolate(min(time, end), times, values) * weight
         phase = 2 * math.pi * frequency * time
         sine += value * math.sin(phase)
         cosine += value * math.cos(phase)
     return 2 * sine / steps, 2 * cosine / steps
 
 
-def large_signal(columns, prefix, amplitude, frequency, where):
+def large_signal(columns, prefix, amplitude, frequency, where, end=None):
     """Conductance and capacitance of a block at the fundamental of a differential sine of peak amplitude."""
     in_phase, quadrature = fundamental(column(columns, "time", where), differential(columns, prefix, where),
-                                       frequency, MEASURED_CYCLES)
+                                       frequency, MEASURED_CYCLES, end)
     return in_phase / amplitude, quadrature / amplitude / (2 * math.pi * frequency)
 
 
@@ -253,17 +260,35 @@ def control():
     return "\n".join(lines)
 
 
+def settled_control(amplitudes):
+    """Each band driven at its oscillation amplitude for SETTLED_RUN, kept from a cycle before the early window."""
+    lines = []
+    for band, amplitude in amplitudes.items():
+        spec = BANDS[band]
+        period = 1 / spec["centre"]
+        step = period / STEPS_PER_CYCLE
+        kept = EARLY_WINDOW_END - (MEASURED_CYCLES + 1) * period
+        lines += ["", f"* band {band}", f"alterparam band={band}", f"alterparam band_from={band}",
+                  "alterparam en_from=1", "alterparam code=0", f"alterparam freq={spec['centre']:g}",
+                  f"alterparam amp={amplitude!r}", "reset",
+                  f"tran {step:.4g} {SETTLED_RUN:g} {kept:.4g} {step:.4g}",
+                  f"wrdata settled_b{band}.txt {SAVED_SETTLED}"]
+    lines.append("rusage time totiter tranpoints rejected")
+    return "\n".join(lines)
+
+
 def codes(band):
     return [0] + [2 ** bit for bit in range(8)] + [BANDS[band]["top"]]
 
 
-def deck():
+def deck(control_lines=None):
     vco = ROOT / "spice" / "dl_vco.spice"
     lines = []
     for name, a, b, rest in vco_capacitors(vco.read_text()):
         lines.append(f"{name[0]}vco_{name[1:]} {a} {b} {rest}")
     return WRAPPER.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], vco=vco,
-                          root=ROOT, capacitors="\n".join(lines), saved=SAVED_TRAN, control=control())
+                          root=ROOT, capacitors="\n".join(lines), saved=SAVED_TRAN,
+                          control=control() if control_lines is None else control_lines)
 
 
 def read(folder, stem):
@@ -273,32 +298,21 @@ def read(folder, stem):
     return read_columns(path.read_text(), path.name)
 
 
-def band_parameters(folder, band, vdd, temperature):
-    """The model's parameters of one band from its runs' files, and the intermediate figures."""
-    spec = BANDS[band]
-    centre = spec["centre"]
-    omega = 2 * math.pi * centre
+def small_signal(folder, band):
+    """The band's AC sweeps: frequencies, each block's admittance at code 0, and dl_tune's at each code."""
     sweeps = {code: read(folder, f"ac_b{band}_c{code}") for code in codes(band)}
     frequencies = column(sweeps[0], "frequency", "the AC run")
     y = {block: differential(sweeps[0], prefix, f"ac_b{band}_c0") for block, prefix in PAIRS.items()}
     tune = {code: differential(sweeps[code], "vt", f"ac_b{band}_c{code}") for code in codes(band)}
+    return frequencies, y, tune
 
-    def at_centre(values):
-        return interpolate(centre, frequencies, values)
 
-    # bank, bit by bit
-    tune_off = at_centre(tune[0]).imag / omega
-    bits = {bit: at_centre(tune[2 ** bit]).imag / omega - tune_off for bit in range(8)}
-
-    # varactor through its vtune pin, one side driven at a time; the sides add in series
-    sides = [at_centre(column(read(folder, f"var_b{band}_{side}"), "i(vtune_src)", "varactor run")).imag / omega
-             for side in ("p", "n")]
-    if min(sides) <= 0:
-        raise ValueError(f"band {band}: the varactor's capacitance came out {min(sides):.3g} F")
-    varactor = sum(sides) / 4
-
-    # effective values against amplitude, and the amplitude where the tank's loss meets the core's gain
-    loss = at_centre([a + b for a, b in zip(y["coils"], y["wiring"])]).real
+def driven(folder, band):
+    """Effective values of the blocks at each drive amplitude, and the amplitude where the tank's loss meets the
+    core's gain."""
+    centre = BANDS[band]["centre"]
+    frequencies, y, _ = small_signal(folder, band)
+    loss = interpolate(centre, frequencies, [a + b for a, b in zip(y["coils"], y["wiring"])]).real
     rows = []
     for index, amplitude in enumerate(AMPLITUDES):
         where = f"ls_b{band}_a{index}"
@@ -314,14 +328,58 @@ def band_parameters(folder, band, vdd, temperature):
     if amplitude is None:
         raise ValueError(f"band {band}: the core's conductance never meets the tank's loss between "
                          f"{AMPLITUDES[0]} and {AMPLITUDES[-1]} V")
+    return amplitude, rows
 
-    def effective(block):
-        return interpolate(amplitude, AMPLITUDES, [row[block][1] for row in rows])
+
+def settled(columns, amplitude, frequency, where):
+    """Capacitance of dl_tune, the core and the buffer over the run's last cycles and over the cycles ending at
+    EARLY_WINDOW_END, as two dicts by block."""
+    late, early = {}, {}
+    for block in ("tune", "core", "buffer"):
+        late[block] = large_signal(columns, PAIRS[block], amplitude, frequency, where)[1]
+        early[block] = large_signal(columns, PAIRS[block], amplitude, frequency, where, EARLY_WINDOW_END)[1]
+    return late, early
+
+
+def drift_pct(late, early, total):
+    """The tank frequency's change in percent from the early window to the late one, for capacitances that moved
+    from early to late in a tank of total capacitance."""
+    if not total > 0:
+        raise ValueError("the tank's capacitance is not positive")
+    return -(sum(late.values()) - sum(early.values())) / (2 * total) * 100
+
+
+def band_parameters(folder, band, vdd, temperature):
+    """The model's parameters of one band from its runs' files, and the intermediate figures."""
+    spec = BANDS[band]
+    centre = spec["centre"]
+    omega = 2 * math.pi * centre
+    frequencies, y, tune = small_signal(folder, band)
+
+    def at_centre(values):
+        return interpolate(centre, frequencies, values)
+
+    # bank, bit by bit
+    tune_off = at_centre(tune[0]).imag / omega
+    bits = {bit: at_centre(tune[2 ** bit]).imag / omega - tune_off for bit in range(8)}
+
+    # varactor through its vtune pin, one side driven at a time; the sides add in series
+    sides = [at_centre(column(read(folder, f"var_b{band}_{side}"), "i(vtune_src)", "varactor run")).imag / omega
+             for side in ("p", "n")]
+    if min(sides) <= 0:
+        raise ValueError(f"band {band}: the varactor's capacitance came out {min(sides):.3g} F")
+    varactor = sum(sides) / 4
+
+    # capacitances at the oscillation amplitude once the biases have settled
+    amplitude, rows = driven(folder, band)
+    where = f"settled_b{band}"
+    late, early = settled(read(folder, where), amplitude, centre, where)
+    unsettled = {block: interpolate(amplitude, AMPLITUDES, [row[block][1] for row in rows])
+                 for block in ("tune", "core", "buffer")}
 
     wiring = at_centre(y["wiring"]).imag / omega
-    tune_large = effective("tune")
-    c_var = varactor + tune_large - tune_off
-    c_fixed = tune_off - varactor + effective("core") + effective("buffer") + wiring
+    c_var = varactor + late["tune"] - tune_off
+    c_fixed = tune_off - varactor + late["core"] + late["buffer"] + wiring
     supply = interpolate(amplitude, AMPLITUDES, [row["supply"] for row in rows])
 
     # tail rise after enable
@@ -367,9 +425,11 @@ def band_parameters(folder, band, vdd, temperature):
         f"amplitude_b{band}": amplitude,
     }
     table = [(f, value.imag) for f, value in zip(frequencies, y["coils"])]
-    notes = {"tune_small_f": tune_off, "tune_large_f": tune_large,
-             "varactor_small_f": varactor, "core_f": effective("core"), "buffer_f": effective("buffer"),
-             "wiring_f": wiring, "t_tail_s": t_tail}
+    notes = {"tune_small_f": tune_off, "tune_large_f": late["tune"],
+             "varactor_small_f": varactor, "core_f": late["core"], "buffer_f": late["buffer"],
+             "wiring_f": wiring, "t_tail_s": t_tail,
+             "settle_drift_pct": drift_pct(late, early, c_fixed + c_var),
+             "unsettled_f": sum(unsettled.values()) - sum(late.values())}
     return parameters, table, notes
 
 
@@ -397,14 +457,21 @@ def write(path, parameters, tables, header):
     path.write_text("\n".join(lines) + "\n")
 
 
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def generate(folder, header_lines=()):
     """Run the blocks in folder and write folder/dl_vco_params.txt. Returns its path, the runs' CPU seconds,
     the parameters and the intermediate figures by band."""
     folder = Path(folder)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = children_cpu()
     batch.run(deck(), "model_blocks_run.sp", folder)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    middle = children_cpu()
+    batch.run(deck(settled_control({band: driven(folder, band)[0] for band in BANDS})), "model_settled_run.sp",
+              folder)
+    cpu = children_cpu() - start
     vdd = float(os.environ["SIGNOFF_VDD"])
     temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     parameters, tables, notes = {}, {}, {}
@@ -412,6 +479,7 @@ def generate(folder, header_lines=()):
         values, tables[band], notes[band] = band_parameters(folder, band, vdd, temperature)
         parameters.update(values)
     parameters["f_div_free_hz"] = free_running(read(folder, "free"))
+    notes["settled_cpu_s"] = cpu - (middle - start)
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     seed = os.environ.get("SIGNOFF_SEED", "")
     sample = f"mismatch seed {seed}" if seed else "no mismatch"
@@ -434,9 +502,11 @@ def main():
         print(f"tau_settle_b{band}_ns = {parameters[f'tau_settle_b{band}'] * 1e9:.4g}")
         print(f"t_start_b{band}_ns = {parameters[f't_start_b{band}'] * 1e9:.4g}")
         print(f"i_supply_b{band}_ma = {parameters[f'i_supply_b{band}'] * 1e3:.4g}")
+        print(f"settle_drift_b{band}_pct = {notes[band].pop('settle_drift_pct'):.4g}")
         for name, value in notes[band].items():
             print(f"block_b{band}_{name} = {value:.5g}")
     print(f"model_params_cpu_s = {cpu:.1f}")
+    print(f"settled_runs_cpu_s = {notes['settled_cpu_s']:.1f}")
     return 0
 
 

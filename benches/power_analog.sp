@@ -3,8 +3,12 @@ xsources vdd ibias vtune band c0 c1 c2 c3 c4 c5 c6 c7 dl_vco_sources band={band}
 .include dl_vco_kicked.inc
 
 .control
-save i(v.xsources.vsupply)
+save i(v.xsources.vsupply) xvco.tank_p xvco.tank_n
 tran 10p 40n
+let vtank=v(xvco.tank_p)-v(xvco.tank_n)
+let t_early=8n
+let t_late=28n
+.include read_oscillation.inc
 meas tran i_vdd avg i(v.xsources.vsupply) from=30n to=40n
 echo "analog $&i_vdd"
 .endc

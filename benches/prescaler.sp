@@ -1,4 +1,4 @@
-prescaler: dl_buffer into dl_prescaler, divide ratio over 1.9 to 6.3 GHz at the smallest tank swing
+prescaler: dl_buffer into dl_prescaler, divide ratio over 1.85 to 6.3 GHz at the smallest tank swing
 
 .param fin=1.9e9 swing=0.4 qkick=1f
 
@@ -38,13 +38,16 @@ cload div_logic 0 5f
 
 .control
 set num_threads=1
-compose freqs values 1.9e9 2.3e9 2.6e9 5.0e9 5.45e9 6.3e9
+* each band's end codes at every corner with 3% beyond: the low band from 1.94 GHz (code 255, slow_cold) to
+* 2.81 GHz (code 0, fast_hot), the high band from 4.36 to 5.90 GHz; 2.0 GHz is the low band's code 255 at the
+* fast and hot crossing at low supply
+compose freqs values 1.85e9 2.0e9 2.9e9 4.2e9 6.3e9
 let error_max = 0
 let buffer_max = 0
 let prescaler_max = 0
 let k = 0
 
-foreach name 1g90 2g30 2g60 5g00 5g45 6g30
+foreach name 1g85 2g00 2g90 4g20 6g30
   let f = freqs[k]
   alterparam fin = $&f
   reset

@@ -47,6 +47,9 @@ meas tran in_max max vin from=70n to=80n
 meas tran in_min min vin from=70n to=80n
 meas tran t_reach when vtank=0.9*tank_peak cross=1
 let t90_ns=(t_reach-2.05e-9)*1e9
+let t_early=46n
+let t_late=66n
+.include read_oscillation.inc
 let swing_mvpp=(in_max-in_min)*1e3
 let tank_swing_mvpp=2*tank_peak*1e3
 meas tran ktc_v find v(ktc) at=1n

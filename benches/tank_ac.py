@@ -1,8 +1,12 @@
-"""Small-signal tank runs: start-up margin at the end codes, and the bank's frequency steps over every code.
+"""Small-signal tank runs: start-up margin at the end codes, the bank's frequency steps over every code, and the
+tuning law over vtune.
 
-Each code gets an operating point with the core enabled and an AC sweep of the tank's differential admittance.
+Each point gets an operating point with the core enabled and an AC sweep of the tank's differential admittance.
 The resonance is where its imaginary part crosses zero. There the real part is the tank's loss less the pair's
 negative conductance, so the margin gm Rp / 2 follows from the pair's gm at the operating point.
+
+The tuning law uses the small-signal resonance at each vtune point. The oscillation averages the varactor's C-V
+over the swing, and an average of a monotonic curve stays monotonic, so the sign of each step carries over.
 """
 
 import argparse
@@ -15,15 +19,19 @@ import batch
 
 ROOT = Path(__file__).resolve().parent.parent
 BANDS = {0: (1.6e9, 3.6e9, 255), 1: (3.8e9, 6.6e9, 127)}
+# twelve vtune points over 0 to vdd, with 0.45 and 0.55 either side of mid-control
+LAW_SHARES = (0.0, 0.1, 0.2, 0.3, 0.4, 0.45, 0.55, 0.6, 0.7, 0.8, 0.9, 1.0)
 
-WRAPPER = """* tank admittance, band {band}, codes {first} to {last}
+WRAPPER = """* tank admittance, band {band}, {swept} from {first} to {last}
 .include {header}
 .include {netlist}
 .include {root}/spice/dl_vco.spice
 .include {root}/benches/dl_vco_sources.inc
-.param band={band} code=0
+.param band={band} code={code} vt={vt}
 .control
-set codes = ( {codes} )
+set swept = {swept}
+set points = ( {points} )
+set ac_points = {ac_points}
 set fmin = {fmin}
 set fmax = {fmax}
 set gm_vector = @n.xvco.xcore.{pair}.nsg13_lv_pmos[gm]
@@ -33,25 +41,35 @@ set gm_vector = @n.xvco.xcore.{pair}.nsg13_lv_pmos[gm]
 """
 
 
-def run(band, codes, folder, name):
+def run(band, codes, folder, name, swept="code", code=0, vt=0.5, ac_points=401):
+    """Rows of (point, resonance, net conductance, gm) for each point of the swept parameter, code or vt."""
     fmin, fmax, _ = BANDS[band]
-    deck = WRAPPER.format(band=band, first=codes[0], last=codes[-1], header=os.environ["SIGNOFF_HEADER"],
-                          netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, codes=" ".join(map(str, codes)),
-                          fmin=fmin, fmax=fmax, pair=batch.pair_device(os.environ["SIGNOFF_NETLIST"]))
+    deck = WRAPPER.format(band=band, swept=swept, ac_points=ac_points, first=codes[0], last=codes[-1], code=code, vt=vt,
+                          header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
+                          points=" ".join(map(str, codes)), fmin=fmin, fmax=fmax,
+                          pair=batch.pair_device(os.environ["SIGNOFF_NETLIST"]))
     return parse(batch.run(deck, f"{name}.sp", folder), codes)
 
 
-def parse(text, codes):
-    """Rows of code, resonance and net conductance, in code order; any missing or failed code is an error."""
+def resonance_vs_vtune(band, code, shares, folder, name):
+    """(vtune as a share of vdd, small-signal resonance in Hz) at each share, one AC run each."""
+    rows = run(band, list(shares), folder, name, swept="vt", code=code)
+    return [(share, f0) for share, f0, _, _ in rows]
+
+
+def parse(text, points):
+    """Rows of point, resonance, net conductance and gm, in the order of points; any missing or failed point is
+    an error."""
     rows = {}
-    for match in re.finditer(r"(?m)^row (\d+) (\S+) (\S+) (\S+)\s*$", text):
-        rows[int(match[1])] = tuple(float(value) for value in match.group(2, 3, 4))
-    if sorted(rows) != sorted(codes):
-        missing = sorted(set(codes) - set(rows))
-        raise ValueError(f"no resonance for codes {missing[:8]}")
+    for match in re.finditer(r"(?m)^row (\S+) (\S+) (\S+) (\S+)\s*$", text):
+        rows[float(match[1])] = tuple(float(value) for value in match.group(2, 3, 4))
+    keys = [float(point) for point in points]
+    if sorted(rows) != sorted(keys):
+        missing = sorted(set(keys) - set(rows))
+        raise ValueError(f"no resonance for points {missing[:8]}")
     if re.search(r"(?m)^\s*meas\w* .* failed!|^Error", text):
         raise ValueError("a measure failed or ngspice reported an error")
-    return [(code, *rows[code]) for code in codes]
+    return [(point, *rows[float(point)]) for point in points]
 
 
 def margin(f0, g_net, gm):
@@ -71,15 +89,35 @@ def largest_step(rows):
     return max(steps)
 
 
+def largest_rise(rows):
+    """The largest frequency rise between adjacent vtune points in percent of the lower point's frequency, and the
+    vtune share where it starts; negative when the frequency falls at every step. Needs two points or more."""
+    if len(rows) < 2:
+        raise ValueError("the tuning law needs two vtune points or more")
+    shares = [row[0] for row in rows]
+    if shares != sorted(shares) or len(set(shares)) != len(shares):
+        raise ValueError("vtune points must rise strictly")
+    return max(((b[1] - a[1]) / a[1] * 100, a[0]) for a, b in zip(rows, rows[1:]))
+
+
+def kvco(rows, vdd):
+    """Kvco in MHz/V between adjacent vtune points: (midpoint share, slope), negative as the frequency falls."""
+    return [((a[0] + b[0]) / 2, (b[1] - a[1]) / ((b[0] - a[0]) * vdd) / 1e6) for a, b in zip(rows, rows[1:])]
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("what", choices=["margin", "steps"])
+    parser.add_argument("what", choices=["margin", "steps", "law"])
     args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    if args.what == "law":
+        return law(folder)
     for band in (0, 1):
         top = BANDS[band][2]
         codes = [0, top] if args.what == "margin" else list(range(top + 1))
-        rows = run(band, codes, folder, f"{args.what}_band{band}")
+        # 10 to 14 MHz between AC points is enough for steps of 0.1% or more, since both codes of a step share the
+        # interpolation's error
+        rows = run(band, codes, folder, f"{args.what}_band{band}", ac_points=401 if args.what == "margin" else 201)
         name = "low" if band == 0 else "high"
         if args.what == "margin":
             for end, (code, f0, g_net, gm) in zip(("top", "bottom"), rows):
@@ -94,6 +132,35 @@ def main():
                     lower = [row for row in rows if row[0] == 2 ** bit - 1][0]
                     upper = [row for row in rows if row[0] == 2 ** bit][0]
                     print(f"step_{name}_bit{bit}_pct = {(lower[1] - upper[1]) / upper[1] * 100:.4g}")
+    return 0
+
+
+def law(folder):
+    """Resonance against vtune over 0 to vdd at each band's end codes and middle code: the largest rise between
+    adjacent points, and Kvco at mid-control with its least and greatest value over the range."""
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    worst = None
+    for band in (0, 1):
+        name = "low" if band == 0 else "high"
+        top = BANDS[band][2]
+        for code in (0, (top + 1) // 2, top):
+            rows = resonance_vs_vtune(band, code, LAW_SHARES, folder, f"law_band{band}_code{code}")
+            rise, share = largest_rise(rows)
+            slopes = kvco(rows, vdd)
+            mid = [slope for centre, slope in slopes if abs(centre - 0.5) < 1e-9]
+            if len(mid) != 1:
+                raise ValueError("no vtune step is centred on mid-control")
+            print(f"law_{name}_code{code}_rise_max_pct = {rise:.4g}")
+            print(f"kvco_{name}_code{code}_mid_mhz_per_v = {mid[0]:.4g}")
+            print(f"kvco_{name}_code{code}_least_mhz_per_v = {min(abs(slope) for _, slope in slopes):.4g}")
+            print(f"kvco_{name}_code{code}_greatest_mhz_per_v = {max(abs(slope) for _, slope in slopes):.4g}")
+            if worst is None or rise > worst[0]:
+                worst = (rise, band, code, share)
+    rise, band, code, share = worst
+    print(f"law_rise_max_pct = {rise:.4g}")
+    print(f"law_worst_band = {band}")
+    print(f"law_worst_code = {code}")
+    print(f"law_worst_vtune_share = {share:.4g}")
     return 0
 
 

@@ -10,24 +10,33 @@ xsources vdd ibias vtune band c0 c1 c2 c3 c4 c5 c6 c7 dl_vco_sources band={band}
 
 .control
 save xvco.tank_p xvco.tank_n
-let f_ghz=vector(3)
+
+* runs 0, 1 and 2: mid-control, vtune at 0 and at vdd
+let f_vt=vector(3)
+let drift_run=vector(3)
+let t_early=25n
+let t_late=45n
 let k=0
 foreach share 0.5 0 1
   alterparam vt=$share
   reset
-  tran 10p 30n
+  tran 10p 58n
   rusage time totiter tranpoints rejected
   let vtank=v(xvco.tank_p)-v(xvco.tank_n)
-  meas tran t_first when vtank=0 rise=2 from=22n
-  meas tran t_last when vtank=0 rise=12 from=22n
-  let f_ghz[k]=10/(t_last-t_first)*1e-9
+.include read_oscillation.inc
+  let f_vt[k]=f_ghz
+  set run=$&k
+  echo "run{$run}_drift_pct = $&drift_pct"
+  let drift_run[k]=drift_pct
   let k=k+1
 end
-let f_mid_ghz=f_ghz[0]
-let up_pct=(f_ghz[1]-f_ghz[0])/f_ghz[0]*100
-let down_pct=(f_ghz[0]-f_ghz[2])/f_ghz[0]*100
+let f_mid_ghz=f_vt[0]
+let up_pct=(f_vt[1]-f_vt[0])/f_vt[0]*100
+let down_pct=(f_vt[0]-f_vt[2])/f_vt[0]*100
 echo "f_mid_ghz = $&f_mid_ghz"
 echo "vtune_low_up_pct = $&up_pct"
 echo "vtune_high_down_pct = $&down_pct"
+let drift_max_pct=vecmax(drift_run)
+echo "drift_max_pct = $&drift_max_pct"
 .endc
 .end

@@ -1,3 +1,13 @@
+# DC limits of the kit's tech LEF (DCCURRENTDENSITY AVERAGE), in mA per um of width or mA per cut
+array set limit {m1 1.0 m2 2.0 m3 2.0 m4 2.0 m5 2.0 m6 15 via1 0.4 via2 0.4 via3 0.4 via4 0.4 via5 1.4}
+
+# size is a width in um, or a count of cuts
+proc carries {what layer size current} {
+    if {$size * $::limit($layer) < $current} {
+        error "$what: $size of $layer is short of $current mA"
+    }
+}
+
 proc device {name generator params} {
     load $name
     sg13g2::${generator}_draw [dict merge [sg13g2::${generator}_defaults] $params {doports 0}]
@@ -148,6 +158,21 @@ rect via2 -20.1 -94.365 -19.9 -94.075
 rect via2 -14.1 -96.365 -13.9 -96.075
 rect via2 13.9 -98.365 14.1 -98.075
 rect via2 19.9 -104.365 20.1 -104.075
+
+# DC wires, with their average currents at fast_hot in mA
+# The switch, its bars and the caps' plates carry only the tank's AC. The supplies average 0.016 mA with the band
+# changing every 1.2 us, the logic's band wait, and a pull carries at most 1.32 V over 20 kohm.
+foreach {what layer size current} {
+    "vdd and vss wires" m3 0.4 0.016
+    "switch gate wires" m3 0.4 0.016
+    "switch gate down to its bars" m2 0.3 0.016
+    "band_b to the pulls and inverters" m3 0.3 0.132
+    "pull wires" m2 0.3 0.066
+    "substrate ties" m2 0.3 0.016
+    "single via2 cuts" via2 1 0.132
+} {
+    carries $what $layer $size $current
+}
 
 # ports
 pin sw_p m6 -41.5 0

@@ -2,25 +2,37 @@
 .subckt dl_tune vdd vss vtune c0 c1 c2 c3 c4 c5 c6 c7 tank_p tank_n
 
 * mid-control reference and varactor gate bias
-* The replica hangs one pmos vsg below 0.611 vdd, not vdd/2: at vdd/2 the varactor sat near the top of its
-* C-V curve and vtune at vdd moved the frequency by only 0.55%. The ratio balances the two weakest reaches of
-* the low band, vtune at vdd at fast_hot and vtune at 0 at slow_cold (doc/notes/varactor-centre.rst).
-xrmid_t vdd vmid vss rhigh w=0.5u l=6.615u
-xrmid_b vmid vss vss rhigh w=0.5u l=10.385u
-xrep vgb vgb vmid vmid sg13_lv_pmos w=2u l=0.65u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* The replica hangs one pmos vsg below 0.590 vdd, not vdd/2, and its well is on vdd like the varactors', so it
+* carries their body effect. The ratio balances the two weakest reaches of the low band, vtune at vdd at fast_hot
+* and vtune at 0 at slow_cold (doc/notes/varactor-centre.rst).
+xrmid_t vdd vmid vss rhigh w=0.5u l=6.97u
+xrmid_b vmid vss vss rhigh w=0.5u l=10.03u
+xrep vgb vgb vmid vdd sg13_lv_pmos w=2u l=0.65u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xrrep vgb vss vss rhigh w=0.5u l=34u
-xcgb vgb vss cap_cmim w=20u l=20u
+
+* 60 pf on the gate bias
+* It filters the replica's and divider's noise, about 25 nv/rthz at 1 mhz, which moves both varactors together,
+* and it soaks up the charge that the varactors' gates pump into the node as the oscillation starts.
+xcgb1 vgb vss cap_cmim w=100u l=100u
+xcgb2 vgb vss cap_cmim w=100u l=100u
+xcgb3 vgb vss cap_cmim w=100u l=100u
+xcgb4 vgb vss cap_cmim w=100u l=100u
 xctune vtune vss cap_cmim w=30u l=30u
 
-* varactors, ac coupled through 1 pf
+* varactors, ac coupled through 1 pf, wells on vdd
 * 100 um a side: at 80 um the low band's total reach at fast_hot was 1.6%, too little to hold 0.5% each way
 * at both fast_hot and slow_cold, whose centres differ by about 0.6%
+* A well on vtune accumulates below about 0.24 v, and the frequency turned back up near vtune at 0.
 xcc_p tank_p vg_p cap_cmim w=25.8u l=25.8u
 xcc_n tank_n vg_n cap_cmim w=25.8u l=25.8u
-xrg_p vg_p vgb vss rhigh w=0.5u l=34u
-xrg_n vg_n vgb vss rhigh w=0.5u l=34u
-xvar_p vtune vg_p vtune vtune sg13_lv_pmos w=100u l=0.65u ng=50 ad=19.0p as=19.6p pd=119.0u ps=123.0u
-xvar_n vtune vg_n vtune vtune sg13_lv_pmos w=100u l=0.65u ng=50 ad=19.0p as=19.6p pd=119.0u ps=123.0u
+
+* gate resistors, 2.5 kohm
+* 92.5 kohm with the gate's 1.6 pf took about 150 ns, so short runs read an unsettled frequency; 2.5 kohm settles
+* in about 5 ns, and its noise and loss are small beside the tank's (doc/notes/varactor-gate-settling.rst)
+xrg_p vg_p vgb vss rppd w=1u l=9.5u
+xrg_n vg_n vgb vss rppd w=1u l=9.5u
+xvar_p vtune vg_p vtune vdd sg13_lv_pmos w=100u l=0.65u ng=50 ad=19.0p as=19.6p pd=119.0u ps=123.0u
+xvar_n vtune vg_n vtune vdd sg13_lv_pmos w=100u l=0.65u ng=50 ad=19.0p as=19.6p pd=119.0u ps=123.0u
 
 * bank bits: bit 0 has 22.4 fF plates and a 10 um switch; each higher bit doubles the plate area (one square
 * plate each side) and the switch width

@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -70,3 +71,66 @@ def test_pair_device_missing_is_an_error(tmp_path):
     netlist.write_text(".subckt dl_tune a b\nR1 a b 1k\n.ends\n")
     with pytest.raises(ValueError):
         batch.pair_device(netlist)
+
+
+@pytest.mark.parametrize("finger", ["X0 d g s vdd sg13_lv_pmos ad=0.2p pd=1.4u as=0.3p ps=2.4u w=1u",
+                                    "X1 s g d vdd sg13_lv_pmos ad=0.3p pd=2.4u as=0.2p ps=1.4u w=1u"])
+def test_unequal_finger_widths_are_refused_whichever_comes_first(finger):
+    text = CASE.read_text()
+    assert finger in text
+    with pytest.raises(ValueError, match="average"):
+        merge_fingers.merge(text.replace(finger, finger[:-4] + "w=1.05u"))
+
+
+def test_equal_fingers_given_with_ng_merge():
+    text = CASE.read_text().replace("X2 d g s vdd sg13_lv_pmos ad=0.2p pd=1.4u as=0.3p ps=2.4u w=1u",
+                                    "X2 d g s vdd sg13_lv_pmos ad=0.2p pd=1.4u as=0.3p ps=2.4u w=2u ng=2")
+    nets, params = devices(merge_fingers.merge(text))["sg13_lv_pmos"]
+    assert params["ng"] == "4"
+    assert float(params["w"]) == pytest.approx(4e-6)
+
+
+@pytest.mark.parametrize("extra", ["m=2", "nf=2", "mult=2"])
+def test_a_parameter_it_does_not_carry_is_refused(extra):
+    text = CASE.read_text().replace("X3 d g vss vss sg13_lv_nmos", f"X3 d g vss vss sg13_lv_nmos {extra}")
+    with pytest.raises(ValueError, match="drop"):
+        merge_fingers.merge(text)
+
+
+def test_fingers_differing_in_pre_layout_stay_apart_and_keep_it():
+    text = CASE.read_text().replace("ps=1.2u w=0.5u l=0.13u pre_layout=0", "ps=1.2u w=0.5u l=0.13u pre_layout=1")
+    lines = merge_fingers.merge(text).splitlines()
+    assert any("sg13_lv_nmos" in line and line.endswith("pre_layout=1") for line in lines)
+    assert any("sg13_lv_pmos" in line and line.endswith("pre_layout=0") for line in lines)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("as=0.3p ps=2.4u w=1u l=0.13u pre_layout=0\nX1", "ps=2.4u w=1u l=0.13u pre_layout=0\nX1"),
+    ("w=0.5u", "w=0.5x"),
+    ("w=0.5u", "w="),
+    ("X3 d g vss vss sg13_lv_nmos", "X3 d g vss sg13_lv_nmos"),
+    ("X3 d g vss vss sg13_lv_nmos ad=0.1p", "X3 d g vss vss sg13_lv_nmos ad=0.1p\n+ m=1"),
+])
+def test_garbled_device_lines_are_refused(old, new):
+    text = CASE.read_text()
+    assert old in text
+    with pytest.raises(ValueError):
+        merge_fingers.merge(text.replace(old, new))
+
+
+def test_the_script_stops_with_a_message(tmp_path):
+    bad = tmp_path / "bad.spice"
+    bad.write_text(CASE.read_text().replace("X3 d g vss vss sg13_lv_nmos", "X3 d g vss vss sg13_lv_nmos m=2"))
+    out = tmp_path / "out.spice"
+    run = subprocess.run([sys.executable, str(ROOT / "flow" / "merge_fingers.py"), str(bad), str(out)],
+                         capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "X3 has m" in run.stderr
+    assert not out.exists()
+    missing = subprocess.run([sys.executable, str(ROOT / "flow" / "merge_fingers.py"), str(tmp_path / "none.spice"),
+                              str(out)], capture_output=True, text=True)
+    assert missing.returncode != 0
+    good = subprocess.run([sys.executable, str(ROOT / "flow" / "merge_fingers.py"), str(CASE), str(out)],
+                          capture_output=True, text=True)
+    assert good.returncode == 0
+    assert "ng=3" in out.read_text()

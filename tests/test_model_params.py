@@ -142,3 +142,74 @@ def test_vco_capacitors_refuse_an_unknown_net():
 def test_vco_capacitors_refuse_a_netlist_without_any():
     with pytest.raises(ValueError):
         model_params.vco_capacitors(".subckt dl_vco a b\n.ends dl_vco\n")
+
+
+def settling_table(frequency, amplitude, start, final, tau, cycles, points=80):
+    """Source currents of dl_tune, the core and the buffer under a differential sine, dl_tune's capacitance
+    settling exponentially from start to final with time constant tau, the others fixed at 0.5 and 0.05 pF."""
+    lines = ["time i(vt_p) i(vt_n) i(vk_p) i(vk_n) i(vb_p) i(vb_n)"]
+    omega = 2 * math.pi * frequency
+    for index in range(cycles * points + 1):
+        time = index / (frequency * points)
+        tune = final + (start - final) * math.exp(-time / tau)
+        row = [time]
+        for capacitance in (tune, 0.5e-12, 0.05e-12):
+            current = amplitude * capacitance * omega * math.cos(omega * time)
+            row += [-current, current]
+        lines.append(" ".join(f"{value:.12e}" for value in row))
+    return "\n".join(lines)
+
+
+def test_fundamental_reads_a_window_ending_inside_the_waveform():
+    frequency = 1e9
+    times = [index / (frequency * 100) for index in range(2001)]
+    values = [(0.2 if t < 10e-9 else 0.6) * math.sin(2 * math.pi * frequency * t) for t in times]
+    assert model_params.fundamental(times, values, frequency, 4, 8e-9)[0] == pytest.approx(0.2, abs=1e-3)
+    assert model_params.fundamental(times, values, frequency, 4)[0] == pytest.approx(0.6, abs=1e-3)
+    with pytest.raises(ValueError):
+        model_params.fundamental(times, values, frequency, 4, 3e-9)
+    with pytest.raises(ValueError):
+        model_params.fundamental(times, values, frequency, 4, 21e-9)
+
+
+def test_settled_reads_the_last_and_the_early_window():
+    # dl_tune from 0.70 to 0.66 pF with tau 10 ns, driven at 5.2 GHz for 40 ns
+    frequency = 5.2e9
+    columns = model_params.read_columns(settling_table(frequency, 0.6, 0.70e-12, 0.66e-12, 10e-9, 208))
+    late, early = model_params.settled(columns, 0.6, frequency, "test")
+    window = (model_params.MEASURED_CYCLES / 2) / frequency
+    for end, values in ((columns["time"][-1], late), (model_params.EARLY_WINDOW_END, early)):
+        expected = 0.66e-12 + 0.04e-12 * math.exp(-(end - window) / 10e-9)
+        assert values["tune"] == pytest.approx(expected, rel=2e-3)
+        assert values["core"] == pytest.approx(0.5e-12, rel=2e-3)
+        assert values["buffer"] == pytest.approx(0.05e-12, rel=2e-3)
+
+
+def test_drift_pct_is_the_frequency_change():
+    # 2 fF more in a 1 pF tank lowers the frequency by 0.1%
+    early = {"tune": 0.600e-12, "core": 0.3e-12}
+    late = {"tune": 0.602e-12, "core": 0.3e-12}
+    assert model_params.drift_pct(late, early, 1e-12) == pytest.approx(-0.1, rel=1e-6)
+    assert model_params.drift_pct(early, late, 1e-12) == pytest.approx(0.1, rel=1e-6)
+    with pytest.raises(ValueError):
+        model_params.drift_pct(late, early, 0.0)
+
+
+def test_settled_fails_on_a_run_shorter_than_its_early_window():
+    frequency = 5.2e9
+    columns = model_params.read_columns(settling_table(frequency, 0.6, 0.70e-12, 0.66e-12, 10e-9, 60))
+    with pytest.raises(ValueError):
+        model_params.settled(columns, 0.6, frequency, "test")
+
+
+def test_settled_control_drives_each_band_at_its_amplitude_past_the_early_window():
+    text = model_params.settled_control({0: 0.5365708, 1: 0.6647})
+    assert "alterparam amp=0.5365708" in text and "alterparam amp=0.6647" in text
+    runs = [line.split() for line in text.splitlines() if line.startswith("tran ")]
+    assert len(runs) == 2
+    for fields, band in zip(runs, (0, 1)):
+        stop, kept = float(fields[2]), float(fields[3])
+        cycles = model_params.MEASURED_CYCLES / model_params.BANDS[band]["centre"]
+        assert stop == pytest.approx(model_params.SETTLED_RUN)
+        assert kept < model_params.EARLY_WINDOW_END - cycles
+        assert stop - model_params.EARLY_WINDOW_END >= 20e-9

@@ -57,3 +57,37 @@ def test_largest_step_refuses_a_rising_frequency():
     rows = [(0, 5.0e9, 0, 0), (1, 5.1e9, 0, 0)]
     with pytest.raises(ValueError):
         tank_ac.largest_step(rows)
+
+
+def test_parse_reads_vtune_points():
+    text = "row 0 5.0e9 -1e-3 0.02\nrow 0.45 4.9e9 -1e-3 0.02\nrow 1 4.8e9 -1e-3 0.02\n"
+    rows = tank_ac.parse(text, [0.0, 0.45, 1.0])
+    assert [row[0] for row in rows] == [0.0, 0.45, 1.0]
+    assert rows[1][1] == pytest.approx(4.9e9)
+
+
+@pytest.mark.parametrize("frequencies, worst", [
+    ([5.00e9, 4.99e9, 4.98e9], (-0.2, 0.0)),
+    ([5.00e9, 5.01e9, 4.98e9], (0.2, 0.0)),
+    ([5.00e9, 4.99e9, 4.995e9], (0.1002, 0.5)),
+])
+def test_largest_rise_in_any_place(frequencies, worst):
+    rows = [(share, f0, 0.0, 0.0) for share, f0 in zip((0.0, 0.5, 1.0), frequencies)]
+    rise, share = tank_ac.largest_rise(rows)
+    assert rise == pytest.approx(worst[0], abs=1e-3)
+    assert share == worst[1]
+
+
+def test_largest_rise_needs_rising_vtune_points():
+    with pytest.raises(ValueError):
+        tank_ac.largest_rise([(0.5, 5.0e9, 0, 0), (0.0, 5.1e9, 0, 0)])
+    with pytest.raises(ValueError):
+        tank_ac.largest_rise([(0.5, 5.0e9, 0, 0)])
+
+
+def test_kvco_sign_and_scale():
+    # 10 MHz down over 0.1 vdd at vdd 1.2 V is -83.3 MHz/V, centred at 0.45
+    rows = [(0.4, 5.01e9, 0, 0), (0.5, 5.00e9, 0, 0)]
+    (centre, slope), = tank_ac.kvco(rows, 1.2)
+    assert centre == pytest.approx(0.45)
+    assert slope == pytest.approx(-83.333, rel=1e-4)

@@ -60,3 +60,14 @@ Both varactors are 100 um wide, and the mid-control reference is 0.611 vdd (``xr
 still hold (slow_cold high band code 0 at 5.869 GHz, fast_hot low band code 255 at 2.054 GHz). The margins are
 thin, a tenth of the row; the varactor's reach would grow more cheaply with a larger coupling cap, which was not
 tried.
+
+Wells on vdd
+------------
+
+The varactors' wells and the replica's moved from vtune to vdd (doc/notes/varactor-gate-settling.rst and the
+tuning law's row), with 2.5 kOhm gate resistors and vtune driven through 1 kOhm. At the 0.611 vdd reference the
+vtune bench then gave 0.543% (vtune at 0, slow_cold, low band) and 0.770% (vtune at vdd, fast_hot, low band). A
+reference of 0.590 vdd gave 0.634% and 0.648%, and 0.580 vdd gave 0.661% and 0.599% (``signoff sim
+signoff/dawnlock.toml vtune``, low band, schematic dl_tune with dl_core and dl_bandsw extracted). The reference is
+now 0.590 vdd (``xrmid_t`` 6.97 um, ``xrmid_b`` 10.03 um), which leaves about 0.13% above the row where 0.045%
+was left before.
