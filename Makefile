@@ -13,6 +13,7 @@ all: logic layout
 include flow/logic.mk
 
 test: all
+	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check pytest
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

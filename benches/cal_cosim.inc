@@ -2,7 +2,7 @@
 
 .subckt dl_cal_mixed vdd vss clk_ref rst_n div band_in
 + c_in0 c_in1 c_in2 c_in3 c_in4 c_in5 c_in6 c_in7
-+ vco_en band c0 c1 c2 c3 c4 c5 c6 c7 done stall
++ vco_en band c0 c1 c2 c3 c4 c5 c6 c7 done stall miss
 + n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12
 + vhigh=1.2
 
@@ -25,14 +25,14 @@ alogic [clk_d rst_d div_d low_d low_d low_d
 + low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d low_d
 + band_in_d ci7_d ci6_d ci5_d ci4_d ci3_d ci2_d ci1_d ci0_d]
 + [vco_en_d band_d co7_d co6_d co5_d co4_d co3_d co2_d co1_d co0_d
-+ n12_d n11_d n10_d n9_d n8_d n7_d n6_d n5_d n4_d n3_d n2_d n1_d n0_d done_d stall_d] dl_cal_cosim
++ n12_d n11_d n10_d n9_d n8_d n7_d n6_d n5_d n4_d n3_d n2_d n1_d n0_d done_d stall_d miss_d] dl_cal_cosim
 .model dl_cal_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/dl_cal.vvp"] delay=200p
 
 * logic to analog
 aout [vco_en_d band_d co0_d co1_d co2_d co3_d co4_d co5_d co6_d co7_d
-+ done_d stall_d n0_d n1_d n2_d n3_d n4_d n5_d n6_d n7_d n8_d n9_d n10_d n11_d n12_d]
++ done_d stall_d miss_d n0_d n1_d n2_d n3_d n4_d n5_d n6_d n7_d n8_d n9_d n10_d n11_d n12_d]
 + [vco_en_a band_a c0_a c1_a c2_a c3_a c4_a c5_a c6_a c7_a
-+ done stall n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12] from_logic
++ done stall miss n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12] from_logic
 .model from_logic dac_bridge out_low=0 out_high={vhigh} out_undef={vhigh/2}
 + t_rise=50p t_fall=50p
 

@@ -2,8 +2,13 @@
 
 The model's parameters come from block runs at this corner and sample (model_params.py). Targets run from band
 edge to band edge in both bands, spaced at a quarter of the band's largest step on the model, with targets
-added across the bit 6 and bit 7 transitions. The error of a target is that of the model's frequency at
-the band and code that the search chose.
+added across the bit 6 and bit 7 transitions. Every other search starts from the other band, so it changes band
+and waits for the band switch. The error of a target is that of the model's frequency at the band and code that
+the search chose.
+
+The band wait's margin is the logic's band wait (BAND_WAIT_CYCLES of the 40 MHz reference) over the time the band
+switch's terminals take to come within 10% of their rail, ln(10) times the time constant from this corner's
+block runs, less one, in percent, for the slower of the two band changes.
 """
 
 import argparse
@@ -23,6 +28,8 @@ MODEL = ROOT / "model" / "dl_vco_model.sv"
 BAND_EDGES = {0: (2.30e9, 2.60e9), 1: (5.00e9, 5.45e9)}
 TOPS = {0: 255, 1: 127}
 TRANSITIONS = (63, 127, 191)
+REF_HZ = 40.0e6
+BAND_SPLIT_HZ = 3.8e9
 
 
 def parse_codes(text):
@@ -77,8 +84,13 @@ def targets(frequencies, low, high):
     return sorted(set(found))
 
 
-def parse_results(text, expected):
-    """Rows of target, band, code and model frequency; a timeout, a stall or a missing target is an error."""
+def target_band(target):
+    return int(target > BAND_SPLIT_HZ)
+
+
+def parse_searches(text, expected):
+    """Rows of target, band, code, model frequency, miss and the band the search started from. A timeout, a stall
+    or a missing target is an error, and so is any but every other search starting from the other band."""
     timeouts = re.findall(r"(?m)^timeout (\S+)", text)
     if timeouts:
         raise ValueError(f"the search did not finish for {len(timeouts)} targets, first {float(timeouts[0]):.6g} Hz")
@@ -86,15 +98,48 @@ def parse_results(text, expected):
     for line in text.splitlines():
         if line.startswith("result "):
             fields = line.split()
-            if len(fields) != 7:
+            if len(fields) != 9 or fields[7] not in ("0", "1") or fields[8] not in ("0", "1"):
                 raise ValueError(f"garbled result line: {line!r}")
-            target, band, code, frequency, stall, count = fields[1:]
+            target, band, code, frequency, stall, count, miss, start = fields[1:]
             if int(stall):
                 raise ValueError(f"the search stalled at target {float(target):.6g} Hz")
-            rows.append((float(target), int(band), int(code), float(frequency)))
+            rows.append((float(target), int(band), int(code), float(frequency), int(miss), int(start)))
     if len(rows) != expected:
         raise ValueError(f"{len(rows)} results for {expected} targets")
+    changes = [index for index, row in enumerate(rows) if row[5] != target_band(row[0])]
+    if changes != list(range(1, expected, 2)):
+        raise ValueError(f"{len(changes)} of {expected} searches started from the other band, every other expected")
     return rows
+
+
+def parse_results(text, expected):
+    """Rows of target, band, code and model frequency."""
+    return [row[:4] for row in parse_searches(text, expected)]
+
+
+def band_wait_cycles(design_text):
+    """BAND_WAIT_CYCLES of the logic's source."""
+    found = re.findall(r"(?m)^\s*localparam\s+int\s+BAND_WAIT_CYCLES\s*=\s*(\S+?)\s*;", design_text)
+    if len(found) != 1:
+        raise ValueError(f"expected one BAND_WAIT_CYCLES in the logic, found {len(found)}")
+    if not re.fullmatch(r"\d+", found[0]) or int(found[0]) == 0:
+        raise ValueError(f"garbled BAND_WAIT_CYCLES: {found[0]}")
+    return int(found[0])
+
+
+def band_wait_margin(wait_s, parameters):
+    """The smaller of the two bands' wait / (ln(10) tau_settle) - 1 in percent, and its band."""
+    worst = None
+    for band in TOPS:
+        tau = parameters.get(f"tau_settle_b{band}")
+        if tau is None:
+            raise ValueError(f"no tau_settle_b{band} in the model's parameters")
+        if not (math.isfinite(tau) and tau > 0):
+            raise ValueError(f"tau_settle_b{band} is {tau}")
+        margin = (wait_s / (math.log(10) * tau) - 1) * 100
+        if worst is None or margin < worst[0]:
+            worst = (margin, band)
+    return worst
 
 
 def worst_error(rows):
@@ -129,7 +174,8 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 
     start = children_cpu()
-    parameters, spice_cpu, _, _ = model_params.generate(folder)
+    wait_s = band_wait_cycles(Path(args.design).read_text()) / REF_HZ
+    parameters, spice_cpu, values, _ = model_params.generate(folder)
     frequencies = model_codes(folder, parameters)
 
     chosen = []
@@ -143,10 +189,19 @@ def main():
     text = icarus.run_image(folder, image, "calibration.log",
                             [f"+dl_vco_params={parameters}", f"+targets={folder / 'targets.txt'}"], timeout=3600)
     icarus_cpu = children_cpu() - before
-    error, target = worst_error(parse_results(text, len(chosen)))
+    searches = parse_searches(text, len(chosen))
+    error, target = worst_error([row[:4] for row in searches])
+    margin, margin_band = band_wait_margin(wait_s, values)
     print(f"targets = {len(chosen)}")
+    print(f"band_changes = {sum(row[5] != target_band(row[0]) for row in searches)}")
+    print(f"misses = {sum(row[4] for row in searches)}")
     print(f"error_pct = {error:.4g}")
     print(f"worst_target_ghz = {target / 1e9:.6g}")
+    for band in TOPS:
+        print(f"tau_settle_b{band}_ns = {values[f'tau_settle_b{band}'] * 1e9:.4g}")
+    print(f"band_wait_us = {wait_s * 1e6:.4g}")
+    print(f"band_wait_margin_pct = {margin:.4g}")
+    print(f"band_wait_margin_band = {margin_band}")
     print(f"block_runs_cpu_s = {spice_cpu:.1f}")
     print(f"icarus_cpu_s = {icarus_cpu:.1f}")
     print(f"cpu_s = {children_cpu() - start:.1f}")

@@ -19,6 +19,7 @@ module logic_activity_tb;
   wire  [12:0] count;
   wire         done;
   wire         stall;
+  wire         miss;
 
   string vcd_file;
 
@@ -27,7 +28,7 @@ module logic_activity_tb;
     .clk_ref(clk_ref), .rst_n(rst_n), .div(div), .search(1'b0),
     .window(2'd0), .target(13'd0), .band_in(1'b0), .code_in(8'ha5),
     .vco_en(vco_en), .band(band), .code(code), .count(count),
-    .done(done), .stall(stall)
+    .done(done), .stall(stall), .miss(miss)
   );
 
   initial begin

@@ -36,7 +36,7 @@ xlogic vdd_logic vss clk_ref rst_n div vss vss vss
 + vss vss vss vss vss vss vss vss vss vss vss vss vss
 + vss vdd_logic vss vdd_logic vss vss vdd_logic vss vdd_logic
 + vco_en band c0 c1 c2 c3 c4 c5 c6 c7
-+ n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 done stall dl_cal_gates
++ n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 done stall miss dl_cal_gates
 
 * kit buffers into the blocks, as in the macro
 xvco_en_buf vco_en_out vco_en vdd_drive vss sg13g2_buf_1
@@ -66,6 +66,7 @@ cn11 n11 vss 2f
 cn12 n12 vss 2f
 cdone done vss 2f
 cstall stall vss 2f
+cmiss miss vss 2f
 
 .control
 set num_threads=1

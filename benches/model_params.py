@@ -43,8 +43,8 @@ FREE_RUN = 12e-9
 FREE_RUN_FROM = 4e-9
 BAND_STEP = 20.1e-9
 SETTLE_RUN = 2.5e-6
-SETTLED_RUN = 40e-9
-EARLY_WINDOW_END = 20e-9
+SETTLED_RUN = 30e-9
+EARLY_WINDOW_END = 10e-9
 PAIRS = {"coils": "vl", "tune": "vt", "core": "vk", "buffer": "vb", "wiring": "vw"}
 NODES = {"tank_p": "w_p", "tank_n": "w_n", "sw_p": "sw_p", "sw_n": "sw_n", "lo_p": "lo_p", "lo_n": "lo_n",
          "vss": "0", "0": "0"}

@@ -29,7 +29,8 @@ WRAPPER = """* tank admittance, band {band}, {swept} from {first} to {last}
 .include {root}/benches/dl_vco_sources.inc
 .param band={band} code={code} vt={vt}
 .control
-set swept = {swept}
+set wr_singlescale
+{spectra}set swept = {swept}
 set points = ( {points} )
 set ac_points = {ac_points}
 set fmin = {fmin}
@@ -41,10 +42,11 @@ set gm_vector = @n.xvco.xcore.{pair}.nsg13_lv_pmos[gm]
 """
 
 
-def run(band, codes, folder, name, swept="code", code=0, vt=0.5, ac_points=401):
-    """Rows of (point, resonance, net conductance, gm) for each point of the swept parameter, code or vt."""
+def run(band, codes, folder, name, swept="code", code=0, vt=0.5, ac_points=401, spectra=False):
+    """Rows of (point, resonance, net conductance, gm) for each point of the swept parameter, code or vt. With
+    spectra, each point's admittance is also written to spectrum_POINT in the folder."""
     fmin, fmax, _ = BANDS[band]
-    deck = WRAPPER.format(band=band, swept=swept, ac_points=ac_points, first=codes[0], last=codes[-1], code=code, vt=vt,
+    deck = WRAPPER.format(band=band, swept=swept, ac_points=ac_points, spectra="set spectra\n" if spectra else "", first=codes[0], last=codes[-1], code=code, vt=vt,
                           header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
                           points=" ".join(map(str, codes)), fmin=fmin, fmax=fmax,
                           pair=batch.pair_device(os.environ["SIGNOFF_NETLIST"]))
@@ -78,6 +80,61 @@ def margin(f0, g_net, gm):
     if g_tank <= 0:
         raise ValueError("the tank's conductance came out negative")
     return gm / 2 / g_tank
+
+
+def read_spectrum(text):
+    """Frequency, real and imaginary admittance columns of a spectrum file (ngspice's wrdata, one scale)."""
+    rows = []
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) != 3:
+            raise ValueError(f"unreadable spectrum line: {line!r}")
+        rows.append(tuple(float(field) for field in fields))
+    if len(rows) < 2:
+        raise ValueError("the spectrum has fewer than two points")
+    return [row[0] for row in rows], [row[1] for row in rows], [row[2] for row in rows]
+
+
+def resonance(frequencies, susceptance):
+    """The first frequency where the susceptance crosses zero going up, interpolated linearly."""
+    for index in range(len(frequencies) - 1):
+        low, high = susceptance[index], susceptance[index + 1]
+        if low < 0 <= high:
+            share = -low / (high - low)
+            return frequencies[index] + share * (frequencies[index + 1] - frequencies[index])
+    raise ValueError("the susceptance does not cross zero in the sweep")
+
+
+def code_resonances(frequencies, base, bits, top):
+    """Resonance of every code 0 to top from the susceptance at code 0 and with each bit set alone. Each bit is a
+    branch of its own between the tank's nodes, and no bit moves another's operating point, so the tank's
+    admittance at a code is code 0's plus each set bit's increment."""
+    increments = [[value - zero for value, zero in zip(bit, base)] for bit in bits]
+    rows = []
+    for code in range(top + 1):
+        total = list(base)
+        for bit, increment in enumerate(increments):
+            if code >> bit & 1:
+                total = [value + extra for value, extra in zip(total, increment)]
+        rows.append((code, resonance(frequencies, total), 0.0, 0.0))
+    return rows
+
+
+def steps(band, folder):
+    """Every code's resonance, from AC runs at code 0 and each bit alone."""
+    top = BANDS[band][2]
+    points = [0] + [2 ** bit for bit in range(top.bit_length())]
+    direct = run(band, points, folder, f"steps_band{band}", ac_points=401, spectra=True)
+    spectra = {point: read_spectrum((folder / f"spectrum_{point}").read_text()) for point in points}
+    frequencies = spectra[0][0]
+    if any(spectrum[0] != frequencies for spectrum in spectra.values()):
+        raise ValueError("the spectra do not share their frequencies")
+    rows = code_resonances(frequencies, spectra[0][2], [spectra[point][2] for point in points[1:]], top)
+    # the sum must give back each run's own resonance, to the six digits that ngspice prints
+    for point, f0, _, _ in direct:
+        if abs(rows[int(point)][1] - f0) > 1e-5 * f0:
+            raise ValueError(f"code {point}: {rows[int(point)][1]:.6g} Hz from the spectra, {f0:.6g} Hz from the run")
+    return rows
 
 
 def largest_step(rows):
@@ -114,10 +171,10 @@ def main():
         return law(folder)
     for band in (0, 1):
         top = BANDS[band][2]
-        codes = [0, top] if args.what == "margin" else list(range(top + 1))
-        # 10 to 14 MHz between AC points is enough for steps of 0.1% or more, since both codes of a step share the
-        # interpolation's error
-        rows = run(band, codes, folder, f"{args.what}_band{band}", ac_points=401 if args.what == "margin" else 201)
+        if args.what == "margin":
+            rows = run(band, [0, top], folder, f"margin_band{band}")
+        else:
+            rows = steps(band, folder)
         name = "low" if band == 0 else "high"
         if args.what == "margin":
             for end, (code, f0, g_net, gm) in zip(("top", "bottom"), rows):
@@ -136,14 +193,15 @@ def main():
 
 
 def law(folder):
-    """Resonance against vtune over 0 to vdd at each band's end codes and middle code: the largest rise between
-    adjacent points, and Kvco at mid-control with its least and greatest value over the range."""
+    """Resonance against vtune over 0 to vdd at each band's end codes, where the varactor's share of the tank is
+    largest and least: the largest rise between adjacent points, and Kvco at mid-control with its least and greatest
+    value over the range."""
     vdd = float(os.environ["SIGNOFF_VDD"])
     worst = None
     for band in (0, 1):
         name = "low" if band == 0 else "high"
         top = BANDS[band][2]
-        for code in (0, (top + 1) // 2, top):
+        for code in (0, top):
             rows = resonance_vs_vtune(band, code, LAW_SHARES, folder, f"law_band{band}_code{code}")
             rise, share = largest_rise(rows)
             slopes = kvco(rows, vdd)

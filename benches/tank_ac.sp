@@ -21,5 +21,8 @@ foreach point $points
   meas ac f0 when yi=0 cross=1
   meas ac g0 find yr when yi=0 cross=1
   echo "row $point $&f0 $&g0 $gm_text"
+  if $?spectra
+    wrdata spectrum_$point yr yi
+  end
 end
 .endc

@@ -20,7 +20,7 @@ let k=0
 foreach share 0.5 0 1
   alterparam vt=$share
   reset
-  tran 10p 58n
+  tran 10p 52n
   rusage time totiter tranpoints rejected
   let vtank=v(xvco.tank_p)-v(xvco.tank_n)
 .include read_oscillation.inc

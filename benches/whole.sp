@@ -26,7 +26,7 @@ rrst rst_src rst_n 1k
 
 * the macro
 xcal vdd 0 clk_ref rst_n div band_in c_in0 c_in1 c_in2 c_in3 c_in4 c_in5 c_in6 c_in7
-+ vco_en band c0 c1 c2 c3 c4 c5 c6 c7 done stall
++ vco_en band c0 c1 c2 c3 c4 c5 c6 c7 done stall miss
 + n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 dl_cal_mixed vhigh={vdd}
 xvco vdd 0 ibias vtune vco_en band c0 c1 c2 c3 c4 c5 c6 c7 lo_p lo_n div dl_vco
 clo_p lo_p 0 150f
@@ -61,6 +61,11 @@ meas tran t_en when v(vco_en)=0.6 rise=1
 meas tran t_done when v(done)=0.6 rise=1
 * the tank's frequency over 64 cycles, well after start-up
 let t_from=t_en+100e-9
+
+* drift against ten cycles 20 ns earlier, and the oscillation guard; f_ghz and swing_mvpp are taken again below
+let t_early=t_en+80e-9
+let t_late=t_from
+.include read_oscillation.inc
 meas tran t_first when vtank=0 rise=1 from=$&t_from
 meas tran t_last when vtank=0 rise=65 from=$&t_from
 let f_ghz=64/(t_last-t_first)*1e-9
@@ -101,6 +106,7 @@ echo "count = $&count"
 echo "div_ratio_error = $&ratio_error"
 echo "expected_count = $&expected"
 echo "count_error = $&count_error"
+echo "drift_pct = $&drift_pct"
 echo "stalled = $&stalled"
 echo "tank_kick_mv = 10"
 echo "prescaler_kick_fc = $&prescaler_kick_fc"

@@ -11,7 +11,7 @@ module calibration_tb;
   logic [12:0] target = '0;
   logic        band_in = 1'b0;
   logic [7:0]  code_in = '0;
-  logic        vco_en, band, div, done, stall;
+  logic        vco_en, band, div, done, stall, miss;
   logic [7:0]  code;
   logic [12:0] count;
 
@@ -20,7 +20,7 @@ module calibration_tb;
   dl_cal cal (
     .clk_ref(clk_ref), .rst_n(rst_n), .div(div), .search(1'b1), .window(2'd3), .target(target),
     .band_in(band_in), .code_in(code_in), .vco_en(vco_en), .band(band), .code(code), .count(count),
-    .done(done), .stall(stall)
+    .done(done), .stall(stall), .miss(miss)
   );
 
   dl_vco_model vco (.vco_en(vco_en), .band(band), .code(code), .div(div));
@@ -29,6 +29,8 @@ module calibration_tb;
   int    fd;
   real   target_hz;
   bit    finished;
+  bit    target_band;
+  int    index = 0;
 
   initial begin
     if (!$value$plusargs("targets=%s", path))
@@ -38,10 +40,13 @@ module calibration_tb;
       $fatal(1, "calibration_tb: cannot open %s", path);
 
     while ($fscanf(fd, "%g", target_hz) == 1) begin
-      // reset, then one search from code 0 of the target's band
+      // Every other search starts from the slowest code of the other band, so
+      // that it changes band and waits for the band switch.
       rst_n = 1'b0;
-      band_in = target_hz > 3.8e9;
-      code_in = '0;
+      target_band = target_hz > 3.8e9;
+      band_in = index % 2 ? !target_band : target_band;
+      code_in = index % 2 ? 8'hff : 8'h00;
+      index++;
       target = $rtoi(target_hz / 64.0 * WINDOW_CYCLES / REF_HZ + 0.5);
       repeat (4) @(posedge clk_ref);
       #1 rst_n = 1'b1;
@@ -61,7 +66,8 @@ module calibration_tb;
       if (!finished || done !== 1'b1)
         $display("timeout %.9e", target_hz);
       else
-        $display("result %.9e %0d %0d %.9e %0d %0d", target_hz, band, code, vco.resonance(band, code), stall, count);
+        $display("result %.9e %0d %0d %.9e %0d %0d %0d %0d", target_hz, band, code, vco.resonance(band, code), stall,
+                 count, miss, band_in);
     end
     $fclose(fd);
     $finish;

@@ -14,7 +14,8 @@ module dl_cal (
   output logic [7:0]  code,
   output logic [12:0] count,
   output logic        done,
-  output logic        stall
+  output logic        stall,
+  output logic        miss
 );
 
   localparam int BAND_WAIT_CYCLES = 48;
@@ -91,10 +92,14 @@ module dl_cal (
   end
 
   // search arithmetic
+  // In CLOSE the difference is taken on edges once the window has closed (0
+  // on a timeout), so that miss can rise in the same cycle as done.
+  wire        counted = closed_sync[1] && reopened;
+  wire [12:0] measured = state != CLOSE ? count : counted ? edges : 13'd0;
   wire        high_band = target > band_threshold;
   wire [7:0]  code_top = {~band_q, 7'h7f};
   wire [7:0]  trial_first = band_q ? 8'h40 : 8'h80;
-  wire [13:0] offset = {1'b0, count} - {1'b0, target};
+  wire [13:0] offset = {1'b0, measured} - {1'b0, target};
   wire [13:0] best_offset = {1'b0, best_count} - {1'b0, target};
   wire [12:0] error = offset[13] ? 13'd0 - offset[12:0] : offset[12:0];
   wire [12:0] best_error = best_offset[13] ? 13'd0 - best_offset[12:0] : best_offset[12:0];
@@ -108,6 +113,12 @@ module dl_cal (
   // which a stopped div (count 0) never gives. best_count still holds code 0's
   // count when the top code's count is checked.
   wire        dead_tank = {1'b0, best_count} <= {1'b0, count} + {6'd0, target[12:5]};
+
+  // error of the count held once done rises
+  // For whole counts, an error above target >> 8 (rounded down) is exactly an
+  // error above target / 256.
+  wire [12:0] final_error = step == UPPER && !better ? best_error : error;
+  wire        off_target = final_error > {8'd0, target[12:8]};
 
   // reset release
   // Every clk_ref flop below only moves once run_sync[1] is high, so the
@@ -133,6 +144,7 @@ module dl_cal (
       count         <= 13'd0;
       done          <= 1'b0;
       stall         <= 1'b0;
+      miss          <= 1'b0;
       own           <= 1'b0;
       band_q        <= 1'b0;
       code_q        <= 8'd0;
@@ -192,18 +204,20 @@ module dl_cal (
           timer <= timer + 12'd1;
           if (!closed_sync[1])
             reopened <= 1'b1;
-          if (closed_sync[1] && reopened) begin
+          if (counted) begin
             count <= edges;
             if (search_q) begin
               state <= DECIDE;
             end else begin
               done  <= 1'b1;
+              miss  <= off_target;
               state <= FINISH;
             end
           end else if (timer == window_last + TIMEOUT_EXTRA) begin
             count <= 13'd0;
             stall <= 1'b1;
             done  <= 1'b1;
+            miss  <= off_target;
             state <= FINISH;
           end
         end
@@ -240,6 +254,7 @@ module dl_cal (
               if (dead_tank) begin
                 stall <= 1'b1;
                 done  <= 1'b1;
+                miss  <= off_target;
                 state <= FINISH;
               end else begin
                 trial_bit <= trial_first;
@@ -283,6 +298,7 @@ module dl_cal (
               code_q <= better ? code_q : best_code;
               count  <= better ? count : best_count;
               done   <= 1'b1;
+              miss   <= off_target;
               state  <= FINISH;
             end
           endcase

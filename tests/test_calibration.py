@@ -84,8 +84,12 @@ def test_targets_straddle_the_bit_transitions_in_range():
     assert middle < 2.30e9 and all(target >= 2.30e9 for target in chosen)
 
 
-def result_text(rows, stall=0):
-    return "\n".join(f"result {t:.9e} {b} {c} {f:.9e} {stall} 1840" for t, b, c, f in rows)
+def result_text(rows, stall=0, misses=(), starts=None):
+    lines = []
+    for index, (target, band, code, frequency) in enumerate(rows):
+        start = starts[index] if starts else band ^ (index % 2)
+        lines.append(f"result {target:.9e} {band} {code} {frequency:.9e} {stall} 1840 {int(index in misses)} {start}")
+    return "\n".join(lines)
 
 
 ROWS = [(2.30e9, 0, 180, 2.301e9), (2.40e9, 0, 120, 2.397e9), (5.0e9, 1, 100, 5.004e9)]
@@ -94,6 +98,11 @@ ROWS = [(2.30e9, 0, 180, 2.301e9), (2.40e9, 0, 120, 2.397e9), (5.0e9, 1, 100, 5.
 def test_parse_results_reads_every_target():
     rows = calibration.parse_results(result_text(ROWS), 3)
     assert rows[1] == (2.40e9, 0, 120, 2.397e9)
+
+
+def test_parse_searches_reads_miss_and_start():
+    rows = calibration.parse_searches(result_text(ROWS, misses=(2,)), 3)
+    assert [(miss, start) for *_, miss, start in rows] == [(0, 0), (0, 1), (1, 1)]
 
 
 def test_parse_results_fails_on_a_missing_target():
@@ -111,9 +120,57 @@ def test_parse_results_fails_on_a_stall():
         calibration.parse_results(result_text(ROWS, stall=1), 3)
 
 
-def test_parse_results_fails_on_a_garbled_line():
+@pytest.mark.parametrize("line", ["result 2.5e9 0 12", "result 2.5e9 0 12 2.5e9 0 2000 0",
+                                  "result 2.5e9 0 12 2.5e9 0 2000 2 0", "result 2.5e9 0 12 2.5e9 0 2000 0 x",
+                                  "result 2.5e9 0 12 2.5e9 0 2000 0 0 0"])
+def test_parse_results_fails_on_a_garbled_line(line):
     with pytest.raises(ValueError):
-        calibration.parse_results(result_text(ROWS) + "\nresult 2.5e9 0 12", 4)
+        calibration.parse_results(result_text(ROWS) + "\n" + line, 4)
+
+
+@pytest.mark.parametrize("starts", [[0, 0, 1], [1, 0, 1], [1, 1, 0], [0, 1, 0]])
+def test_parse_results_fails_unless_every_other_search_starts_in_the_other_band(starts):
+    with pytest.raises(ValueError):
+        calibration.parse_results(result_text(ROWS, starts=starts), 3)
+
+
+def test_target_band_splits_at_3_8_ghz():
+    assert [calibration.target_band(f) for f in (2.6e9, 3.79e9, 3.81e9, 5.0e9)] == [0, 0, 1, 1]
+
+
+def test_band_wait_cycles_of_the_logic():
+    assert calibration.band_wait_cycles(calibration.ROOT.joinpath("rtl", "dl_cal.sv").read_text()) == 48
+    assert calibration.band_wait_cycles("  localparam int BAND_WAIT_CYCLES = 40;\n") == 40
+
+
+@pytest.mark.parametrize("text", ["", "localparam int SETTLE_CYCLES = 3;\n",
+                                  "localparam int BAND_WAIT_CYCLES = 48;\nlocalparam int BAND_WAIT_CYCLES = 40;\n",
+                                  "localparam int BAND_WAIT_CYCLES = 4x;\n", "localparam int BAND_WAIT_CYCLES = 0;\n",
+                                  "localparam int BAND_WAIT_CYCLES = 12'd48;\n"])
+def test_band_wait_cycles_missing_or_garbled_fails(text):
+    with pytest.raises(ValueError):
+        calibration.band_wait_cycles(text)
+
+
+def test_band_wait_margin_known_answer_in_either_order():
+    # 1.2 us against ln(10) x 447 ns = 1.029 us is 16.6% in hand, against 451 ns 15.5%
+    margin, band = calibration.band_wait_margin(1.2e-6, {"tau_settle_b0": 447e-9, "tau_settle_b1": 451e-9})
+    assert margin == pytest.approx(15.55, abs=0.01) and band == 1
+    margin, band = calibration.band_wait_margin(1.2e-6, {"tau_settle_b0": 451e-9, "tau_settle_b1": 447e-9})
+    assert margin == pytest.approx(15.55, abs=0.01) and band == 0
+    margin, _ = calibration.band_wait_margin(1.2e-6, {"tau_settle_b0": 285e-9, "tau_settle_b1": 289e-9})
+    assert margin == pytest.approx(80.33, abs=0.01)
+    # a wait too short gives a negative margin
+    margin, _ = calibration.band_wait_margin(0.6e-6, {"tau_settle_b0": 447e-9, "tau_settle_b1": 300e-9})
+    assert margin == pytest.approx(-41.71, abs=0.01)
+
+
+@pytest.mark.parametrize("parameters", [{"tau_settle_b0": 447e-9}, {"tau_settle_b0": 447e-9, "tau_settle_b1": 0.0},
+                                        {"tau_settle_b0": -1e-9, "tau_settle_b1": 447e-9},
+                                        {"tau_settle_b0": float("nan"), "tau_settle_b1": 447e-9}])
+def test_band_wait_margin_needs_both_time_constants(parameters):
+    with pytest.raises(ValueError):
+        calibration.band_wait_margin(1.2e-6, parameters)
 
 
 def test_worst_error_in_either_order():

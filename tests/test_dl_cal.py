@@ -57,3 +57,37 @@ def test_band_wait_holds_band_and_code(tmp_path):
     output = run_bench(tmp_path, "dl_cal_wait")
     assert_passed(output, "dl_cal_wait")
     assert re.findall(r"vco_en low (\d+) cycles", output) == ["48"] * 4, output
+
+
+def test_miss_threshold_at_target_over_256(tmp_path):
+    output = run_bench(tmp_path, "dl_cal_count")
+    assert_passed(output, "dl_cal_count")
+    rows = [tuple(map(int, row)) for row in
+            re.findall(r"(?m)^threshold target (\d+) count (\d+) miss ([01])$", output)]
+    assert len(rows) == 4, output
+    count = rows[0][1]
+    # 20 counts off is within 5140 / 256 = 20.08, 21 is not; 20 counts off 5100 is beyond 19.9
+    assert [(target - count, miss) for target, _, miss in rows] == [(20, 0), (21, 1), (-19, 0), (-20, 1)], output
+    assert all(row[1] == count for row in rows), output
+
+
+def test_miss_on_a_stall(tmp_path):
+    output = run_bench(tmp_path, "dl_cal_count")
+    stalls = re.findall(r"(?m)^div held \w+ .* count +0 +stall 1 +target +(\d+) +miss ([01]) ", output)
+    assert stalls == [("0", "0"), ("130", "1")], output
+
+
+@pytest.mark.parametrize("old, new", [
+    ("final_error > {8'd0, target[12:8]}", "final_error > {7'd0, target[12:7]}"),
+    ("final_error > {8'd0, target[12:8]}", "final_error >= {8'd0, target[12:8]}"),
+])
+def test_wrong_miss_threshold_is_caught(tmp_path, old, new):
+    source = DESIGN.read_text()
+    assert source.count(old) == 1
+    design = tmp_path / "dl_cal_threshold.sv"
+    design.write_text(source.replace(old, new))
+    image = icarus.compile_image(tmp_path, "dl_cal_count", [design, CASES / "dl_cal_count_tb.sv"])
+    output = icarus.run_image(tmp_path, image, "dl_cal_count.log", timeout=300)
+    assert re.search(r"(?m)^FAIL threshold: target \d+ count \d+ miss [01], expected [01]$", output), output
+    with pytest.raises(AssertionError):
+        assert_passed(output, "dl_cal_count")

@@ -91,7 +91,8 @@ def test_reset_clean(tmp_path):
     output = logic.simulate(tmp_path)
     assert logic.reset_unknowns(output) == 0, output
     assert "FAIL" not in output, output
-    assert re.search(r"(?m)^clocks running: vco_en 1 done 1 stall 0 band 1 code \d+ count \d+$", output), output
+    assert re.search(r"(?m)^clocks running: vco_en 1 done 1 stall 0 miss [01] band 1 code \d+ count \d+$",
+                     output), output
 
 
 def test_unreset_register_is_counted(tmp_path):
@@ -120,6 +121,20 @@ def test_unreset_register_seen_after_a_count(tmp_path):
     assert cycles and min(cycles) > 48, output
     assert not re.search(r"(?m)^FAIL .*(reset cycle|rst_n fell|1 ns after release|clk_ref stopped|no clocks)",
                          output), output
+
+
+def test_unreset_miss_is_counted(tmp_path):
+    # miss left out of the reset is unknown until the search in case 0 ends, and for good without clk_ref
+    source = logic.DESIGN.read_text()
+    broken = source.replace("      miss          <= 1'b0;\n", "", 1)
+    assert broken != source
+    design = tmp_path / "dl_cal_miss_unreset.sv"
+    design.write_text(broken)
+    output = logic.simulate(tmp_path, design)
+    instants = int(re.search(r"(?m)^checked_instants = (\d+)$", output)[1])
+    unknowns = logic.reset_unknowns(output)
+    assert 2 * instants < unknowns < 3 * instants, output
+    assert re.search(r"(?m)^FAIL 1 unknown output bits, no clocks, .* miss x$", output), output
 
 
 def test_model_bench_clean(tmp_path):
@@ -176,3 +191,44 @@ def test_compile_error_fails(tmp_path):
     design.write_text(logic.DESIGN.read_text().replace("endmodule", "", 1))
     with pytest.raises(RuntimeError):
         logic.simulate(tmp_path, design)
+
+
+MISS_CASES = ["between the bands, 3.2 GHz", "between the bands, 3.9 GHz", "beyond the low band's code 0",
+              "beyond the low band's code 255", "beyond the high band's code 0", "beyond the high band's code 127"]
+
+
+def test_miss_cases_listed():
+    cases = logic.MODEL_RUNS["tank"][1]
+    assert all(case in cases for case in MISS_CASES)
+    assert "on low band code 100" in cases and "on high band code 77" in cases
+
+
+def test_search_without_miss_fails(tmp_path):
+    source = logic.DESIGN.read_text()
+    broken = source.replace("              miss   <= off_target;\n", "", 1)
+    assert broken != source
+    design = tmp_path / "dl_cal_no_miss.sv"
+    design.write_text(broken)
+    text = logic.simulate_model(tmp_path, design=design, runs=["tank"])["tank"]
+    count, results = logic.failures(text, logic.MODEL_RUNS["tank"][1])
+    failed = {name for name, (passed, _) in results.items() if not passed}
+    assert set(MISS_CASES) <= failed, text
+    assert "on low band code 100" not in failed and count >= len(MISS_CASES), text
+
+
+def test_target_inside_the_reach_fails(tmp_path):
+    # a quarter less fixed capacitance puts the low band's code 0 above 2.95 GHz, so that case no longer holds
+    lines = logic.PARAMS.read_text().splitlines()
+    shifted = []
+    for line in lines:
+        if line.startswith("c_fixed_b0 "):
+            line = f"c_fixed_b0 {float(line.split()[1]) * 0.75:.9g}"
+        shifted.append(line)
+    assert shifted != lines
+    params = tmp_path / "dl_vco_params_shifted.txt"
+    params.write_text("\n".join(shifted) + "\n")
+    text = logic.simulate_model(tmp_path, params=params, runs=["tank"])["tank"]
+    _, results = logic.failures(text, logic.MODEL_RUNS["tank"][1])
+    assert not results["beyond the low band's code 0"][0], text
+    assert re.search(r"(?m)^  FAIL beyond the low band's code 0: 2\.9500 GHz is not beyond the reach of band 0 "
+                     r"code 0 \(\d\.\d+ GHz\), so the case proves nothing$", text), text

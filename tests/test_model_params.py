@@ -197,7 +197,7 @@ def test_drift_pct_is_the_frequency_change():
 
 def test_settled_fails_on_a_run_shorter_than_its_early_window():
     frequency = 5.2e9
-    columns = model_params.read_columns(settling_table(frequency, 0.6, 0.70e-12, 0.66e-12, 10e-9, 60))
+    columns = model_params.read_columns(settling_table(frequency, 0.6, 0.70e-12, 0.66e-12, 10e-9, 40))
     with pytest.raises(ValueError):
         model_params.settled(columns, 0.6, frequency, "test")
 
@@ -212,4 +212,4 @@ def test_settled_control_drives_each_band_at_its_amplitude_past_the_early_window
         cycles = model_params.MEASURED_CYCLES / model_params.BANDS[band]["centre"]
         assert stop == pytest.approx(model_params.SETTLED_RUN)
         assert kept < model_params.EARLY_WINDOW_END - cycles
-        assert stop - model_params.EARLY_WINDOW_END >= 20e-9
+        assert stop - model_params.EARLY_WINDOW_END >= 20e-9 * (1 - 1e-9)

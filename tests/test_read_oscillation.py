@@ -51,14 +51,20 @@ def test_chirp_gives_its_drift(tmp_path):
     assert figures["f_ghz"] == pytest.approx(2.0 + 1e14 * 47.5e-9 / 1e9, rel=3e-4)
 
 
+def test_slow_growth_passes(tmp_path):
+    # 1% every 5 cycles at 5 GHz is under the 2% bar
+    _, errors = read(tmp_path, "0.3*exp(time/100e-9)*sin(2*pi*5e9*time)")
+    assert errors == []
+
+
 def test_dead_tank_voids_the_run(tmp_path):
     _, errors = read(tmp_path, "40e-6*sin(2*pi*2.4e9*time)")
     assert any("under 200 mV" in error for error in errors)
 
 
 def test_growing_tank_voids_the_run(tmp_path):
-    # grows 5% in 20 cycles at 5 GHz
-    _, errors = read(tmp_path, "0.3*exp(time/80e-9)*sin(2*pi*5e9*time)")
+    # grows 3.4% every 5 cycles at 5 GHz
+    _, errors = read(tmp_path, "0.3*exp(time/30e-9)*sin(2*pi*5e9*time)")
     assert any("still grows" in error for error in errors)
 
 

@@ -91,3 +91,36 @@ def test_kvco_sign_and_scale():
     (centre, slope), = tank_ac.kvco(rows, 1.2)
     assert centre == pytest.approx(0.45)
     assert slope == pytest.approx(-83.333, rel=1e-4)
+
+
+def test_resonance_interpolates_the_rising_crossing():
+    assert tank_ac.resonance([1e9, 2e9, 3e9], [-3.0, -1.0, 1.0]) == pytest.approx(2.5e9)
+
+
+def test_resonance_fails_without_a_crossing():
+    with pytest.raises(ValueError):
+        tank_ac.resonance([1e9, 2e9], [1.0, 2.0])
+
+
+def test_code_resonances_add_each_set_bit():
+    # susceptance 2 pi f C - 1 / (2 pi f L) on a fine grid; bits add 1 and 2 pF to 1 pF
+    import math
+    frequencies = [1e9 + index * 1.5e6 for index in range(4001)]
+
+    def susceptance(capacitance):
+        return [2 * math.pi * f * capacitance - 1 / (2 * math.pi * f * 1e-9) for f in frequencies]
+
+    rows = tank_ac.code_resonances(frequencies, susceptance(1e-12), [susceptance(2e-12), susceptance(3e-12)], 3)
+    expected = [1 / (2 * math.pi * math.sqrt(1e-9 * c)) for c in (1e-12, 2e-12, 3e-12, 4e-12)]
+    assert [row[0] for row in rows] == [0, 1, 2, 3]
+    for row, f0 in zip(rows, expected):
+        assert row[1] == pytest.approx(f0, rel=1e-5)
+
+
+def test_read_spectrum_refuses_a_garbled_line():
+    with pytest.raises(ValueError):
+        tank_ac.read_spectrum(" 1e9 0.1\n 2e9 0.1 0.2\n")
+    with pytest.raises(ValueError):
+        tank_ac.read_spectrum("frequency yr yi\n 2e9 0.1 0.2\n")
+    freqs, real, imag = tank_ac.read_spectrum(" 1e9 0.1 -0.2\n 2e9 0.1 0.2\n")
+    assert freqs == [1e9, 2e9] and imag == [-0.2, 0.2]

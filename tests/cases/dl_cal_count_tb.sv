@@ -19,6 +19,7 @@ module dl_cal_count_tb;
   logic [12:0] count;
   logic        done;
   logic        stall;
+  logic        miss;
 
   real div_period = 0.0;
   real div_phase = 0.0;
@@ -29,7 +30,7 @@ module dl_cal_count_tb;
     .clk_ref(clk_ref), .rst_n(rst_n), .div(div), .search(search),
     .window(window), .target(target), .band_in(band_in), .code_in(code_in),
     .vco_en(vco_en), .band(band), .code(code), .count(count),
-    .done(done), .stall(stall)
+    .done(done), .stall(stall), .miss(miss)
   );
 
   always #(REF_PERIOD / 2.0) clk_ref = ~clk_ref;
@@ -70,6 +71,7 @@ module dl_cal_count_tb;
     if ($isunknown(count))  unknowns++;
     if ($isunknown(done))   unknowns++;
     if ($isunknown(stall))  unknowns++;
+    if ($isunknown(miss))   unknowns++;
     if (unknowns != 0)
       $display("FAIL %0d unknown outputs %s", unknowns, when);
     reset_unknowns += unknowns;
@@ -97,8 +99,8 @@ module dl_cal_count_tb;
     div = 1'b0;
     div_period = 0.0;
     count_unknowns({name, " in reset"});
-    check(vco_en === 1'b0 && done === 1'b0 && stall === 1'b0,
-          {name, ": vco_en, done or stall high in reset"});
+    check(vco_en === 1'b0 && done === 1'b0 && stall === 1'b0 && miss === 1'b0,
+          {name, ": vco_en, done, stall or miss high in reset"});
 
     // div starts once the oscillator would have started
     @(negedge clk_ref);
@@ -121,6 +123,7 @@ module dl_cal_count_tb;
     expected = window_cycles(window_value) * REF_PERIOD / period_ns;
     check(done === 1'b1, $sformatf("%s: no done within %0d cycles", name, limit));
     check(stall === 1'b0, {name, ": stall raised"});
+    check(miss === 1'b1, {name, ": miss low with target 0"});
     check(vco_en === 1'b1, {name, ": vco_en low"});
     check(count >= expected - 1.0 && count <= expected + 1.0,
           $sformatf("%s: count %0d, expected %.2f", name, count, expected));
@@ -139,12 +142,14 @@ module dl_cal_count_tb;
   endtask
 
   // div never toggles after vco_en
-  task automatic run_stall(input string name, input logic div_level, input logic [1:0] window_value);
+  task automatic run_stall(input string name, input logic div_level, input logic [1:0] window_value,
+                           input logic [12:0] target_value);
     int cycles;
     int limit;
     int expected;
 
     apply_reset(1'b1, 8'h3C, window_value, 1'b0);
+    target = target_value;
     div_period = 0.0;
     div = div_level;
     @(negedge clk_ref);
@@ -163,8 +168,11 @@ module dl_cal_count_tb;
     check(stall === 1'b1, {name, ": no stall"});
     check(count === 13'd0, $sformatf("%s: count %0d, expected 0", name, count));
     check(cycles == expected, $sformatf("%s: done after %0d cycles, expected %0d", name, cycles, expected));
-    $display("%-28s window %4d  div held %b  count %5d  stall %b  %0d cycles",
-             name, window_cycles(window_value), div_level, count, stall, cycles);
+    check(miss === (target_value != 13'd0), $sformatf("%s: miss %b with count 0 and target %0d", name, miss,
+                                                      target_value));
+    $display("%-28s window %4d  div held %b  count %5d  stall %b  target %4d  miss %b  %0d cycles",
+             name, window_cycles(window_value), div_level, count, stall, target_value, miss, cycles);
+    target = 13'd0;
   endtask
 
   // search with div running at a fixed rate, as from a free-running prescaler
@@ -194,11 +202,62 @@ module dl_cal_count_tb;
     check(count >= expected - 1.0 && count <= expected + 1.0,
           $sformatf("%s: count %0d, expected %.2f", name, count, expected));
     check(code === {~band, 7'h7f}, $sformatf("%s: code %0d, expected the band's top code", name, code));
+    check(miss === 1'b1, $sformatf("%s: miss low with count %0d for target %0d", name, count, target_value));
     $display("%-28s window %4d  div %6.2f MHz  count %5d  stall %b  band %b  code %3d  %0d cycles",
              name, window_cycles(window_value), 1000.0 / period_ns, count, stall, band, code, cycles);
     target = 13'd0;
     div_period = 0.0;
     #(period_ns);
+  endtask
+
+  // one count against a given target, with div at 100 MHz over 2048 cycles
+  task automatic count_against(input logic [12:0] target_value, output logic [12:0] count_value,
+                               output logic miss_value);
+    int cycles;
+    apply_reset(1'b0, 8'h40, 2'd3, 1'b0);
+    target = target_value;
+    div = 1'b0;
+    div_period = 0.0;
+    @(negedge clk_ref);
+    rst_n = 1'b1;
+    fork
+      begin
+        #(4.3);
+        div_period = 10.0;
+      end
+    join_none
+    cycles = 0;
+    while (!done && cycles < BAND_WAIT + 2048 + 40) begin
+      @(negedge clk_ref);
+      cycles++;
+    end
+    check(done === 1'b1 && stall === 1'b0, $sformatf("target %0d: done %b stall %b", target_value, done, stall));
+    count_value = count;
+    miss_value = miss;
+    target = 13'd0;
+    div_period = 0.0;
+    #10;
+  endtask
+
+  // Near 5120 counts target >> 8 is 19 up to target 5119 and 20 from 5120, so
+  // the count's own error of a count either way does not move the edges.
+  task automatic run_threshold();
+    logic [12:0] base;
+    logic [12:0] again;
+    logic        miss_value;
+    int          offsets [4] = '{20, 21, -19, -20};
+    logic        expected [4] = '{1'b0, 1'b1, 1'b0, 1'b1};
+
+    count_against(13'd0, base, miss_value);
+    check(base >= 13'd5119 && base <= 13'd5121, $sformatf("threshold: count %0d, expected 5120 +- 1", base));
+    for (int index = 0; index < 4; index++) begin
+      count_against(13'(int'(base) + offsets[index]), again, miss_value);
+      check(again === base, $sformatf("threshold: count %0d, then %0d", base, again));
+      check(miss_value === expected[index], $sformatf("threshold: target %0d count %0d miss %b, expected %b",
+                                                      int'(base) + offsets[index], again, miss_value,
+                                                      expected[index]));
+      $display("threshold target %0d count %0d miss %b", int'(base) + offsets[index], again, miss_value);
+    end
   endtask
 
   // band and code follow their inputs in reset, with code[7] masked in the high band
@@ -250,8 +309,10 @@ module dl_cal_count_tb;
     run_free("div 80 MHz, search, low band",  12.5, 2'd0, 13'd9);
     run_free("div 80 MHz, search, high band", 12.5, 2'd1, 13'd130);
 
-    run_stall("div held low",  1'b0, 2'd0);
-    run_stall("div held high", 1'b1, 2'd1);
+    run_stall("div held low",  1'b0, 2'd0, 13'd0);
+    run_stall("div held high", 1'b1, 2'd1, 13'd130);
+
+    run_threshold();
 
     $display("reset_unknowns = %0d", reset_unknowns);
     $display("failures = %0d", failures + reset_unknowns);

@@ -22,12 +22,13 @@ module dl_cal_model_tb;
   logic [12:0] count;
   logic        done;
   logic        stall;
+  logic        miss;
 
   dl_cal dut (
     .clk_ref(clk_ref), .rst_n(rst_n), .div(div), .search(search),
     .window(window), .target(target), .band_in(band_in), .code_in(code_in),
     .vco_en(vco_en), .band(band), .code(code), .count(count),
-    .done(done), .stall(stall)
+    .done(done), .stall(stall), .miss(miss)
   );
 
   dl_vco_model vco (.vco_en(vco_en), .band(band), .code(code), .div(div));
@@ -82,6 +83,31 @@ module dl_cal_model_tb;
       case_failures++;
       $display("  FAIL %s: %s", case_name, what);
     end
+  endtask
+
+  // miss from the reported count, by the rule of the port
+  function automatic logic miss_of(input logic [12:0] count_value, input logic [12:0] target_value);
+    int offset;
+    offset = int'(count_value) - int'(target_value);
+    if (offset < 0)
+      offset = -offset;
+    return offset > int'(target_value) / 256;
+  endfunction
+
+  // miss against the reported count, and against the model's count where that lies a count clear of the threshold
+  task automatic check_miss(input real expected_count);
+    real offset;
+    real threshold;
+    check(miss === miss_of(count, target),
+          $sformatf("miss %b for count %0d and target %0d", miss, count, target));
+    offset = abs_real(expected_count - target);
+    threshold = target / 256.0;
+    if (offset > threshold + 1.0)
+      check(miss === 1'b1, $sformatf("miss %b with the model's count %.2f off target %0d by more than %.2f",
+                                     miss, expected_count, target, threshold));
+    if (offset < threshold - 1.0)
+      check(miss === 1'b0, $sformatf("miss %b with the model's count %.2f within %.2f of target %0d",
+                                     miss, expected_count, threshold, target));
   endtask
 
   task automatic start_case(input string name);
@@ -149,6 +175,24 @@ module dl_cal_model_tb;
     end
   end
 
+  // miss rises with done only, and holds with it
+  logic done_seen = 1'b0;
+  logic miss_seen = 1'b0;
+
+  always @(posedge clk_ref) begin
+    #0.5;
+    if (rst_n === 1'b1) begin
+      if (done !== 1'b1)
+        check(miss === 1'b0, "miss high before done");
+      else if (done_seen)
+        check(miss === miss_seen, "miss moved after done");
+      done_seen = done === 1'b1;
+      miss_seen = miss;
+    end else begin
+      done_seen = 1'b0;
+    end
+  end
+
   always @(posedge clk_ref) begin
     #0.5;
     if (low_left > 0) begin
@@ -198,8 +242,8 @@ module dl_cal_model_tb;
     band_in = band_value;
     code_in = code_value;
     repeat (2) @(negedge clk_ref);
-    check(vco_en === 1'b0 && done === 1'b0 && stall === 1'b0 && count === 13'd0,
-          "vco_en, done, stall or count not cleared in reset");
+    check(vco_en === 1'b0 && done === 1'b0 && stall === 1'b0 && miss === 1'b0 && count === 13'd0,
+          "vco_en, done, stall, miss or count not cleared in reset");
     check(band === band_value && code === {code_value[7] & ~band_value, code_value[6:0]},
           $sformatf("band %b code %0d in reset, inputs band %b code %0d", band, code, band_value, code_value));
     rst_n = 1'b1;
@@ -235,7 +279,7 @@ module dl_cal_model_tb;
     check(band === expected_band, $sformatf("band %b, expected %b", band, expected_band));
     check(!$isunknown(code) && code <= top, $sformatf("code %0d outside the band", code));
     if ($isunknown(code) || code > top || band !== expected_band) begin
-      end_case($sformatf("band %b code %0d", band, code));
+      end_case($sformatf("band %b code %0d miss %b", band, code, miss));
       return;
     end
 
@@ -259,14 +303,16 @@ module dl_cal_model_tb;
       check(abs_real(code_hz - target_hz) <= 0.5 * step_hz + 2.0 * resolution_hz,
             $sformatf("%.4f GHz for %.4f GHz, more than half a step (%.2f MHz) and two counts (%.2f MHz) off",
                       code_hz / 1e9, target_hz / 1e9, step_hz / 1e6, 2.0 * resolution_hz / 1e6));
+      check(miss === 1'b0, "miss high in the band");
     end
 
     expected_count = code_hz / 64.0 * window_s(window);
     check(count >= expected_count - 1.0 && count <= expected_count + 1.0,
           $sformatf("count %0d, expected %.2f from the model", count, expected_count));
-    end_case($sformatf("window %0d target %0d (%.4f GHz, %s) band %b code %0d at %.4f GHz count %0d, %0d cycles",
-                       window_cycles(window), target, target_hz / 1e9, outcome, band, code, code_hz / 1e9,
-                       count, cycles));
+    check_miss(expected_count);
+    end_case($sformatf({"window %0d target %0d (%.4f GHz, %s) band %b code %0d at %.4f GHz count %0d miss %b, ",
+                        "%0d cycles"}, window_cycles(window), target, target_hz / 1e9, outcome, band, code,
+                       code_hz / 1e9, count, miss, cycles));
   endtask
 
   task automatic run_search(input string name, input logic [1:0] window_value, input real target_hz,
@@ -278,16 +324,61 @@ module dl_cal_model_tb;
     check_search(cycles);
   endtask
 
+  // a fixed target beyond the reach of its band's end code by a count or more past the threshold
+  task automatic run_beyond(input string name, input real target_hz, input int end_code, input logic band_value,
+                            input logic [7:0] code_value);
+    logic target_band;
+    real  reach_hz;
+    real  beyond;
+    int   cycles;
+
+    start_case(name);
+    target_band = target_hz > BAND_SPLIT_HZ;
+    reach_hz = frequency[target_band][end_code];
+    beyond = (end_code == 0 ? target_hz - reach_hz : reach_hz - target_hz) / target_hz;
+    check(beyond > 1.0 / 256.0 + 2.0 * 64.0 / window_s(2'd3) / target_hz,
+          $sformatf("%.4f GHz is not beyond the reach of band %b code %0d (%.4f GHz), so the case proves nothing",
+                    target_hz / 1e9, target_band, end_code, reach_hz / 1e9));
+    apply_reset(1'b1, 2'd3, target_of(target_hz, 2'd3), band_value, code_value);
+    wait_done(cycles);
+    check(code === end_code[7:0], $sformatf("code %0d, band %b code %0d expected", code, target_band, end_code));
+    check(miss === 1'b1, $sformatf("miss %b, %.2f%% beyond band %b code %0d", miss, 100.0 * beyond,
+                                   target_band, end_code));
+    check_search(cycles);
+  endtask
+
+  // a target on a code's own frequency
+  task automatic run_on_code(input string name, input logic band_value, input logic [7:0] code_value,
+                             input logic band_start);
+    real target_hz;
+    real error;
+    int  cycles;
+
+    start_case(name);
+    apply_reset(1'b1, 2'd3, target_of(frequency[band_value][code_value], 2'd3), band_start, 8'd0);
+    wait_done(cycles);
+    target_hz = frequency_of(target, 2'd3);
+    error = abs_real(frequency[band][code] - target_hz) / target_hz;
+    check(band === band_value && code === code_value,
+          $sformatf("band %b code %0d, band %b code %0d expected", band, code, band_value, code_value));
+    check(miss === 1'b0, "miss high on a code's own frequency");
+    check(error <= 0.5 * 64.0 / window_s(2'd3) / target_hz,
+          $sformatf("%.4f%% off, more than the target's rounding", 100.0 * error));
+    $display("  error %.4f%%", 100.0 * error);
+    check_search(cycles);
+  endtask
+
   // one count with search low
   task automatic run_single(input string name, input logic [1:0] window_value, input logic band_value,
-                            input logic [7:0] code_value);
+                            input logic [7:0] code_value, input real target_hz);
     int   cycles;
     int   first;
     real  expected_count;
     logic [12:0] first_count;
+    logic first_miss;
 
     start_case(name);
-    apply_reset(1'b0, window_value, 13'd0, band_value, code_value);
+    apply_reset(1'b0, window_value, target_of(target_hz, window_value), band_value, code_value);
     wait_done(cycles);
     expected_count = frequency[band_value][code] / 64.0 * window_s(window_value);
     first = BAND_WAIT + START_WAIT + window_cycles(window_value);
@@ -297,15 +388,17 @@ module dl_cal_model_tb;
                                                            cycles, first + 1, first + 8));
     check(count >= expected_count - 1.0 && count <= expected_count + 1.0,
           $sformatf("count %0d, expected %.2f from the model", count, expected_count));
+    check_miss(expected_count);
 
     // nothing more follows
     first_count = count;
+    first_miss = miss;
     repeat (4 * window_cycles(window_value) + 64) @(negedge clk_ref);
-    check(done === 1'b1 && stall === 1'b0 && count === first_count && band === band_value && code === code_value,
-          "a second count or a code change followed");
-    end_case($sformatf("window %0d band %b code %0d at %.4f GHz count %0d, expected %.2f, %0d cycles",
-                       window_cycles(window_value), band, code, frequency[band_value][code] / 1e9, count,
-                       expected_count, cycles));
+    check(done === 1'b1 && stall === 1'b0 && count === first_count && miss === first_miss &&
+          band === band_value && code === code_value, "a second count or a code change followed");
+    end_case($sformatf({"window %0d band %b code %0d at %.4f GHz count %0d, expected %.2f, target %0d miss %b, ",
+                        "%0d cycles"}, window_cycles(window_value), band, code, frequency[band_value][code] / 1e9,
+                       count, expected_count, target, miss, cycles));
   endtask
 
   // search with div below clk_ref's rate through its last counts
@@ -379,8 +472,9 @@ module dl_cal_model_tb;
       check(count !== 13'd0 && !$isunknown(count), $sformatf("count %0d, a nonzero count expected", count));
     else
       check(count === 13'd0, $sformatf("count %0d, 0 expected", count));
-    end_case($sformatf("window %0d band %b code %0d count %0d stall %b, %0d cycles",
-                       window_cycles(window_value), band, code, count, stall, cycles));
+    check(miss === miss_of(count, target), $sformatf("miss %b for count %0d and target %0d", miss, count, target));
+    end_case($sformatf("window %0d band %b code %0d count %0d stall %b miss %b, %0d cycles",
+                       window_cycles(window_value), band, code, count, stall, miss, cycles));
   endtask
 
   initial begin
@@ -402,6 +496,16 @@ module dl_cal_model_tb;
       run_search("below the high band", 2'd3, 0.97 * frequency[1][127], 1'b1, 8'h40);
       run_search("above the high band", 2'd3, 1.03 * frequency[1][0], 1'b1, 8'h40);
 
+      // fixed targets, each at least 4% beyond its end code's reach at tt
+      run_beyond("between the bands, 3.2 GHz", 3.2e9, 0, 1'b1, 8'h7f);
+      run_beyond("between the bands, 3.9 GHz", 3.9e9, 127, 1'b0, 8'h00);
+      run_beyond("beyond the low band's code 0", 2.95e9, 0, 1'b0, 8'hff);
+      run_beyond("beyond the low band's code 255", 1.90e9, 255, 1'b1, 8'h00);
+      run_beyond("beyond the high band's code 0", 6.20e9, 0, 1'b0, 8'h80);
+      run_beyond("beyond the high band's code 127", 4.30e9, 127, 1'b1, 8'h00);
+      run_on_code("on low band code 100", 1'b0, 8'd100, 1'b1);
+      run_on_code("on high band code 77", 1'b1, 8'd77, 1'b0);
+
       run_search("window 8", 2'd0, 5.2e9, 1'b0, 8'h80);
       run_search("window 64", 2'd1, 2.45e9, 1'b1, 8'h40);
       run_search("window 512", 2'd2, 5.2e9, 1'b0, 8'h80);
@@ -410,8 +514,8 @@ module dl_cal_model_tb;
       run_reset_mid_search();
       run_short_reset();
 
-      run_single("search low, high band", 2'd0, 1'b1, 8'h20);
-      run_single("search low, low band", 2'd2, 1'b0, 8'hff);
+      run_single("search low, high band", 2'd0, 1'b1, 8'h20, 0.0);
+      run_single("search low, low band", 2'd2, 1'b0, 8'hff, frequency[0][255]);
     end
 
     $display("failures = %0d", failures);

@@ -3,7 +3,7 @@
 module dl_cal_reset_tb;
 
   localparam int CASES = 3;
-  localparam int OUTPUT_BITS = 25;
+  localparam int OUTPUT_BITS = 26;
 
   logic        clk_ref = 1'b0;
   logic        div = 1'b0;
@@ -39,7 +39,8 @@ module dl_cal_reset_tb;
     logic [12:0] count;
     logic        done;
     logic        stall;
-    wire  [OUTPUT_BITS-1:0] outputs = {vco_en, band, code, count, done, stall};
+    logic        miss;
+    wire  [OUTPUT_BITS-1:0] outputs = {vco_en, band, code, count, done, stall, miss};
     wire                    clk_unit;
     wire                    div_unit;
 
@@ -59,7 +60,8 @@ module dl_cal_reset_tb;
     dl_cal dut (
       .clk_ref(clk_unit), .rst_n(rst_n), .div(div_unit),
       .search(search), .window(window), .target(target), .band_in(band_in), .code_in(code_in),
-      .vco_en(vco_en), .band(band), .code(code), .count(count), .done(done), .stall(stall)
+      .vco_en(vco_en), .band(band), .code(code), .count(count), .done(done), .stall(stall),
+      .miss(miss)
     );
   end
 
@@ -94,9 +96,9 @@ module dl_cal_reset_tb;
       bits = outputs_of(index);
       unknowns = unknown_bits(bits);
       if (unknowns != 0)
-        $display("FAIL %0d unknown output bits, %s, %s: vco_en %b band %b code %b count %b done %b stall %b",
-                 unknowns, case_name(index), when, bits[24], bits[23], bits[22:15], bits[14:2],
-                 bits[1], bits[0]);
+        $display("FAIL %0d unknown output bits, %s, %s: vco_en %b band %b code %b count %b done %b stall %b miss %b",
+                 unknowns, case_name(index), when, bits[25], bits[24], bits[23:16], bits[15:3],
+                 bits[2], bits[1], bits[0]);
       reset_unknowns += unknowns;
     end
     checked_instants++;
@@ -135,8 +137,8 @@ module dl_cal_reset_tb;
       @(negedge clk_ref);
       check($sformatf("cycle %0d after done", cycle));
     end
-    $display("%s: vco_en %b done %b stall %b band %b code %0d count %0d", case_name(0),
-             unit[0].vco_en, unit[0].done, unit[0].stall, unit[0].band, unit[0].code, unit[0].count);
+    $display("%s: vco_en %b done %b stall %b miss %b band %b code %0d count %0d", case_name(0),
+             unit[0].vco_en, unit[0].done, unit[0].stall, unit[0].miss, unit[0].band, unit[0].code, unit[0].count);
 
     $display("checked_instants = %0d", checked_instants);
     $display("reset_unknowns = %0d", reset_unknowns);

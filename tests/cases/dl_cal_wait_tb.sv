@@ -20,6 +20,7 @@ module dl_cal_wait_tb;
   logic [12:0] count;
   logic        done;
   logic        stall;
+  logic        miss;
 
   int failures = 0;
 
@@ -27,7 +28,7 @@ module dl_cal_wait_tb;
     .clk_ref(clk_ref), .rst_n(rst_n), .div(div), .search(search),
     .window(window), .target(target), .band_in(band_in), .code_in(code_in),
     .vco_en(vco_en), .band(band), .code(code), .count(count),
-    .done(done), .stall(stall)
+    .done(done), .stall(stall), .miss(miss)
   );
 
   always #(REF_PERIOD / 2.0) clk_ref = ~clk_ref;

@@ -26,8 +26,8 @@ that search over every target at every corner.
                |
    +-----------v--------------+  div   +---------------+
    | dl_prescaler: /2 /2 /16  +------->| dl_cal (SV)   |<--- clk_ref, 40 MHz
-   +--------------------------+        | count, stall  |---> vco_en, band, code, count
-                                       +---------------+
+   +--------------------------+        | count, search |---> vco_en, band, code, count
+                                       +---------------+     done, stall, miss
 ```
 
 ## Results
@@ -79,13 +79,15 @@ On a fresh machine, from the repository's root:
 |---|---|
 | `make whole` | builds the logic and the drawn core, and runs the whole circuit at the typical corner in both bands side by side (low band about 3 CPU-minutes, high band 6 to 9); prints each band's tank frequency, swing at the buffer input and count |
 | `make test` | builds the logic and the drawn core, and runs the tests |
-| `make layout` | draws dl_core and dl_bandsw with Magic into `build/layout/`, and merges the core's extracted fingers for simulation |
+| `make layout` | draws dl_core and dl_bandsw with Magic into `build/layout/`, checking every DC conductor against the kit's current density, and merges the core's extracted fingers for simulation |
 | `make logic-flow` | places and routes the logic with the stock OpenROAD flow and prints its violations, slack, area and power (about 5 CPU-minutes) |
 
-`make signoff` runs `signoff run` on every configuration in `signoff/`, as CI does. The design-review runs are
+`make test` installs pytest when it is missing. `make signoff` runs `signoff run` on every configuration in
+`signoff/`, as CI does. The design-review runs are
 `make review-steps`, `make review-margin` and `make review-prescaler`. Their results are kept in
 `doc/design_review.rst`. Outside CI, `make crossings` and `make mismatch` run the crossings and 30 mismatch
-samples, `make logic-power` runs the logic's power on transistors, `make model-params` regenerates the logic
+samples, `make settle` runs one band at a time to 3 us at tt (about 40 CPU-minutes each), `make pnoise` runs the
+phase-noise estimate in both bands at every corner, `make logic-power` runs the logic's power on transistors, `make model-params` regenerates the logic
 bench's model parameters, and `make datasheet-data` and `make datasheet-plots` remake the datasheet's curves.
 
 ## Layout of the repository
