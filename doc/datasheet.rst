@@ -37,7 +37,7 @@ Operating conditions
      -
      - 100 uA
      -
-   * - vtune, through 10 kOhm
+   * - vtune
      - 0
      - vdd/2
      - vdd
@@ -63,7 +63,7 @@ Analog ports (dl_vco)
      - bias current of 100 uA, drawn out of the pin; the pin is a diode-connected pMOS
    * - vtune
      - in
-     - fine tuning, 0 to vdd; mid-control is vdd/2
+     - fine tuning, 0 to vdd; mid-control is vdd/2, and the frequency falls as vtune rises
    * - vco_en
      - in
      - enables the core and the prescaler
@@ -125,6 +125,73 @@ Logic ports (dl_cal)
      - out
      - the oscillator is dead: no div edge within the window and 16 more cycles (count 0), or with search high
        a count that does not move with the code (count nonzero), see below
+   * - miss
+     - out
+     - rises with done when the final count differs from the target by more than target / 256 (rounded down),
+       so a target that no code reaches within 0.39% is reported; low during reset and until done
+
+Pin levels
+----------
+
+Every control input of dl_vco (vco_en, band, c0 to c7) and every port of dl_cal is a CMOS level of the one
+supply. The analog pins sit at the levels below at their operating point (low band, code 128, vtune at vdd/2, from
+an operating point of dl_vco on the schematic with dl_core and dl_bandsw extracted, at each corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - tt
+     - slow_cold
+     - fast_hot
+     - Note
+   * - ibias
+     - 0.363 V
+     - 0.221 V
+     - 0.527 V
+     - gate and drain of a diode-connected pMOS; 100 uA must be drawn out of it, and it must not be driven
+   * - lo_p, lo_n, common mode
+     - 0.966 V
+     - 0.845 V
+     - 1.095 V
+     - CML outputs with 165 ohm kit resistor loads to vdd, for 150 fF each
+   * - vtune
+     - input
+     - input
+     - input
+     - the varactors' sources and drains, about 2.3 pF with the local capacitor; it takes about 40 fC from its
+       source as the oscillation starts (see below)
+   * - div
+     - rail to rail
+     - rail to rail
+     - rail to rail
+     - static CMOS, for one kit buffer's input
+
+The benches drive vtune through 1 kOhm. The varactors' channels take about 40 fC from vtune as the swing builds
+up, and through 10 kOhm that charge took about 100 ns to leave the pin; a loop filter's shunt capacitor holds the
+pin instead, and the loop corrects the small step (doc/notes/varactor-gate-settling.rst).
+
+Coils
+-----
+
+The coils are supplied by the integrator and are lumped models in ``spice/dl_coils.spice``. The tank's
+frequencies, the start-up margin and the swing rest on these values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coil
+     - Value
+     - Q
+     - Connection
+   * - L2
+     - 1.41 nH differential (0.705 nH a side)
+     - 15 at 2.45 and 5.2 GHz: 0.49 ohm in series a side, 1017 ohm across the tank
+     - between tank_p and tank_n, centre tap on vss, which sets the tank's common mode at 0 V
+   * - L1
+     - 0.99 nH differential (0.495 nH a side)
+     - 15 at 5.2 GHz: 1.075 ohm in series a side
+     - from tank_p and tank_n to the band switch's two terminals sw_p and sw_n, which split it at its middle
 
 Calibration sequence
 --------------------
@@ -146,7 +213,9 @@ With search high the logic goes on after that first count:
    frequency.
 #. The result's two neighbours are counted, clamped to the band's codes.
 #. The code with the smallest difference between count and target, of every code counted in the band, is kept;
-   count then holds that code's count, and done rises.
+   count then holds that code's count, and done rises. miss rises with done when that count differs from the
+   target by more than target / 256. This holds only while every step between adjacent codes is 0.6% of
+   frequency or less, which the bank-step rows hold at every corner.
 
 Every code change is followed by 8 reference cycles of settling before its count. A search takes about 13 counts,
 so 0.67 ms at the 2048-cycle window, and its error to the target is at most half a bank step plus the count's
@@ -265,9 +334,23 @@ A dead tank with vco_en high still lets the first CML divider run at its own rat
 the model's parameter run). A single count with search low reports that rate as if it were the tank's, and only
 the search's test above flags it as stall.
 
-At the crossing of ff transistors, 1.08 V and 85 C with bcs passives, the prescaler gives no div at 1.9 GHz, and at
-ss, 1.08 V and 85 C with wcs passives it miscounts at 6.3 GHz (72.8 input cycles a div period). Both lie beyond
-the specified bands, which divide by 64 at both crossings (doc/crossings.rst).
+While vco_en is low the core's tail current (2.5 mA in the low band, 4.7 mA in the high band at tt) is dumped to
+vss, and the buffer and the prescaler's biases keep running. The macro has no off state yet.
 
-The varactor's reach from mid-control is 0.55% at its weakest (vtune at vdd, fast_hot, and vtune at 0,
-slow_cold, both in the low band), a tenth above its row.
+At the low-supply crossings the prescaler misses 64 at 1.85 GHz (ff, 1.08 V, 85 C) and at 6.3 GHz (ss, 1.08 V,
+85 C), both beyond what the tank reaches there (doc/crossings.rst).
+
+Not characterised
+-----------------
+
+The following are not simulated or not held by any row, and the figures above say nothing of them:
+
+- phase noise by any method other than the estimate, and noise from the supply or from vtune's own source beyond
+  the printed sensitivity;
+- pulling by a load or by the supply, and the LO's harmonics and spurs;
+- the coils' own parasitics beyond their lumped Q, and any coupling between the coils and the drawn cells;
+- the routing between blocks, which is an estimate (0.10 pF differential at the tank), and the dl_tune, dl_buffer
+  and dl_prescaler layouts, which are not drawn;
+- ESD, latch-up and reliability beyond the gate voltages of doc/crossings.rst;
+- the logic's power on transistors since the miss output was added (the gate-level figure is used);
+- any target frequency outside the calibration bench's list.

@@ -18,6 +18,12 @@ SOURCE = {
     "flow_routing": "stock flow", "flow_setup": "stock flow, worst of its slow and fast corners (in the tt column)",
     "flow_hold": "stock flow, worst of its slow and fast corners (in the tt column)",
     "power": "transistors, logic from gate-level activity",
+    "tuning_law": "transistors, small-signal resonance, dl_core and dl_bandsw extracted",
+    "bank_step_low": "transistors, small-signal resonance, dl_core and dl_bandsw extracted",
+    "bank_step_high": "transistors, small-signal resonance, dl_core and dl_bandsw extracted",
+    "band_wait_margin": "model", "calibration_miss": "RTL and model in Icarus",
+    "model_steps": "model against transistors", "drift_agreement": "transistors, dl_core and dl_bandsw extracted",
+    "model_params_file": "block runs against the committed file",
 }
 
 

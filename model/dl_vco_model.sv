@@ -263,6 +263,9 @@ module dl_vco_model (
     if (rate == 0.0) wait_ns = 0.0;
     else if (edge_rate == 0.0) wait_ns = 1.0e9 / rate;
     else wait_ns = (edge_due - now) / half_ns * 1.0e9 / rate;
+    // An edge due in this very time step can leave a remainder just below zero, which a delay would read as a
+    // huge unsigned time and stop div for good.
+    if (wait_ns < 0.0) wait_ns = 0.0;
     edge_rate = rate;
     half_ns = rate == 0.0 ? 0.0 : 1.0e9 / rate;
     edge_due = now + wait_ns;
