@@ -290,8 +290,9 @@ A dead tank can be set with div still or running free at the divider's own rate,
 benches/model_params.py takes every parameter from one ngspice run of the blocks at the run's corner and
 mismatch sample: AC runs of dl_coils with dl_bandsw in each band, AC runs of dl_tune with each bit on and off and
 with the varactor driven alone, large-signal runs of dl_core, dl_tune and the buffer's input at the oscillation
-amplitude, and every wiring capacitance of dl_vco outside the blocks, read from the simulated netlist. Nothing is
-fitted to the oscillating circuit. At tt the model reads 0.4 to 0.8% above the transistors at the end codes,
+amplitude, and every wiring capacitance of dl_vco outside the blocks, read from the simulated netlist. The
+large-signal capacitances are read after 30 ns of drive, once the AC-coupled biases have settled, and the run prints
+their frequency drift against a window 20 ns earlier. Nothing is fitted to the oscillating circuit. At tt the model reads 0.4 to 0.8% above the transistors at the end codes,
 since it has one effective amplitude a band and leaves out the shift from harmonics.
 
 Logic implementation
@@ -312,12 +313,15 @@ Layout
 dl_core and dl_bandsw are drawn by ``layout/dl_core.tcl`` and ``layout/dl_bandsw.tcl`` from the kit's Magic device
 generators. The pair is common-centroid by fingers (rows ABBA and BAAB) with dummies at both ends, and the bias
 diode sits at the centre of the tail mirror's six rows. The band switch and its blocking caps are symmetric about
-the centre line. dl_core is 62.0 by 69.7 um and dl_bandsw 146.0 by 168.4 um. The pictures are drawn by
+the centre line. Every conductor that carries DC is sized from the kit's DC current density at its current at
+fast_hot, written beside its width in the script, and ``make layout`` stops where a width or a via count falls
+short (doc/notes/core-current-density.rst). The pictures are drawn by
 ``doc/plots/layout_png.py`` from the GDS of ``make layout``.
 
 .. figure:: plots/dl_core_layout.png
 
-   dl_core, extracted wiring 1148 fF in all, of which about 153 fF is differential at the tank.
+   dl_core, extracted wiring 1140 fF in all, of which about 153 fF is differential at the tank (45 fF between
+   tank_p and tank_n, and 215 fF from each to the other nets), from the Magic extraction of ``make layout``.
 
 .. figure:: plots/dl_bandsw_layout.png
 

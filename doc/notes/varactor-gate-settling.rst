@@ -62,4 +62,41 @@ measure read a t90 of 0 ns on the thermal kick, and the guard voided the run.
 
 The shared bias still holds about 0.8 mV of pumped charge for microseconds (60 pF against about 30 kOhm).
 At the high band's code 37 that is about 0.015% of frequency, below the drift row and far below the calibration's
-limit. ``make settle`` runs one band at a time to 3 us at tt; its record is in the datasheet.
+limit.
+
+Long runs
+---------
+
+``make settle`` runs one band at a time to 3 us at tt. Its two runs were made on the circuits of commit 0716c96,
+dl_core and dl_bandsw extracted, each reading ten cycles at each time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time
+     - High band, code 37
+     - Low band, code 112
+   * - 20 ns
+     - 5.34648 GHz
+     - 2.35757 GHz
+   * - 40 ns
+     - 5.34599 GHz
+     - 2.35760 GHz
+   * - 70 ns
+     - 5.34588 GHz
+     - 2.35758 GHz
+   * - 150 ns
+     - 5.34588 GHz
+     - 2.35760 GHz
+   * - 500 ns
+     - 5.34559 GHz
+     - 2.35755 GHz
+   * - 1 to 2.9 us
+     - 5.34474 to 5.34759 GHz
+     - 2.35738 to 2.35793 GHz
+
+From 40 ns to 500 ns both bands hold within 0.008%. From 1 us on the readings jump between values that differ by
+about one picosecond over ten cycles, 0.05% in the high band and 0.02% in the low band, and do not trend; that
+is the run's time resolution this far into it, not a drift. Over the 3 us the shared gate bias fell from 161.6 to
+161.0 mV in the high band's run, the pumped charge leaving it, about 0.01% of frequency by the sensitivity above.
+The band switch's terminals moved by under 1 mV and the buffer's gate bias by under 3 mV after 30 ns.

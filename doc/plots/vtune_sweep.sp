@@ -14,13 +14,13 @@ let k=0
 foreach share 0 0.2 0.4 0.5 0.6 0.8 1
   alterparam vt=$share
   reset
-  tran 10p 30n
+  tran 10p 52n
   rusage time totiter tranpoints rejected
   let vtank=v(xvco.tank_p)-v(xvco.tank_n)
-  meas tran t_first when vtank=0 rise=2 from=22n
-  meas tran t_last when vtank=0 rise=12 from=22n
-  let f_ghz=10/(t_last-t_first)*1e-9
-  meas tran vtune_v avg v(vtune) from=22n to=30n
+  let t_early=25n
+  let t_late=45n
+.include ../../benches/read_oscillation.inc
+  meas tran vtune_v avg v(vtune) from=$&t_b1 to=$&t_b3
   echo "point $&k $&vtune_v $&f_ghz"
   let k=k+1
 end
