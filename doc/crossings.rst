@@ -170,3 +170,34 @@ specification gives for thin-oxide MOS in its LV MOS sections.
      - 1.46
 
 The largest is 1.53 V, on the off band switch in the low band at fast_cold_high, 0.12 V inside the bar.
+
+Mismatch
+--------
+
+``make mismatch`` runs the prescaler bench and the bank-steps bench over 30 fixed-seed mismatch samples at tt
+(``benches/mismatch.toml``). The figures are from that run on commit 99d75a4 (the circuits of 4819994) on
+2026-12-24, dl_core and dl_bandsw extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Yield
+     - Worst of 30
+     - Limit
+   * - Prescaler, worst departure of a div period from 64 input cycles, 1.85 to 6.3 GHz
+     - 30 of 30
+     - 0.0033 cycle (sample 25)
+     - 0.01 cycle
+   * - Largest step between adjacent codes, low band
+     - 30 of 30
+     - 0.191% (sample 8)
+     - 0.6%
+   * - Largest step between adjacent codes, high band
+     - 30 of 30
+     - 0.319% (sample 8)
+     - 0.6%
+
+The bank-step bench takes every code's resonance from AC runs at code 0 and with each bit on alone, and checks
+that the sum gives back each of those runs' own resonance; it stops with an error, naming the codes, when the
+frequency does not fall from one code to the next, and all 30 samples finished.

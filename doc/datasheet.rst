@@ -236,15 +236,144 @@ Performance
 
 The calibration rows run the logic (rtl/dl_cal.sv) in Icarus around the model with the 2048-cycle window, over
 targets from band edge to band edge spaced at a quarter of the band's largest step or closer, with the extra
-targets across the bit 6 and bit 7 transitions. The mismatch row repeats this at 8 fixed-seed samples of every
-block that sets the model's parameters. The agreement row runs dl_vco on transistors at the four end codes and
-the model at the same codes. The power row adds dl_vco's supply current on transistors at code 0 to the logic's
-power from a gate-level run of its synthesised netlist over reset release and one count, priced with the kit's
-typical Liberty in OpenSTA (doc/run_cost.rst holds its comparison with a transistor run of the same netlist).
+targets across the bit 6 and bit 7 transitions. Every other search starts from the slowest code of the other band,
+so that it changes band and waits for the band switch. The mismatch row repeats this at 8 fixed-seed samples of
+every block that sets the model's parameters. The agreement row runs dl_vco on transistors at the four end codes
+and at the two codes of each band's largest step on the model, read settled, and the model at the same codes. The
+power row adds dl_vco's supply current on transistors at code 0 to the logic's power from a gate-level run of its
+synthesised netlist over reset release and one count, priced with the kit's typical Liberty in OpenSTA
+(doc/run_cost.rst holds its comparison with a transistor run of the same netlist).
 
-The phase noise is an estimate from Leeson's formula, with the tank's Q and loss from an AC run, the noise factor
-from .noise of the biased core, and the settled swing from a transient, at the low-band code whose oscillating
-frequency is nearest 2.45 GHz. It is not a phase-noise simulation.
+Every frequency on transistors is read over ten cycles from 45 ns after enable, and the bench prints its drift
+against ten cycles from 25 ns. A run whose swing at its end is under 200 mV differential, or still grows by more
+than 2% over its last ten cycles, is voided.
+
+Supply current, tuning gain and phase noise
+-------------------------------------------
+
+dl_vco's supply current at the end codes, varactor at mid-control, from the tuning bench in the CI run of commit
+4819994 (transistors, dl_core and dl_bandsw extracted). It holds the core, the buffer and the prescaler; the logic
+adds about 0.1 mW at tt.
+
+.. list-table:: Supply current of dl_vco, mA
+   :header-rows: 1
+
+   * - Corner
+     - Low band, code 0
+     - Low band, code 255
+     - High band, code 0
+     - High band, code 127
+   * - tt
+     - 7.55
+     - 7.41
+     - 9.46
+     - 9.34
+   * - slow_cold
+     - 7.09
+     - 6.95
+     - 8.94
+     - 8.78
+   * - fast_hot
+     - 7.77
+     - 7.65
+     - 9.78
+     - 9.66
+
+The frequency falls as vtune rises over the whole 0 to vdd, in both bands at every corner. Kvco below is the
+slope of the tank's small-signal resonance between 0.45 and 0.55 vdd (mid-control), with its least and greatest
+magnitude over 0 to vdd from twelve points, at each band's end codes (bench ``law``, same run). The slope is
+least at the rails, where the varactor is fully inverted or depleted, so the usable range for a loop is about 0.1
+to 0.9 vdd. The oscillation averages the C-V curve over its swing, so its Kvco at mid-control is lower than these
+small-signal slopes; the vtune bench's reach rows give its mean over each half of the range.
+
+.. list-table:: Kvco, MHz/V: at mid-control (least, greatest over 0 to vdd)
+   :header-rows: 1
+
+   * - Corner
+     - Low band, code 0
+     - Low band, code 255
+     - High band, code 0
+     - High band, code 127
+   * - tt
+     - -415 (2.4, 415)
+     - -163 (0.9, 163)
+     - -1505 (8.3, 1505)
+     - -568 (3.3, 568)
+   * - slow_cold
+     - -384 (2.4, 393)
+     - -142 (0.8, 147)
+     - -1427 (9.2, 1427)
+     - -502 (3.1, 509)
+   * - fast_hot
+     - -237 (1.0, 390)
+     - -100 (0.4, 163)
+     - -835 (3.3, 1423)
+     - -341 (1.4, 567)
+
+Phase noise at 1 MHz offset is an estimate, not a simulation of phase noise: ngspice has no periodic noise
+analysis. It adds Leeson's formula (tank Q and loss from an AC run, noise factor from .noise of the biased core,
+swing from a settled transient) and the varactors' bias noise, (K v_n)^2 / (2 df^2), where v_n is the two gates'
+noise from .noise at 1 MHz, taken together so that their shared bias adds coherently, and K is each gate's share of
+the small-signal Kvco. The small-signal Kvco is larger than the oscillating one, so the gate term is pessimistic.
+The bench's own vtune source (1 kOhm) is printed apart, as the place where a loop filter's noise enters. Figures
+from ``make pnoise`` on commit 99d75a4 (the circuits of 4819994), at the code whose oscillating frequency is
+nearest 2.45 GHz in the low band and 5.2 GHz in the high band.
+
+.. list-table:: Phase-noise estimate at 1 MHz offset, dBc/Hz
+   :header-rows: 1
+
+   * - Band, corner
+     - Frequency
+     - Leeson
+     - Varactor gates
+     - Total
+     - vtune source, 1 kOhm
+     - Kvco there
+   * - low, tt
+     - 2.460 GHz
+     - -120.8
+     - -119.7
+     - -117.2
+     - -121.2
+     - -293 MHz/V
+   * - low, slow_cold
+     - 2.460 GHz
+     - -121.6
+     - -123.2
+     - -119.3
+     - -124.7
+     - -276 MHz/V
+   * - low, fast_hot
+     - 2.458 GHz
+     - -119.7
+     - -125.5
+     - -118.7
+     - -127.6
+     - -166 MHz/V
+   * - high, tt
+     - 5.177 GHz
+     - -116.6
+     - -109.5
+     - -108.7
+     - -111.1
+     - -948 MHz/V
+   * - high, slow_cold
+     - 5.177 GHz
+     - -117.5
+     - -112.7
+     - -111.4
+     - -114.1
+     - -918 MHz/V
+   * - high, fast_hot
+     - 5.174 GHz
+     - -115.5
+     - -115.7
+     - -112.6
+     - -117.8
+     - -519 MHz/V
+
+In the high band the varactors' bias noise is the larger term at tt and slow_cold, because Kvco there is about
+three times the low band's.
 
 Curves
 ------
@@ -298,12 +427,12 @@ since it has one effective amplitude a band and leaves out the shift from harmon
 Logic implementation
 --------------------
 
-dl_cal is synthesised by Yosys onto the kit's cells for the whole-circuit and power benches (960 cells, 13,368 um2),
+dl_cal is synthesised by Yosys onto the kit's cells for the whole-circuit and power benches (1,051 cells),
 and placed and routed by the kit's stock OpenROAD flow (flow/run_flow.sh, flow/orfs/) with clk_ref at 25 ns and
 div at 10 ns as asynchronous clocks, at the slow and fast corners with a 5% derate. In the CI run of commit
-ccf9ce1 the routed block had no violation, 7.12 ns of setup slack and 0.11 ns of hold slack, 18,547 um2 of
-cells on a die of 59,636 um2, and 0.82 mW at the fast corner with OpenSTA's default activity.
-The logic's power over reset release and one count, from its real activity, is 0.097 mW (power bench, tt, same run).
+4819994 the routed block had no violation, 7.22 ns of setup slack and 0.12 ns of hold slack, 20,448 um2 of
+cells on a die of 67,748 um2, and 1.12 mW at the fast corner with OpenSTA's default activity.
+The logic's power over reset release and one count, from its real activity, is 0.101 mW (power bench, tt, same run).
 The latches that hold band_in and code_in during reset are enabled by rst_n, not a clock, so their 9 data
 inputs are left unconstrained by the flow's timing.
 

@@ -275,8 +275,9 @@ estimated wire loads) unless they say extracted.
 Budgets
 -------
 
-The figures below are from the schematic and compare with the plan's budgets, which are not rows of the
-specification.
+The figures below are from the CI run of commit 4819994 (transistors with dl_core and dl_bandsw extracted, model
+where it says so) unless the last column names another run. They compare with the plan's budgets, which are not
+rows of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -285,31 +286,47 @@ specification.
      - Plan
      - Measured
      - Run
-   * - Core current, high band / low band
-     - 3.6 / 2.5 mA
-     - 4.7 / 2.5 mA by design
-     - The high band's tail was raised so that the swing at slow_cold and the margin at fast_hot meet
-       their bars.
-   * - Buffer current
-     - 3.0 mA
-     - 2.88 mA at tt, 3.02 mA at fast_hot
-     - bench ``prescaler``
-   * - Prescaler current
-     - 1.9 mA
-     - 1.63 mA at tt with 400 mVpp; 2.05 mA with 1.2 Vpp at 1.9 GHz in a scratch run
-     - bench ``prescaler``; the large-swing case was run once outside the repository
-   * - Analog supply current at tt
-     - 8.8 mA (10.6 mW) in the high band
-     - 9.35 mA high band, 7.51 mA low band
+   * - Power at tt, logic included
+     - 12 mW high band, 10 mW low band
+     - 11.34 mW high band, 9.04 mW low band
      - bench ``power``
-   * - One whole-circuit run
-     - 8 CPU-minutes
-     - 8 minutes in the low band and 19 to 22 minutes in the high band (wall time of each single-thread run in
-       the CI run, with 8 runs sharing 8 cores). The high band is over by up to 2.7 times: about 400 ns of
-       oscillation at 5.8 GHz, with the co-simulated logic breaking the time steps at each of its events.
-     - bench ``whole``
+   * - Start-up
+     - 30 ns at the worst end code and corner
+     - 26.8 ns (fast_hot, low band, code 255)
+     - bench ``startup``
+   * - Swing at the buffer input at slow_cold
+     - 450 mVpp
+     - 460 mVpp
+     - bench ``startup``
+   * - Largest bank step
+     - 0.6%
+     - 0.354% (high band, slow_cold)
+     - bench ``bank_steps``
+   * - Calibrated error
+     - 0.25%
+     - 0.148% (slow_cold), 0.145% (8 samples)
+     - bench ``calibration``, model
+   * - Model against transistors
+     - 0.5% at the end codes, steps within 20%
+     - 0.89% at the end codes, steps within 8.9%
+     - bench ``agreement``
+   * - Frequency drift over a bench's two windows
+     - 0.02%
+     - 0.0136%
+     - benches ``tuning``, ``vtune``, ``agreement``
+   * - Lowest start-up margin gm Rp / 2
+     - 1.5
+     - 1.33 (slow_hot_low, high band, code 127)
+     - ``make crossings`` on commit 0716c96
+   * - Search time at 40 MHz
+     - 300 us
+     - 671 us, not yet cut
+     - the search is unchanged in this round
+   * - Off current beyond the reference
+     - 10 uA
+     - not built
+     -
    * - CI
-     - 200 CPU-minutes
-     - 204 CPU-minutes and 34 minutes of wall time on 8 cores, over by 2%; the nine whole-circuit runs take
-       most of it.
-     - ``.ci/run`` in a fresh clone
+     - 180 CPU-minutes, 30 minutes on 8 cores
+     - about 198 CPU-minutes and 32.8 minutes, over
+     - ``.ci/run`` in a fresh clone (doc/run_cost.rst)

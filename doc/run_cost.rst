@@ -787,3 +787,149 @@ run, under a third of signoff's 30-minute limit for one run.
 and the drawn core and ran both bands at tt side by side in 7.3 minutes of wall time and 9.9 CPU-minutes in all.
 It printed 1.9862 GHz, 489.5 mVpp and count 6 (count error 0.21) in the low band, and 5.8699 GHz, 1178.4 mVpp and
 count 18 (count error 0.34) in the high band.
+
+Third round: settled readings and the new rows
+----------------------------------------------
+
+Two earlier runs are recorded here for completeness. ``.ci/run`` on commit 7f219bf ended in SIGNOFF FAIL for
+dawnlock, because the agreement bench dropped the tuning deck's includes and ``model_agreement`` gave no value
+(doc/notes/agreement-lost-fixture.rst); it took 26.6 minutes and 144 CPU-minutes. The fix, bb3c9fa, passed in 23.1
+minutes and 134 CPU-minutes.
+
+This round's design reads every frequency at 45 ns instead of 22 to 30 ns, and adds the prescaler, tuning-law,
+bank-step and drift rows, the agreement's step codes and the model's settled block runs. The projection before the
+CI run, from single runs at tt on a shared machine, was about 215 CPU-minutes. Three cuts were made before it:
+
+- The bank-step bench takes every code's resonance from AC runs at code 0 and each bit alone (each bit is a branch
+  of its own), 18 s a corner where an operating point and AC run at each of 384 codes took 5.5 minutes. At tt the
+  largest steps matched the full sweep to 0.001% of frequency.
+- dl_bandsw's configuration runs only the high band's code 0 that its row reads (``benches/tuning_high_top.sp``).
+- The start-up bench stops at 64 ns instead of 80. At slow_cold and fast_hot in the low band at code 255, t90 moved
+  by 0.0003 ns and the swing by 0.03 mVpp.
+
+Two cuts were tried and not kept. The model's settled block runs at 30 steps a cycle instead of 60 moved the
+low band's large-signal capacitance by 0.21%, about 0.1% of frequency, more than a tenth of the agreement row's
+margin. The tuning deck with trapezoidal integration took 25% less time but moved the end-code frequencies by 0.15
+to 0.36% at tt, and was not pursued.
+
+``.ci/run`` on commit 75c07db ended in SIGNOFF FAIL for dawnlock: the calibration bench stopped on a stall at
+slow_cold and in one mismatch sample (doc/notes/model-div-stopped.rst). It shared the machine with a long settle
+run and, in its last minutes, a mismatch run.
+
+``.ci/run`` in a fresh clone of commit 4819994 with HOME empty, on 8 cores with nothing else running, ended in
+SIGNOFF PASS for dawnlock, dl_core and dl_bandsw. It took 32.8 minutes of wall time. The per-run table below sums
+to 197.9 minutes; each run is one single-thread process, and on the tuning bench ngspice's own analysis time came
+within 5% of the run's wall time. Both the 30 minutes and the 180 CPU-minutes of the plan are missed, by 9% and
+10%. On 2 cores the same CPU time would take about 100 minutes, within CI's 120. The longest run took 8.9 minutes,
+an agreement run, under a third of signoff's 30-minute limit for one run.
+
+.. list-table:: CI of 4819994
+   :header-rows: 1
+
+   * - Configuration
+     - Bench
+     - Runs
+     - Longest run, minutes
+     - Minutes in all
+   * - dawnlock
+     - whole
+     - 9
+     - 8.3
+     - 52.1
+   * - dawnlock
+     - calibration (3 corners, 8 samples at tt)
+     - 11
+     - 3.2
+     - 32.4
+   * - dawnlock
+     - agreement
+     - 3
+     - 8.9
+     - 26.5
+   * - dawnlock
+     - vtune
+     - 6
+     - 3.4
+     - 13.3
+   * - dawnlock
+     - startup
+     - 12
+     - 2.0
+     - 12.0
+   * - dawnlock
+     - tuning
+     - 3
+     - 3.8
+     - 11.1
+   * - dawnlock
+     - prescaler
+     - 3
+     - 2.4
+     - 7.0
+   * - dawnlock
+     - flow
+     - 1
+     - 6.3
+     - 6.3
+   * - dawnlock
+     - law
+     - 3
+     - 0.8
+     - 2.2
+   * - dawnlock
+     - power
+     - 2
+     - 1.1
+     - 1.7
+   * - dawnlock
+     - pnoise
+     - 1
+     - 1.3
+     - 1.3
+   * - dawnlock
+     - bank_steps
+     - 3
+     - 0.3
+     - 0.8
+   * - dawnlock
+     - logic
+     - 1
+     - 0.1
+     - 0.1
+   * - dawnlock, fault bank_bits_swap
+     - calibration at 3 corners, and the fault's own runs
+     - 3 + 2
+     - 6.1
+     - 14.9
+   * - dawnlock, fault tail_ratio_half
+     - startup at slow_cold, and make layout
+     - 4 + 3
+     - 1.9
+     - 5.2
+   * - dawnlock, fault window_short
+     - logic
+     - 1 + 2
+     - 0.1
+     - 0.2
+   * - dl_core
+     - startup, drc, fault
+     - 10
+     - 1.8
+     - 4.8
+   * - dl_bandsw
+     - tuning, drc
+     - 6
+     - 2.0
+     - 5.9
+   * - all
+     -
+     - 110
+     - 8.9
+     - 197.9
+
+Against the run of ccf9ce1 the agreement bench grew by 17 minutes (eight transistor runs of 52 ns a corner
+where four of 30 ns were, and the settled block runs), the calibration bench by 10 (the settled block runs in each
+of its eleven runs), vtune and tuning by 11 together (52 ns runs), and the new prescaler, law and bank-step rows
+add 10. The start-up cut saved about 4 and dl_bandsw's single run about half a minute. The budget is over until
+the oscillator runs cost less; the next changes to try are a shorter settled block run with the same step, and
+reading the agreement's end codes from fewer transistor runs.

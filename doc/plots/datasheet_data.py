@@ -39,7 +39,9 @@ def tree_state():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     if head.returncode:
         raise RunError(f"git rev-parse failed: {head.stderr.strip()}")
-    changes = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True)
+    # the curves' own data files are left out, since an earlier step of the same call writes them
+    changes = subprocess.run(["git", "status", "--porcelain", "--", ".", ":(exclude)doc/plots/data"], cwd=ROOT,
+                             capture_output=True, text=True)
     if changes.returncode:
         raise RunError(f"git status failed: {changes.stderr.strip()}")
     commit = head.stdout.strip()

@@ -32,35 +32,50 @@ that search over every target at every corner.
 
 ## Results
 
-The figures below come from `.ci/run` in a fresh clone of commit ccf9ce1 on 2026-12-23, which ended in
+The figures below come from `.ci/run` in a fresh clone of commit 4819994 on 2026-12-24, which ended in
 `SIGNOFF PASS` for dawnlock, dl_core and dl_bandsw. dl_core and dl_bandsw are drawn, and every transistor row
-simulates their extracted netlists; the other blocks are schematics with estimated wire loads. The worst corner
-is given. The datasheet (`doc/datasheet.rst`) has every row at each corner.
+simulates their extracted netlists. dl_tune, dl_buffer, dl_prescaler and the lumped coils are schematics with
+estimated wire loads, so every transistor row still rests on them. The worst corner is given. The datasheet
+(`doc/datasheet.rst`) has every row at each corner.
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
-| start-up, enable to 90% of the swing | 50 ns at most | 26.4 ns | fast_hot, low band, code 255 | transistors, bench `startup` |
-| swing at the buffer input | 400 mVpp at least at slow_cold | 473 mVpp | slow_cold, low band, code 255 | transistors, bench `startup` |
-| low band, code 0 | 2.60 GHz at least | 2.791 GHz | slow_cold | transistors, bench `tuning` |
-| low band, code 255 | 2.30 GHz at most | 2.054 GHz | fast_hot | transistors, bench `tuning` |
-| high band, code 0 | 5.45 GHz at least | 5.869 GHz | slow_cold | transistors, bench `tuning` |
-| high band, code 127 | 5.00 GHz at most | 4.607 GHz | fast_hot | transistors, bench `tuning` |
-| error after calibration | 0.5% at most | 0.154% | slow_cold | model, bench `calibration` |
-| error after calibration, 8 mismatch samples | 0.5% at most | 0.145% | tt | model, bench `calibration` |
-| model against transistors at the end codes | 1.5% at most | 0.81% | slow_cold, high band, code 0 | model and transistors, bench `agreement` |
+| start-up, enable to 90% of the swing | 50 ns at most | 26.8 ns | fast_hot, low band, code 255 | transistors, bench `startup` |
+| swing at the buffer input | 400 mVpp at least at slow_cold | 460 mVpp | slow_cold, low band, code 255 | transistors, bench `startup` |
+| low band, code 0 | 2.60 GHz at least | 2.797 GHz | slow_cold | transistors, bench `tuning` |
+| low band, code 255 | 2.30 GHz at most | 2.056 GHz | fast_hot | transistors, bench `tuning` |
+| high band, code 0 | 5.45 GHz at least | 5.878 GHz | slow_cold | transistors, bench `tuning` |
+| high band, code 127 | 5.00 GHz at most | 4.613 GHz | fast_hot | transistors, bench `tuning` |
+| error after calibration | 0.5% at most | 0.148% | slow_cold | model, bench `calibration` |
+| error after calibration, 8 mismatch samples | 0.5% at most | 0.145% | tt, sample 6 | model, bench `calibration` |
+| model against transistors at the end codes | 1.5% at most | 0.89% | slow_cold | model and transistors, bench `agreement` |
 | power, logic included | 14 mW at most at tt | 11.34 mW | tt, high band | transistors, logic from gate-level activity, bench `power` |
-| count against the simulated frequency | 1 count at most | 0.67 count | tt, high band, code 0, mismatch sample 2 | transistors, bench `whole` |
+| count against the simulated frequency | 1 count at most | 0.61 count | tt, high band, mismatch sample 3 | transistors, bench `whole` |
 | logic bench failures | 0 | 0 | | RTL and model in Icarus, bench `logic` |
 | outputs unknown after reset | 0 | 0 | | RTL in Icarus, bench `logic` |
-| routing violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 7.12 ns, 0.11 ns | slow and fast corners, 5% derate | stock OpenROAD flow, bench `flow` |
-| vtune at 0, rise from mid-control | 0.5% at least | 0.545% | slow_cold, low band | transistors, bench `vtune` |
-| vtune at vdd, fall from mid-control | 0.5% at least | 0.546% | fast_hot, low band | transistors, bench `vtune` |
-| phase noise at 1 MHz, estimate (stretch) | -105 dBc/Hz | -121.1 dBc/Hz | tt, 2.46 GHz | estimate from .noise and tank Q |
+| routing violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 7.22 ns, 0.12 ns | slow and fast corners, 5% derate | stock OpenROAD flow, bench `flow` |
+| phase noise at 1 MHz, estimate (stretch) | -105 dBc/Hz | -117.2 dBc/Hz | tt, 2.46 GHz | estimate from .noise, tank Q and the varactors' bias noise |
+
+The project's own rows, from the same run:
+
+| row | limit | worst figure | where | source |
+|---|---|---|---|---|
+| vtune at 0, rise from mid-control | 0.5% at least | 0.634% | slow_cold, low band | transistors, bench `vtune` |
+| vtune at vdd, fall from mid-control | 0.5% at least | 0.648% | fast_hot, low band | transistors, bench `vtune` |
+| tuning law, largest rise between adjacent vtune points | 0 at most | -0.0024% | fast_hot, low band, code 255 | small-signal resonance, bench `law` |
+| drift between windows 20 ns apart | 0.02% at most | 0.0136% | fast_hot, high band, code 0 | transistors, benches `tuning`, `vtune`, `agreement` |
+| prescaler, departure from 64 input cycles | 0.01 cycle at most | 0.0051 cycle | fast_hot | transistors, bench `prescaler`, 1.85 to 6.3 GHz |
+| largest step between adjacent codes | 0.6% at most | 0.354% | slow_cold, high band | small-signal resonance, bench `bank_steps` |
+| band wait's margin over ln 10 time constants | 10% at least | 15.4% | slow_cold | model, bench `calibration` |
+| misses on targets inside the bands | 0 | 0 | | RTL and model, bench `calibration` |
+| model's largest step against the transistors' | 20% at most | 8.9% | tt, high band | model and transistors, bench `agreement` |
+| committed model parameters against a fresh tt run | 0 values | 0 | tt | bench `agreement` |
 
 All four planted faults were caught in that run: the pair finger with its gate on its drain (lvs), the high
 band's tail branch cut off (swing), bank bits 2 and 3 swapped (calibration) and the window one cycle short (logic
-bench). `make crossings` and `make mismatch` are recorded in `doc/crossings.rst`, and the run cost in
-`doc/run_cost.rst`. What is still open is listed in `signoff/pending`.
+bench). The run took 32.8 minutes on 8 cores and about 198 CPU-minutes, over the plan's 30 minutes and 180
+CPU-minutes (`doc/run_cost.rst`). `make crossings` and `make mismatch` are recorded in `doc/crossings.rst`. What
+is still open is listed in `signoff/pending`.
 
 ## Tools
 
