@@ -378,29 +378,32 @@ three times the low band's.
 Curves
 ------
 
+The curves were made by ``make datasheet-data`` and ``make datasheet-plots`` on the clean commit a60f2de, whose
+circuits are those of 4819994; each data file in ``doc/plots/data/`` names its runs and that commit.
+
 .. figure:: plots/frequency_vs_code_corners.png
 
    Frequency against code at tt, slow_cold and fast_hot, from the model with parameters from block runs at each
-   corner (extracted dl_core and dl_bandsw), ``make datasheet-data``. The shaded bands are the specified ranges.
-   Code 0 to the top code spans 2.814 to 1.997 GHz and 5.932 to 4.499 GHz at tt.
+   corner (extracted dl_core and dl_bandsw). The shaded bands are the specified ranges. Code 0 to the top code
+   spans 2.826 to 2.001 GHz and 5.950 to 4.505 GHz at tt.
 
 .. figure:: plots/startup.png
 
    Differential swing at the buffer input after vco_en at the slowest end codes, tt and slow_cold, from the
-   start-up bench rerun with its waveforms written (transistors, extracted dl_core and dl_bandsw). t90 is 24.8
-   and 12.9 ns at tt, 21.3 and 11.6 ns at slow_cold, in the low and high band.
+   start-up bench rerun with its waveforms written (transistors, extracted dl_core and dl_bandsw). t90 is 24.2
+   and 12.6 ns at tt, 20.7 and 11.1 ns at slow_cold, in the low and high band.
 
 .. figure:: plots/frequency_vs_vtune.png
 
-   Frequency against vtune at tt, low band code 128 and high band code 64, from seven short transients of the
-   vtune bench (transistors, extracted dl_core and dl_bandsw). From mid-control, vtune at 0 raises the frequency
-   by 0.80% and 1.28% and vtune at vdd lowers it by 1.00% and 1.59% in the low and high band.
+   Frequency against vtune at tt, low band code 128 and high band code 64, from seven transients read settled
+   (transistors, extracted dl_core and dl_bandsw). It falls over the whole range. From mid-control, vtune at 0
+   raises the frequency by 0.94% and 1.56% and vtune at vdd lowers it by 1.13% and 1.78% in the low and high band.
 
 .. figure:: plots/calibration_error.png
 
-   Frequency error after calibration against target at tt, 379 targets, from the calibration bench (the logic
-   searching on the model, parameters from block runs with extracted dl_core and dl_bandsw). The worst is
-   -0.139% at 5.3756 GHz.
+   Frequency error after calibration against target at tt, 376 targets, every other one started from the other
+   band, from the calibration bench (the logic searching on the model, parameters from block runs with extracted
+   dl_core and dl_bandsw). The worst is -0.129% at 5.3354 GHz, and no target raised miss.
 
 Model
 -----
