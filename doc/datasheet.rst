@@ -134,8 +134,9 @@ Pin levels
 ----------
 
 Every control input of dl_vco (vco_en, band, c0 to c7) and every port of dl_cal is a CMOS level of the one
-supply. The analog pins sit at the levels below at their operating point (low band, code 128, vtune at vdd/2, from
-an operating point of dl_vco on the schematic with dl_core and dl_bandsw extracted, at each corner).
+supply. The analog pins sit at the levels below at their operating point (low band, code 128, vtune at vdd/2).
+They come from a scratch operating-point deck of dl_vco, run once with ``signoff sim`` at each corner on the
+circuits of 4819994 (dl_core and dl_bandsw extracted) and not kept in the repository.
 
 .. list-table::
    :header-rows: 1
