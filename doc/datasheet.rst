@@ -283,9 +283,11 @@ adds about 0.1 mW at tt.
 The frequency falls as vtune rises over the whole 0 to vdd, in both bands at every corner. Kvco below is the
 slope of the tank's small-signal resonance between 0.45 and 0.55 vdd (mid-control), with its least and greatest
 magnitude over 0 to vdd from twelve points, at each band's end codes (bench ``law``, same run). The slope is
-least at the rails, where the varactor is fully inverted or depleted, so the usable range for a loop is about 0.1
-to 0.9 vdd. The oscillation averages the C-V curve over its swing, so its Kvco at mid-control is lower than these
-small-signal slopes; the vtune bench's reach rows give its mean over each half of the range.
+least at the rails, where the varactor is fully inverted or depleted. The oscillation averages the C-V curve over
+its swing, so its Kvco is lower than these small-signal slopes. The oscillating curve at tt (Curves, below) gives
+154 and 516 MHz/V near 0.66 V in the low band's code 128 and the high band's code 64, about a sixth of that at 0.36
+and 0.84 V, and under 12 MHz/V within 0.24 V of either rail. The usable range for a loop is therefore about 0.3 to
+0.9 V at tt.
 
 .. list-table:: Kvco, MHz/V: at mid-control (least, greatest over 0 to vdd)
    :header-rows: 1
