@@ -933,3 +933,9 @@ of its eleven runs), vtune and tuning by 11 together (52 ns runs), and the new p
 add 10. The start-up cut saved about 4 and dl_bandsw's single run about half a minute. The budget is over until
 the oscillator runs cost less; the next changes to try are a shorter settled block run with the same step, and
 reading the agreement's end codes from fewer transistor runs.
+
+``.ci/run`` in a fresh clone of commit 90259d0, which changed only records, the datasheet's curves and the
+datasheet data script after 4819994, ended in SIGNOFF PASS for all three configurations in 37.3 minutes of wall
+time, with the per-run table summing to 226.7 minutes and the longest run 11.1 minutes. Nothing else of this
+project ran on the machine, so the 15% over the run of 4819994 on the same benches is the machine's own spread,
+as between the runs of 83a0ff1 and 73bd55f.
