@@ -4,6 +4,8 @@
 vsupply vdd 0 {vdd}
 ibias ibias 0 100u
 vtune_src tune_src 0 {vt*vdd}
+* 1 kohm, as a loop filter's shunt capacitor looks over tens of nanoseconds; through 10 kohm the varactors'
+* start-up charge took about 100 ns to leave vtune (doc/notes/varactor-gate-settling.rst)
 rtune tune_src vtune 1k
 
 * controls through their drivers' resistance
