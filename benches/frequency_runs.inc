@@ -1,5 +1,6 @@
 * settled frequency at each band and code of run_band and run_code, with drift, swing and supply current
 * picked by a mask, since ngspice can't index a vector of one run
+* The deck sets method=trap; each run's step and stop come from frequency_step.inc.
 let run_index=vector(length(run_band))
 let f_run=0*run_index
 let drift_run=0*run_index
@@ -11,8 +12,9 @@ while k < length(run_band)
   let code_now=vecmax(run_code*(run_index=k))
   alterparam band=$&band_now
   alterparam code=$&code_now
+.include frequency_step.inc
   reset
-  tran 10p 52n
+  tran 10p $&tstop_now 0 $&tmax_now
   rusage time totiter tranpoints rejected
   let vtank=v(xvco.tank_p)-v(xvco.tank_n)
 .include read_oscillation.inc

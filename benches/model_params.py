@@ -10,7 +10,7 @@ the blocks are measured apart and the whole file comes from one mismatch draw. N
   of the rest at the band's centre.
 - A second ngspice run drives each band at its oscillation amplitude until the AC-coupled biases (varactor and
   buffer gates, bank plates) have settled, and the effective capacitances are read from its last cycles. Their
-  change from a window 20 ns earlier is printed as the tank frequency's drift.
+  change from a window ending 10 ns earlier is printed as the tank frequency's drift.
 - A dead tank (the first divider running free), an enable step (tail rise) and a band step (switch settling).
 
 c_fixed + c_var is the large-signal capacitance of dl_tune at code 0, the core and the buffer, plus the wiring of
@@ -43,7 +43,8 @@ FREE_RUN = 12e-9
 FREE_RUN_FROM = 4e-9
 BAND_STEP = 20.1e-9
 SETTLE_RUN = 2.5e-6
-SETTLED_RUN = 30e-9
+# 20 ns of drive: against 30 ns the model's end-code frequencies at tt moved by 0.008% or less (doc/run_cost.rst)
+SETTLED_RUN = 20e-9
 EARLY_WINDOW_END = 10e-9
 PAIRS = {"coils": "vl", "tune": "vt", "core": "vk", "buffer": "vb", "wiring": "vw"}
 NODES = {"tank_p": "w_p", "tank_n": "w_n", "sw_p": "sw_p", "sw_n": "sw_n", "lo_p": "lo_p", "lo_n": "lo_n",
@@ -61,6 +62,10 @@ WRAPPER = """* dawnlock model parameters from block runs
 {capacitors}
 
 .include {root}/benches/model_blocks.sp
+
+* The trapezoidal rule reads a capacitor's current exactly at 60 steps a cycle, where gear's fundamental read 0.27%
+* high (a 1 pF capacitor at 5.2 GHz, doc/notes/frequency-integration.rst).
+.options method=trap
 
 .control
 set wr_singlescale

@@ -1,12 +1,17 @@
 """Runs and minutes of each bench in a signoff output folder, from the times of each run's command and log files.
 
 Usage: python3 benches/run_cost.py build/signoff/NAME [...]. Each run is one single-thread simulation, so its wall
-time is close to its CPU time on a machine with a free core; on a loaded machine it is an upper bound.
+time is close to its CPU time on a machine with a free core; on a loaded machine it is an upper bound. A fault's
+own `signoff run` only waits for the simulations under its folder, which are listed themselves, so it is not counted.
 """
 
+import re
 import sys
 from collections import defaultdict
 from pathlib import Path
+
+
+NESTED = re.compile(r"(^|[\s/])signoff run\s")
 
 
 def runs(folder):
@@ -16,6 +21,8 @@ def runs(folder):
         log = command.with_suffix("")
         if not log.is_file():
             raise FileNotFoundError(f"{log} is missing")
+        if NESTED.search(command.read_text()):
+            continue
         minutes = (log.stat().st_mtime - command.stat().st_mtime) / 60
         parts = command.relative_to(folder).parts[:-1]
         if "spec" in parts:

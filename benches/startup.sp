@@ -38,17 +38,17 @@ save xvco.xtune.g0 xvco.xtune.a0 xvco.xtune.b0 xvco.xtune.g1 xvco.xtune.a1 xvco.
 save xvco.xtune.g2 xvco.xtune.a2 xvco.xtune.b2 xvco.xtune.g3 xvco.xtune.a3 xvco.xtune.b3
 save xvco.xtune.g4 xvco.xtune.a4 xvco.xtune.b4 xvco.xtune.g5 xvco.xtune.a5 xvco.xtune.b5
 save xvco.xtune.g6 xvco.xtune.a6 xvco.xtune.b6 xvco.xtune.g7 xvco.xtune.a7 xvco.xtune.b7
-tran $&tmax 64n
+tran $&tmax 50n
 rusage time totiter tranpoints rejected
 let vtank=v(xvco.tank_p)-v(xvco.tank_n)
 let vin=v(xvco.xbuf.gate_p)-v(xvco.xbuf.gate_n)
-meas tran tank_peak max vtank from=54n to=64n
-meas tran in_max max vin from=54n to=64n
-meas tran in_min min vin from=54n to=64n
+meas tran tank_peak max vtank from=40n to=50n
+meas tran in_max max vin from=40n to=50n
+meas tran in_min min vin from=40n to=50n
 meas tran t_reach when vtank=0.9*tank_peak cross=1
 let t90_ns=(t_reach-2.05e-9)*1e9
-let t_early=34n
-let t_late=54n
+let t_early=20n
+let t_late=40n
 .include read_oscillation.inc
 let swing_mvpp=(in_max-in_min)*1e3
 let tank_swing_mvpp=2*tank_peak*1e3
@@ -57,27 +57,27 @@ let ktc_uv=ktc_v*1e6
 meas tran kick_q integ @bkick[i] from=2n to=2.2n
 meas tran ct_pf find v(ct) at=1n
 let kick_uv=abs(kick_q)/(ct_pf*1e-12)*1e6
-meas tran swa min v(xvco.xbandsw.a) from=2n to=64n
-meas tran swb min v(xvco.xbandsw.b) from=2n to=64n
+meas tran swa min v(xvco.xbandsw.a) from=2n to=50n
+meas tran swb min v(xvco.xbandsw.b) from=2n to=50n
 let sw_min_v=min(swa,swb)
 
 * largest gate-to-drain or gate-to-source voltage once settled
 let pair_gd=abs(v(xvco.tank_n)-v(xvco.tank_p))
 let pair_gs=abs(v(xvco.tank_n)-v(xvco.xcore.tail))
-meas tran pair_gd_max max pair_gd from=54n to=64n
-meas tran pair_gs_max max pair_gs from=54n to=64n
+meas tran pair_gd_max max pair_gd from=40n to=50n
+meas tran pair_gs_max max pair_gs from=40n to=50n
 let stress_pair_v=max(pair_gd_max,pair_gs_max)
 let bandsw_a=abs(v(xvco.xbandsw.gate)-v(xvco.xbandsw.a))
 let bandsw_b=abs(v(xvco.xbandsw.gate)-v(xvco.xbandsw.b))
-meas tran bandsw_a_max max bandsw_a from=54n to=64n
-meas tran bandsw_b_max max bandsw_b from=54n to=64n
+meas tran bandsw_a_max max bandsw_a from=40n to=50n
+meas tran bandsw_b_max max bandsw_b from=40n to=50n
 let stress_bandsw_v=max(bandsw_a_max,bandsw_b_max)
 let stress_bank_v=0
 foreach bit 0 1 2 3 4 5 6 7
   let bank_a=abs(v(xvco.xtune.g$bit)-v(xvco.xtune.a$bit))
   let bank_b=abs(v(xvco.xtune.g$bit)-v(xvco.xtune.b$bit))
-  meas tran bank_a_max max bank_a from=54n to=64n
-  meas tran bank_b_max max bank_b from=54n to=64n
+  meas tran bank_a_max max bank_a from=40n to=50n
+  meas tran bank_b_max max bank_b from=40n to=50n
   let stress_bank_v=max(stress_bank_v,max(bank_a_max,bank_b_max))
 end
 

@@ -9,6 +9,9 @@ dawnlock end-code frequencies, varactor at mid-control
 xsources vdd ibias vtune band c0 c1 c2 c3 c4 c5 c6 c7 dl_vco_sources band={band} code={code}
 .include dl_vco_kicked.inc
 
+* trapezoidal steps, bounded from each code's period in frequency_step.inc
+.options method=trap
+
 .control
 save xvco.tank_p xvco.tank_n i(v.xsources.vsupply)
 

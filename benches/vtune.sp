@@ -8,6 +8,10 @@ dawnlock fine tuning range: vtune at 0, mid-control and vdd, at a middle code of
 xsources vdd ibias vtune band c0 c1 c2 c3 c4 c5 c6 c7 dl_vco_sources band={band} code={128-64*band} vt={vt}
 .include dl_vco_kicked.inc
 
+* trapezoidal steps, bounded from the code's period in frequency_step.inc
+.options method=trap
+.csparam band_cs={band}
+
 .control
 save xvco.tank_p xvco.tank_n
 
@@ -16,11 +20,14 @@ let f_vt=vector(3)
 let drift_run=vector(3)
 let t_early=25n
 let t_late=45n
+let band_now=band_cs
+let code_now=128-64*band_cs
+.include frequency_step.inc
 let k=0
 foreach share 0.5 0 1
   alterparam vt=$share
   reset
-  tran 10p 52n
+  tran 10p $&tstop_now 0 $&tmax_now
   rusage time totiter tranpoints rejected
   let vtank=v(xvco.tank_p)-v(xvco.tank_n)
 .include read_oscillation.inc

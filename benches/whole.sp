@@ -54,7 +54,10 @@ save i(vkick1) div xvco.tank_p xvco.tank_n xvco.xbuf.gate_p xvco.xbuf.gate_n vco
 stop when v(done_late) > 0.6
 * reset is released at 20 ns and done comes about 64 reference cycles later
 let t_stop=20e-9+72*25e-9
-tran 100p $&t_stop
+* Steps of up to 1 ns through the band wait, where only the band switch's caps move; the oscillation's own steps
+* are far shorter. Against steps of at most 100 ps the high band at tt read the same frequency to six digits in
+* 12% less time (doc/run_cost.rst).
+tran 100p $&t_stop 0 1n
 rusage time totiter tranpoints rejected
 let vtank=v(xvco.tank_p)-v(xvco.tank_n)
 meas tran t_en when v(vco_en)=0.6 rise=1

@@ -212,4 +212,4 @@ def test_settled_control_drives_each_band_at_its_amplitude_past_the_early_window
         cycles = model_params.MEASURED_CYCLES / model_params.BANDS[band]["centre"]
         assert stop == pytest.approx(model_params.SETTLED_RUN)
         assert kept < model_params.EARLY_WINDOW_END - cycles
-        assert stop - model_params.EARLY_WINDOW_END >= 20e-9 * (1 - 1e-9)
+        assert stop - model_params.EARLY_WINDOW_END >= 10e-9 * (1 - 1e-9)

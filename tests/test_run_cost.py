@@ -50,3 +50,14 @@ def test_fault_runs_and_tool_runs_are_named_by_their_folders(tmp_path):
     found = sorted(run_cost.runs(tmp_path))
     assert [(group.split(" ", 1)[-1], bench, round(minutes, 3)) for group, bench, minutes in found] == [
         (tmp_path.name, "drc", 0.5), ("faults/tail/run", "startup", 2.0)]
+
+
+def test_a_faults_own_signoff_run_is_not_counted_again(tmp_path):
+    make_run(tmp_path, "startup", "slow_cold_band_1_end_1", 2.0, group="faults/tail/run/spec")
+    wrapper = tmp_path / "faults" / "tail"
+    (wrapper / "run.log.cmd").write_text("cd /tmp/x && /opt/signoff/bin/signoff run signoff/x.toml --only =spec\n")
+    (wrapper / "run.log").write_text("done\n")
+    os.utime(wrapper / "run.log.cmd", (1000.0, 1000.0))
+    os.utime(wrapper / "run.log", (1000.0 + 60 * 2.5, 1000.0 + 60 * 2.5))
+    found = run_cost.runs(tmp_path)
+    assert [(bench, round(minutes, 3)) for _, bench, minutes in found] == [("startup", 2.0)]
