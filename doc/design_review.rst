@@ -272,6 +272,30 @@ estimated wire loads) unless they say extracted.
      - The bank's step budget is 0.6%.
      - Rows ``bank_step_low`` and ``bank_step_high`` at every corner.
 
+Found in the work
+-----------------
+
+This case was found while the run cost was being cut, not by a reviewer, so it has no number of the review's
+record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 28 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Gear with the default step control read every oscillator frequency 0.3 to 0.7% low (high band code 0
+       at tt: 5.89838 GHz against 5.91951 GHz with 0.5 ps steps), and the model's block runs read capacitances
+       0.27% high, so the model's agreement row compared two biased figures (0.87% at tt, 0.67% once both were
+       fixed).
+     - serious
+     - The frequency decks and the model's block runs integrate by the trapezoidal rule, the frequency decks
+       with a step of at most 1/64 of the code's period, which reads 0.08% low by the rule's frequency warping.
+     - ``benches/frequency_step.inc`` in the tuning, vtune and agreement benches and dl_bandsw's configuration
+       (doc/notes/frequency-integration.rst).
+
 Budgets
 -------
 
