@@ -21,7 +21,7 @@ signoff: all
 
 # whole circuit at one corner: frequency, swing and count
 whole: all layout
-	@echo "whole circuit at $(CORNER), both bands side by side: low band about 3 CPU-minutes, high band 6 to 9"
+	@echo "whole circuit at $(CORNER), both bands side by side: low band about 2 CPU-minutes, high band about 6 to 7"
 	$(SIGNOFF) sim signoff/dawnlock.toml whole --corner $(CORNER) --samples 0 -j 2
 
 # drawn core: gds into build/layout

@@ -47,8 +47,9 @@ Results
 -------
 
 Every row of the specification that these benches measure is met at every crossing, and so is the varactor's
-reach. Two of the project's rows are missed at one crossing each, the tuning runs' drift and the prescaler's
-ratio, and both are listed in ``signoff/pending``.
+reach. Two of the project's rows were missed at one crossing each, the tuning runs' drift and the prescaler's
+ratio. The drift holds in the tuning runs made again with trapezoidal steps (below); the prescaler's ratio is
+listed in ``signoff/pending``.
 
 .. list-table:: Worst figure over the five crossings
    :header-rows: 1
@@ -113,6 +114,56 @@ every frequency from 1.85 to 6.3 GHz divided by 64 within 0.0017 cycle.
 
 The start-up margin of 1.33 at slow_hot_low is below the plan's 1.5 budget, although start-up and swing still hold
 there; at fast_slow_passives it is 1.40.
+
+Tuning runs again with trapezoidal steps
+----------------------------------------
+
+The figures above were read with gear, which read every frequency 0.3 to 0.7% low and hid part of the drift
+(doc/notes/frequency-integration.rst). The tuning bench alone was run again at the five crossings,
+``signoff sim benches/crossings.toml tuning`` on the benches of commit ed9731c (working tree after 6b1b213, whose
+changes were records only), dl_core and dl_bandsw extracted. The drift that was missed at slow_hot_low, high band
+code 127 (0.0216%), is 0.0035% there now, and every run holds the project's 0.02%. The start-up, prescaler, vtune
+and margin benches were not run again at the crossings.
+
+.. list-table:: Tuning at the crossings, trapezoidal steps of 1/64 of a period
+   :header-rows: 1
+
+   * - Crossing
+     - Low band code 0
+     - Low band code 255
+     - High band code 0
+     - High band code 127
+     - Largest drift
+   * - slow_hot_low
+     - 2.79094 GHz
+     - 1.93521 GHz
+     - 5.86693 GHz
+     - 4.36013 GHz
+     - 0.0106%
+   * - fast_hot_low
+     - 2.81207 GHz
+     - 2.06326 GHz
+     - 5.90601 GHz
+     - 4.64309 GHz
+     - 0.0112%
+   * - fast_cold_high
+     - 2.85179 GHz
+     - 2.07677 GHz
+     - 5.96588 GHz
+     - 4.67889 GHz
+     - 0.0137%
+   * - slow_fast_passives
+     - 2.85322 GHz
+     - 2.08489 GHz
+     - 6.04065 GHz
+     - 4.71314 GHz
+     - 0.0109%
+   * - fast_slow_passives
+     - 2.78531 GHz
+     - 1.92863 GHz
+     - 5.79230 GHz
+     - 4.33430 GHz
+     - 0.0133%
 
 Device voltages
 ---------------

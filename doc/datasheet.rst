@@ -246,14 +246,16 @@ synthesised netlist over reset release and one count, priced with the kit's typi
 (doc/run_cost.rst holds its comparison with a transistor run of the same netlist).
 
 Every frequency on transistors is read over ten cycles from 45 ns after enable, and the bench prints its drift
-against ten cycles from 25 ns. A run whose swing at its end is under 200 mV differential, or still grows by more
+against ten cycles from 25 ns. The runs integrate by the trapezoidal rule with steps of at most 1/64 of the code's
+period, which reads 0.08% low against 0.5 ps steps in both bands; before commit ed9731c gear read 0.3 to 0.7% low
+(doc/notes/frequency-integration.rst). A run whose swing at its end is under 200 mV differential, or still grows by more
 than 2% over its last ten cycles, is voided.
 
 Supply current, tuning gain and phase noise
 -------------------------------------------
 
 dl_vco's supply current at the end codes, varactor at mid-control, from the tuning bench in the CI run of commit
-4819994 (transistors, dl_core and dl_bandsw extracted). It holds the core, the buffer and the prescaler; the logic
+ed9731c (transistors, dl_core and dl_bandsw extracted). It holds the core, the buffer and the prescaler; the logic
 adds about 0.1 mW at tt.
 
 .. list-table:: Supply current of dl_vco, mA
@@ -265,28 +267,28 @@ adds about 0.1 mW at tt.
      - High band, code 0
      - High band, code 127
    * - tt
-     - 7.55
-     - 7.41
+     - 7.54
+     - 7.42
      - 9.46
      - 9.34
    * - slow_cold
-     - 7.09
-     - 6.95
-     - 8.94
-     - 8.78
+     - 7.08
+     - 6.96
+     - 8.92
+     - 8.79
    * - fast_hot
-     - 7.77
+     - 7.78
      - 7.65
      - 9.78
-     - 9.66
+     - 9.68
 
 The frequency falls as vtune rises over the whole 0 to vdd, in both bands at every corner. Kvco below is the
 slope of the tank's small-signal resonance between 0.45 and 0.55 vdd (mid-control), with its least and greatest
 magnitude over 0 to vdd from twelve points, at each band's end codes (bench ``law``, same run). The slope is
 least at the rails, where the varactor is fully inverted or depleted. The oscillation averages the C-V curve over
 its swing, so its Kvco is lower than these small-signal slopes. The oscillating curve at tt (Curves, below) gives
-154 and 516 MHz/V near 0.66 V in the low band's code 128 and the high band's code 64, about a sixth of that at 0.36
-and 0.84 V, and under 12 MHz/V within 0.24 V of either rail. The usable range for a loop is therefore about 0.3 to
+149 and 473 MHz/V near 0.66 V in the low band's code 128 and the high band's code 64, a sixth to a quarter of that
+at 0.36 and 0.84 V, and under 12 MHz/V within 0.24 V of either rail. The usable range for a loop is therefore about 0.3 to
 0.9 V at tt.
 
 .. list-table:: Kvco, MHz/V: at mid-control (least, greatest over 0 to vdd)
@@ -381,14 +383,15 @@ three times the low band's.
 Curves
 ------
 
-The curves were made by ``make datasheet-data`` and ``make datasheet-plots`` on the clean commit a60f2de, whose
-circuits are those of 4819994; each data file in ``doc/plots/data/`` names its runs and that commit.
+The curves were made by ``make datasheet-data`` and ``make datasheet-plots`` in a clean clone of commit 6b1b213,
+whose circuits and benches are those of ed9731c; each data file in ``doc/plots/data/`` names its runs and that
+commit. Their frequencies are read with the trapezoidal steps of doc/notes/frequency-integration.rst.
 
 .. figure:: plots/frequency_vs_code_corners.png
 
    Frequency against code at tt, slow_cold and fast_hot, from the model with parameters from block runs at each
    corner (extracted dl_core and dl_bandsw). The shaded bands are the specified ranges. Code 0 to the top code
-   spans 2.826 to 2.001 GHz and 5.950 to 4.505 GHz at tt.
+   spans 2.828 to 2.002 GHz and 5.957 to 4.508 GHz at tt.
 
 .. figure:: plots/startup.png
 
@@ -400,13 +403,13 @@ circuits are those of 4819994; each data file in ``doc/plots/data/`` names its r
 
    Frequency against vtune at tt, low band code 128 and high band code 64, from seven transients read settled
    (transistors, extracted dl_core and dl_bandsw). It falls over the whole range. From mid-control, vtune at 0
-   raises the frequency by 0.94% and 1.56% and vtune at vdd lowers it by 1.13% and 1.78% in the low and high band.
+   raises the frequency by 1.02% and 1.66% and vtune at vdd lowers it by 1.08% and 1.66% in the low and high band.
 
 .. figure:: plots/calibration_error.png
 
    Frequency error after calibration against target at tt, 376 targets, every other one started from the other
    band, from the calibration bench (the logic searching on the model, parameters from block runs with extracted
-   dl_core and dl_bandsw). The worst is -0.129% at 5.3354 GHz, and no target raised miss.
+   dl_core and dl_bandsw). The worst is -0.127% at 5.3149 GHz, and no target raised miss.
 
 Model
 -----
@@ -426,9 +429,12 @@ benches/model_params.py takes every parameter from one ngspice run of the blocks
 mismatch sample: AC runs of dl_coils with dl_bandsw in each band, AC runs of dl_tune with each bit on and off and
 with the varactor driven alone, large-signal runs of dl_core, dl_tune and the buffer's input at the oscillation
 amplitude, and every wiring capacitance of dl_vco outside the blocks, read from the simulated netlist. The
-large-signal capacitances are read after 30 ns of drive, once the AC-coupled biases have settled, and the run prints
-their frequency drift against a window 20 ns earlier. Nothing is fitted to the oscillating circuit. At tt the model reads 0.4 to 0.8% above the transistors at the end codes,
-since it has one effective amplitude a band and leaves out the shift from harmonics.
+large-signal capacitances are read after 20 ns of drive, once the AC-coupled biases have settled, and the run prints
+their frequency drift against a window ending 10 ns earlier. Every block run integrates by the trapezoidal rule,
+which reads a capacitor's current exactly at their 60 steps a cycle (gear read it 0.27% high,
+doc/notes/frequency-integration.rst). Nothing is fitted to the oscillating circuit. In the CI run of commit ed9731c
+the model at tt reads 0.71% above the transistors at the high band's code 0 and within 0.25% of them at the other
+three end codes, since it has one effective amplitude a band and leaves out the shift from harmonics.
 
 Logic implementation
 --------------------
@@ -436,7 +442,7 @@ Logic implementation
 dl_cal is synthesised by Yosys onto the kit's cells for the whole-circuit and power benches (1,051 cells),
 and placed and routed by the kit's stock OpenROAD flow (flow/run_flow.sh, flow/orfs/) with clk_ref at 25 ns and
 div at 10 ns as asynchronous clocks, at the slow and fast corners with a 5% derate. In the CI run of commit
-4819994 the routed block had no violation, 7.22 ns of setup slack and 0.12 ns of hold slack, 20,448 um2 of
+ed9731c the routed block had no violation, 7.22 ns of setup slack and 0.12 ns of hold slack, 20,448 um2 of
 cells on a die of 67,748 um2, and 1.12 mW at the fast corner with OpenSTA's default activity.
 The logic's power over reset release and one count, from its real activity, is 0.101 mW (power bench, tt, same run).
 The latches that hold band_in and code_in during reset are enabled by rst_n, not a clock, so their 9 data

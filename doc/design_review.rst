@@ -328,16 +328,16 @@ rows of the specification.
      - bench ``bank_steps``
    * - Calibrated error
      - 0.25%
-     - 0.148% (slow_cold), 0.145% (8 samples)
-     - bench ``calibration``, model
+     - 0.156% (slow_cold), 0.139% (8 samples)
+     - bench ``calibration``, model, CI run of ed9731c
    * - Model against transistors
      - 0.5% at the end codes, steps within 20%
-     - 0.89% at the end codes, steps within 8.9%
-     - bench ``agreement``
+     - 0.71% at the end codes, steps within 9.6%
+     - bench ``agreement``, CI run of ed9731c
    * - Frequency drift over a bench's two windows
      - 0.02%
-     - 0.0136%
-     - benches ``tuning``, ``vtune``, ``agreement``
+     - 0.0130% (tt, high band, code 0); 0.0137% at the crossings (fast_cold_high)
+     - benches ``tuning``, ``vtune``, ``agreement``, CI run of ed9731c; tuning at the crossings (doc/crossings.rst)
    * - Lowest start-up margin gm Rp / 2
      - 1.5
      - 1.33 (slow_hot_low, high band, code 127)
@@ -352,5 +352,5 @@ rows of the specification.
      -
    * - CI
      - 180 CPU-minutes, 30 minutes on 8 cores
-     - about 198 CPU-minutes and 32.8 minutes, over
-     - ``.ci/run`` in a fresh clone (doc/run_cost.rst)
+     - about 166 CPU-minutes and 23.7 minutes
+     - ``.ci/run`` in a fresh clone of ed9731c (doc/run_cost.rst)

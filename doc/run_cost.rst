@@ -939,3 +939,137 @@ datasheet data script after 4819994, ended in SIGNOFF PASS for all three configu
 time, with the per-run table summing to 226.7 minutes and the longest run 11.1 minutes. Nothing else of this
 project ran on the machine, so the 15% over the run of 4819994 on the same benches is the machine's own spread,
 as between the runs of 83a0ff1 and 73bd55f.
+
+Fourth round: the integration method and shorter runs
+-----------------------------------------------------
+
+The CI runs of 4819994 and 90259d0 missed both budgets (about 191 and 218 CPU-minutes once a fault's own
+``signoff run`` is no longer counted on top of its simulations, and 32.8 and 37.3 minutes). Each change below was
+checked with ``signoff sim`` at the conditions named, against the CI run of 90259d0 on the same circuits, whose
+figures are deterministic.
+
+- **Integration (doc/notes/frequency-integration.rst).** Testing cheaper steps showed that gear read every
+  oscillator frequency 0.3 to 0.7% low. The frequency decks now take trapezoidal steps of 1/64 of the code's
+  period and stop two cycles after the late window. At tt the tuning runs took 47,684 points against 57,346 with
+  gear, and the vtune runs 22,620 and 46,736 (low and high band) against 23,095 and 49,591 (CI runs of ed9731c and
+  90259d0). The change is for accuracy; 82 points a cycle, 0.05% low, would have cost about a quarter more.
+- **Whole circuit.** Steps of up to 1 ns through the band wait. High band at tt: 90,624 points in 382 s against
+  107,669 in 435 s on the same machine, with the same frequency to six digits (5.88831 GHz); the count moved from
+  19 to 18 against 18.40 expected, since done came one reference cycle earlier. Low band at tt: 27,002 points
+  against 39,145, with the same frequency and count.
+- **Start-up.** The runs stop at 50 ns and read the swing from 40 to 50 ns. At slow_cold and fast_hot, both bands,
+  the slower end code: t90 moved by 0.0002 ns or less and the swing by 0.55 mV or less (row margins 23 ns and
+  60 mV).
+- **The model's settled runs** drive 20 ns instead of 30. The agreement bench at tt read the model's four end-code
+  frequencies 0.008% or less higher (2.82781 to 2.82803 GHz at the low band's code 0), under a tenth of the
+  calibration row's margin.
+- **CI** starts dl_core's and dl_bandsw's configurations beside dawnlock's, one core each, so they no longer wait
+  for the macro's last runs.
+- ``benches/run_cost.py`` leaves out a fault's own ``signoff run``, which only waits for the simulations under its
+  folder; those were counted twice in the tables above (about 7 to 9 minutes a run).
+
+Tried and not kept: the logic's flow at 30% utilisation and 0.50 placement density ran in 250 s against about
+440 s, with the same slack, but on a die of 87,105 um2 against 67,748 um2; at 35% and 0.55 its router took as
+long as before (340 s), so its run time follows the router's luck more than the density.
+
+``.ci/run`` in a fresh clone of commit ed9731c with HOME empty, on 8 cores, ended in SIGNOFF PASS for dawnlock,
+dl_core and dl_bandsw in 23.7 minutes of wall time. For its first few minutes (during ``make all`` and the tests)
+one tuning run at five crossings, ``signoff sim benches/crossings.toml tuning``, shared the machine. The per-run
+table sums to 166.0 minutes. ngspice's own CPU count (its total analysis time in each deck's log, and each command
+bench's printed cpu_s) sums to 143.6 minutes over the decks, calibration, agreement and faults; with the flow,
+law, bank-step, power, phase-noise and logic runs and DRC it comes to about 156. dl_core's and dl_bandsw's runs
+shared the cores with dawnlock's, so their wall minutes (6.5 and 7.0) overstate their CPU (3.9 and 3.7 by
+ngspice's count). The longest run took 7.4 minutes, an agreement run, a quarter of signoff's 30-minute limit for one
+run. On 2 cores the same CPU time would take about 80 to 85 minutes, within CI's 120.
+
+.. list-table:: CI of ed9731c
+   :header-rows: 1
+
+   * - Configuration
+     - Bench
+     - Runs
+     - Longest run, minutes
+     - Minutes in all
+   * - dawnlock
+     - whole
+     - 9
+     - 6.7
+     - 44.7
+   * - dawnlock
+     - calibration (3 corners, 8 samples at tt)
+     - 11
+     - 2.8
+     - 26.6
+   * - dawnlock
+     - agreement
+     - 3
+     - 7.4
+     - 20.6
+   * - dawnlock
+     - startup
+     - 12
+     - 2.0
+     - 11.6
+   * - dawnlock
+     - vtune
+     - 6
+     - 2.6
+     - 11.0
+   * - dawnlock
+     - tuning
+     - 3
+     - 3.5
+     - 10.2
+   * - dawnlock
+     - flow
+     - 1
+     - 6.0
+     - 6.0
+   * - dawnlock
+     - prescaler
+     - 3
+     - 2.0
+     - 5.8
+   * - dawnlock
+     - law, power, phase noise, bank steps, logic
+     - 10
+     - 1.1
+     - 5.3
+   * - dawnlock, fault bank_bits_swap
+     - calibration at 3 corners
+     - 3
+     - 2.4
+     - 7.0
+   * - dawnlock, fault tail_ratio_half
+     - startup at slow_cold, and make layout
+     - 4 + 2
+     - 0.9
+     - 2.5
+   * - dawnlock, fault window_short
+     - logic
+     - 1
+     - 0.1
+     - 0.1
+   * - dl_core
+     - startup, drc, fault
+     - 7
+     - 3.4
+     - 7.0
+   * - dl_bandsw
+     - tuning, drc
+     - 6
+     - 2.9
+     - 7.6
+   * - all
+     -
+     - 106
+     - 7.4
+     - 166.0
+
+Against the run of 90259d0 the whole-circuit bench fell from 65.9 to 44.7 minutes, calibration from 34.7 to 26.6,
+agreement from 32.8 to 20.6 and vtune from 15.0 to 11.0. Part of each fall is the machine: the calibration's
+Icarus time, which no change touched, was 39.0 s at tt against 46.9 s at slow_cold before (a like-for-like Icarus
+figure at tt was not kept), and the runs of 90259d0 and 4819994 differed by 15% on the same benches. A machine
+that slow would have put this run near 190 CPU-minutes, over the plan's 180, with a wall time near 27 minutes;
+the search of the next issue, at under half of today's 671 us, would take about 15% off each calibration run
+(Icarus took 39 of its 130 CPU-seconds at tt).

@@ -32,7 +32,7 @@ that search over every target at every corner.
 
 ## Results
 
-The figures below come from `.ci/run` in a fresh clone of commit 4819994 on 2026-12-24, which ended in
+The figures below come from `.ci/run` in a fresh clone of commit ed9731c on 2026-12-24, which ended in
 `SIGNOFF PASS` for dawnlock, dl_core and dl_bandsw. dl_core and dl_bandsw are drawn, and every transistor row
 simulates their extracted netlists. dl_tune, dl_buffer, dl_prescaler and the lumped coils are schematics with
 estimated wire loads, so every transistor row still rests on them. The worst corner is given. The datasheet
@@ -42,13 +42,13 @@ estimated wire loads, so every transistor row still rests on them. The worst cor
 |---|---|---|---|---|
 | start-up, enable to 90% of the swing | 50 ns at most | 26.8 ns | fast_hot, low band, code 255 | transistors, bench `startup` |
 | swing at the buffer input | 400 mVpp at least at slow_cold | 460 mVpp | slow_cold, low band, code 255 | transistors, bench `startup` |
-| low band, code 0 | 2.60 GHz at least | 2.797 GHz | slow_cold | transistors, bench `tuning` |
-| low band, code 255 | 2.30 GHz at most | 2.056 GHz | fast_hot | transistors, bench `tuning` |
-| high band, code 0 | 5.45 GHz at least | 5.878 GHz | slow_cold | transistors, bench `tuning` |
-| high band, code 127 | 5.00 GHz at most | 4.613 GHz | fast_hot | transistors, bench `tuning` |
-| error after calibration | 0.5% at most | 0.148% | slow_cold | model, bench `calibration` |
-| error after calibration, 8 mismatch samples | 0.5% at most | 0.145% | tt, sample 6 | model, bench `calibration` |
-| model against transistors at the end codes | 1.5% at most | 0.89% | slow_cold | model and transistors, bench `agreement` |
+| low band, code 0 | 2.60 GHz at least | 2.808 GHz | slow_cold | transistors, bench `tuning` |
+| low band, code 255 | 2.30 GHz at most | 2.064 GHz | fast_hot | transistors, bench `tuning` |
+| high band, code 0 | 5.45 GHz at least | 5.896 GHz | slow_cold | transistors, bench `tuning` |
+| high band, code 127 | 5.00 GHz at most | 4.645 GHz | fast_hot | transistors, bench `tuning` |
+| error after calibration | 0.5% at most | 0.156% | slow_cold | model, bench `calibration` |
+| error after calibration, 8 mismatch samples | 0.5% at most | 0.139% | tt, sample 8 | model, bench `calibration` |
+| model against transistors at the end codes | 1.5% at most | 0.71% | tt, high band, code 0 | model and transistors, bench `agreement` |
 | power, logic included | 14 mW at most at tt | 11.34 mW | tt, high band | transistors, logic from gate-level activity, bench `power` |
 | count against the simulated frequency | 1 count at most | 0.61 count | tt, high band, mismatch sample 3 | transistors, bench `whole` |
 | logic bench failures | 0 | 0 | | RTL and model in Icarus, bench `logic` |
@@ -60,21 +60,23 @@ The project's own rows, from the same run:
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
-| vtune at 0, rise from mid-control | 0.5% at least | 0.634% | slow_cold, low band | transistors, bench `vtune` |
-| vtune at vdd, fall from mid-control | 0.5% at least | 0.648% | fast_hot, low band | transistors, bench `vtune` |
+| vtune at 0, rise from mid-control | 0.5% at least | 0.636% | slow_cold, low band | transistors, bench `vtune` |
+| vtune at vdd, fall from mid-control | 0.5% at least | 0.625% | fast_hot, low band | transistors, bench `vtune` |
 | tuning law, largest rise between adjacent vtune points | 0 at most | -0.0024% | fast_hot, low band, code 255 | small-signal resonance, bench `law` |
-| drift between windows 20 ns apart | 0.02% at most | 0.0136% | fast_hot, high band, code 0 | transistors, benches `tuning`, `vtune`, `agreement` |
+| drift between windows 20 ns apart | 0.02% at most | 0.0130% | tt, high band, code 0 | transistors, benches `tuning`, `vtune`, `agreement` |
 | prescaler, departure from 64 input cycles | 0.01 cycle at most | 0.0051 cycle | fast_hot | transistors, bench `prescaler`, 1.85 to 6.3 GHz |
 | largest step between adjacent codes | 0.6% at most | 0.354% | slow_cold, high band | small-signal resonance, bench `bank_steps` |
 | band wait's margin over ln 10 time constants | 10% at least | 15.4% | slow_cold | model, bench `calibration` |
 | misses on targets inside the bands | 0 | 0 | | RTL and model, bench `calibration` |
-| model's largest step against the transistors' | 20% at most | 8.9% | tt, high band | model and transistors, bench `agreement` |
+| model's largest step against the transistors' | 20% at most | 9.6% | tt, high band | model and transistors, bench `agreement` |
 | committed model parameters against a fresh tt run | 0 values | 0 | tt | bench `agreement` |
 
 All four planted faults were caught in that run: the pair finger with its gate on its drain (lvs), the high
 band's tail branch cut off (swing), bank bits 2 and 3 swapped (calibration) and the window one cycle short (logic
-bench). The run took 32.8 minutes on 8 cores and about 198 CPU-minutes, over the plan's 30 minutes and 180
-CPU-minutes (`doc/run_cost.rst`). `make crossings` and `make mismatch` are recorded in `doc/crossings.rst`. What
+bench). The run took 23.7 minutes on 8 cores and about 166 CPU-minutes, within the plan's 30 minutes and 180
+CPU-minutes (`doc/run_cost.rst`). Every oscillator frequency is read with trapezoidal steps of 1/64 of a period,
+which reads 0.08% low; the gear steps used before this commit read 0.3 to 0.7% low
+(`doc/notes/frequency-integration.rst`). `make crossings` and `make mismatch` are recorded in `doc/crossings.rst`. What
 is still open is listed in `signoff/pending`.
 
 ## Tools
@@ -92,7 +94,7 @@ On a fresh machine, from the repository's root:
 
 | command | what it does |
 |---|---|
-| `make whole` | builds the logic and the drawn core, and runs the whole circuit at the typical corner in both bands side by side (low band about 3 CPU-minutes, high band 6 to 9); prints each band's tank frequency, swing at the buffer input and count |
+| `make whole` | builds the logic and the drawn core, and runs the whole circuit at the typical corner in both bands side by side (low band about 2 CPU-minutes, high band about 6 to 7); prints each band's tank frequency, swing at the buffer input and count |
 | `make test` | builds the logic and the drawn core, and runs the tests |
 | `make layout` | draws dl_core and dl_bandsw with Magic into `build/layout/`, checking every DC conductor against the kit's current density, and merges the core's extracted fingers for simulation |
 | `make logic-flow` | places and routes the logic with the stock OpenROAD flow and prints its violations, slack, area and power (about 5 CPU-minutes) |
