@@ -1069,7 +1069,9 @@ run. On 2 cores the same CPU time would take about 80 to 85 minutes, within CI's
 Against the run of 90259d0 the whole-circuit bench fell from 65.9 to 44.7 minutes, calibration from 34.7 to 26.6,
 agreement from 32.8 to 20.6 and vtune from 15.0 to 11.0. Part of each fall is the machine: the calibration's
 Icarus time, which no change touched, was 39.0 s at tt against 46.9 s at slow_cold before (a like-for-like Icarus
-figure at tt was not kept), and the runs of 90259d0 and 4819994 differed by 15% on the same benches. A machine
-that slow would have put this run near 190 CPU-minutes, over the plan's 180, with a wall time near 27 minutes;
+figure at tt was not kept), and the runs of 90259d0 and 4819994 differed by 15% on the same benches. The
+projection for CI is this run's table, 166.0 minutes by wall time per run (about 156 by ngspice's own count), under
+the plan's 180; no run of this change's is left out of it, and the longest single run is 7.4 minutes. A machine 15%
+slower would put the same runs near 190 CPU-minutes, over the 180, with a wall time near 27 minutes;
 the search of the next issue, at under half of today's 671 us, would take about 15% off each calibration run
 (Icarus took 39 of its 130 CPU-seconds at tt).
