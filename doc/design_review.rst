@@ -352,5 +352,5 @@ rows of the specification.
      -
    * - CI
      - 180 CPU-minutes, 30 minutes on 8 cores
-     - about 166 CPU-minutes and 23.7 minutes
-     - ``.ci/run`` in a fresh clone of ed9731c (doc/run_cost.rst)
+     - about 166 CPU-minutes and 23.7 minutes; 187 and 25.3 on a second run, over
+     - ``.ci/run`` in fresh clones of ed9731c and 9833106 (doc/run_cost.rst)

@@ -1075,3 +1075,13 @@ the plan's 180; no run of this change's is left out of it, and the longest singl
 slower would put the same runs near 190 CPU-minutes, over the 180, with a wall time near 27 minutes;
 the search of the next issue, at under half of today's 671 us, would take about 15% off each calibration run
 (Icarus took 39 of its 130 CPU-seconds at tt).
+
+``.ci/run`` was run once more, in a fresh clone of commit 9833106 (records only since ed9731c) with an empty HOME,
+on a quiet machine. It ended in SIGNOFF PASS for all three configurations in 25.3 minutes, but its per-run table
+sums to 187.2 minutes, over the plan's 180: whole 48.8, calibration 27.7 (and 7.2 in its fault), agreement 21.3,
+vtune 13.0, startup 11.2 (and 2.5 in its fault), tuning 9.4, flow 6.7, prescaler 6.7, law, power, phase noise,
+bank steps and logic 6.2, dl_core 14.5 and dl_bandsw 11.6. ngspice's own count was 151.5 minutes against 143.6 on
+ed9731c. Most of the rise is dl_core's and dl_bandsw's DRC, which ran on one core each beside dawnlock's eight
+and took 12.6 minutes of wall time against 1.1 in the run of ed9731c; the rest is the machine's own spread. The
+budget is therefore met by ngspice's count and missed by the per-run table, and ``ci_budget`` is back in
+``signoff/pending``. The longest run took 7.9 minutes.

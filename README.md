@@ -74,7 +74,7 @@ The project's own rows, from the same run:
 All four planted faults were caught in that run: the pair finger with its gate on its drain (lvs), the high
 band's tail branch cut off (swing), bank bits 2 and 3 swapped (calibration) and the window one cycle short (logic
 bench). The run took 23.7 minutes on 8 cores and about 166 CPU-minutes, within the plan's 30 minutes and 180
-CPU-minutes (`doc/run_cost.rst`). Every oscillator frequency is read with trapezoidal steps of 1/64 of a period,
+CPU-minutes; a second run, of 9833106, took 25.3 minutes and about 187 CPU-minutes, over the 180 (`doc/run_cost.rst`). Every oscillator frequency is read with trapezoidal steps of 1/64 of a period,
 which reads 0.08% low; the gear steps used before commit ed9731c read 0.3 to 0.7% low
 (`doc/notes/frequency-integration.rst`). `make crossings` and `make mismatch` are recorded in `doc/crossings.rst`. What
 is still open is listed in `signoff/pending`.
