@@ -1,10 +1,19 @@
 """One batch run of ngspice on a deck that a bench script wrote, with its log kept beside the deck."""
 
 import re
+import resource
 from pathlib import Path
 import subprocess
 
 FAILED = re.compile(r"(?m)^\s*meas\w* .* failed!|^Error|^Warning from checkvalid|Timestep too small")
+
+
+def print_cpu():
+    """Print the CPU seconds of this bench's own process and of every process it ran, as cpu_s, for
+    benches/run_cost.py."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")
 
 
 def run(deck, name, folder):

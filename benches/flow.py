@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import batch
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "flow" / "run_flow.sh"
 CORNERS = ("slow", "fast")
@@ -163,6 +165,8 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        status = main()
+        batch.print_cpu()
+        sys.exit(status)
     except (RuntimeError, ValueError, OSError, subprocess.TimeoutExpired) as error:
         sys.exit(f"flow bench: {error}")

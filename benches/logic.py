@@ -7,6 +7,7 @@ import sys
 import tempfile
 from pathlib import Path
 
+import batch
 from icarus import compile_image, run_image
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -149,6 +150,8 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        status = main()
+        batch.print_cpu()
+        sys.exit(status)
     except (RuntimeError, ValueError, subprocess.TimeoutExpired) as error:
         sys.exit(f"logic bench: {error}")

@@ -20,6 +20,7 @@ import re
 import sys
 from pathlib import Path
 
+import batch
 import tank_ac
 from batch import pair_device, run
 
@@ -243,4 +244,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    batch.print_cpu()
+    sys.exit(status)

@@ -15,6 +15,7 @@ import re
 import sys
 from pathlib import Path
 
+import batch
 from batch import run
 import logic_power_sta
 
@@ -98,4 +99,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    batch.print_cpu()
+    sys.exit(status)

@@ -1,8 +1,11 @@
-"""Runs and minutes of each bench in a signoff output folder, from the times of each run's command and log files.
+"""Runs and minutes of each bench in a signoff output folder: wall time from the times of each run's command and
+log files, and CPU time from what the run itself printed.
 
-Usage: python3 benches/run_cost.py build/signoff/NAME [...]. Each run is one single-thread simulation, so its wall
-time is close to its CPU time on a machine with a free core; on a loaded machine it is an upper bound. A fault's
-own `signoff run` only waits for the simulations under its folder, which are listed themselves, so it is not counted.
+Usage: python3 benches/run_cost.py build/signoff/NAME [...]. A run's CPU is the cpu_s that a command bench prints
+(its own process and every process it ran), or else the sum of ngspice's "Total analysis time" lines in a deck's
+log (its rusage). A run that printed neither (DRC, extraction, LVS, a fault's patch) counts its wall time, which is
+its CPU time or more. A fault's own `signoff run` only waits for the simulations under its folder, which are listed
+themselves, so it is not counted.
 """
 
 import re
@@ -12,10 +15,23 @@ from pathlib import Path
 
 
 NESTED = re.compile(r"(^|[\s/])signoff run\s")
+COMMAND_CPU = re.compile(r"(?m)^cpu_s = ([0-9.]+)\s*$")
+NGSPICE_CPU = re.compile(r"(?m)^Total analysis time \(seconds\) = ([0-9.]+)\s*$")
+
+
+def cpu_minutes(text):
+    """The CPU minutes that a run's log prints, or None where it prints none."""
+    command = COMMAND_CPU.findall(text)
+    if command:
+        return float(command[-1]) / 60
+    ngspice = NGSPICE_CPU.findall(text)
+    if ngspice:
+        return sum(float(value) for value in ngspice) / 60
+    return None
 
 
 def runs(folder):
-    """(group, bench, minutes) for every run whose command file has its log beside it."""
+    """(group, bench, wall minutes, CPU minutes or None) for every run whose command file has its log beside it."""
     found = []
     for command in sorted(Path(folder).rglob("*.log.cmd")):
         log = command.with_suffix("")
@@ -24,6 +40,7 @@ def runs(folder):
         if NESTED.search(command.read_text()):
             continue
         minutes = (log.stat().st_mtime - command.stat().st_mtime) / 60
+        cpu = cpu_minutes(log.read_text(errors="replace"))
         parts = command.relative_to(folder).parts[:-1]
         if "spec" in parts:
             # a bench's run, perhaps inside a fault's copy of the project
@@ -32,20 +49,37 @@ def runs(folder):
             bench = parts[at + 1] if len(parts) > at + 1 else "spec"
         else:
             group, bench = Path(folder).name, "/".join(parts) or "."
-        found.append((group, bench, minutes))
+        found.append((group, bench, minutes, cpu))
     if not found:
         raise ValueError(f"no runs under {folder}")
     return found
 
 
+def charged(minutes, cpu):
+    """A run's CPU minutes, or its wall minutes where it printed no CPU."""
+    return minutes if cpu is None else cpu
+
+
 def table(found):
+    """The per-bench table; its CPU column counts wall time for runs that printed no CPU, and says how many."""
     totals = defaultdict(list)
-    for group, bench, minutes in found:
-        totals[(group, bench)].append(minutes)
-    lines = ["| configuration | bench | runs | longest run, minutes | minutes in all |", "|---|---|---|---|---|"]
-    for (group, bench), minutes in sorted(totals.items()):
-        lines.append(f"| {group} | {bench} | {len(minutes)} | {max(minutes):.1f} | {sum(minutes):.1f} |")
-    lines.append(f"| all | | {len(found)} | {max(m for _, _, m in found):.1f} | {sum(m for _, _, m in found):.1f} |")
+    for group, bench, minutes, cpu in found:
+        totals[(group, bench)].append((minutes, cpu))
+    lines = [
+        "| configuration | bench | runs | longest run, wall minutes | wall minutes in all | CPU minutes in all "
+        "| runs counted by wall |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for (group, bench), runs_of in sorted(totals.items()):
+        walls = [minutes for minutes, _ in runs_of]
+        cpus = [charged(minutes, cpu) for minutes, cpu in runs_of]
+        by_wall = sum(cpu is None for _, cpu in runs_of)
+        lines.append(f"| {group} | {bench} | {len(runs_of)} | {max(walls):.1f} | {sum(walls):.1f} | {sum(cpus):.1f} "
+                     f"| {by_wall} |")
+    walls = [minutes for _, _, minutes, _ in found]
+    cpus = [charged(minutes, cpu) for _, _, minutes, cpu in found]
+    by_wall = sum(cpu is None for *_, cpu in found)
+    lines.append(f"| all | | {len(found)} | {max(walls):.1f} | {sum(walls):.1f} | {sum(cpus):.1f} | {by_wall} |")
     return "\n".join(lines)
 
 

@@ -223,4 +223,6 @@ def law(folder):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    batch.print_cpu()
+    sys.exit(status)

@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -163,7 +164,8 @@ def test_script_prints_figures(tmp_path):
     run_folder(tmp_path)
     run = bench("--parse", str(tmp_path))
     assert run.returncode == 0, run.stderr
-    assert run.stdout.splitlines() == [
+    lines = run.stdout.splitlines()
+    assert lines[:-1] == [
         "route_violations = 5",
         "setup_slack_ns = 1.2500",
         "hold_slack_ns = 0.0700",
@@ -171,6 +173,7 @@ def test_script_prints_figures(tmp_path):
         "cell_area_um2 = 5768.0",
         "power_mw = 0.3450",
     ]
+    assert re.fullmatch(r"cpu_s = \d+\.\d", lines[-1])
 
 
 @pytest.mark.parametrize("name", ["5_2_route.log", "6_report.log", "6_finish.rpt", "6_flow_figures.rpt"])

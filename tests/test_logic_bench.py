@@ -180,10 +180,11 @@ def test_script_prints_result(tmp_path):
     run = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, env=environment, timeout=900)
     assert run.returncode == 0, run.stderr
     lines = run.stdout.splitlines()
-    assert lines[-2:] == ["reset_unknowns = 0", "failures = 0"], run.stdout
+    assert lines[-3:-1] == ["reset_unknowns = 0", "failures = 0"], run.stdout
+    assert lines[-1].startswith("cpu_s = "), run.stdout
     expected = [case for _, cases in logic.MODEL_RUNS.values() for case in cases]
-    assert [line.split(":")[0][len("case "):] for line in lines[:-2]] == expected, run.stdout
-    assert all(": PASS" in line for line in lines[:-2]), run.stdout
+    assert [line.split(":")[0][len("case "):] for line in lines[:-3]] == expected, run.stdout
+    assert all(": PASS" in line for line in lines[:-3]), run.stdout
 
 
 def test_compile_error_fails(tmp_path):
