@@ -3,9 +3,10 @@ dl_cal gate netlist supply current through reset release and one count
 .include $ROOT/build/logic/dl_cal.spice
 .param vdd=1.2
 
-* reltol 1e-3 with a tight abstol and trtol 40; trtol 70, reltol 2e-3 and a 5 ns step limit all stopped on a
-* timestep too small (doc/run_cost.rst)
-.options method=gear reltol=1e-3 abstol=1e-10 trtol=40 klu
+* reltol 1e-3 with a tight abstol and ngspice's own trtol
+* At trtol 40 the flops missed the edge that leaves the idle state, so vco_en never rose on the 1,051-cell logic
+* (doc/notes/logic-power-steps.rst).
+.options method=gear reltol=1e-3 abstol=1e-10 klu
 
 * logic supply alone, drivers and loads on their own
 vlogic vdd_logic 0 {vdd}

@@ -1,0 +1,52 @@
+The logic's transistor deck stuck in its idle state
+===================================================
+
+Symptom
+-------
+
+``make logic-power`` on commit e2b2f80 ran the synthesised logic (1,051 kit cells) on transistors for 1592 ns at
+tt, and vco_en and done never rose. The power bench's gate-level figure had no transistor check on this netlist.
+
+Cause
+-----
+
+The deck ran gear with reltol 1e-3 and trtol 40, with steps of up to 1 ns, settings chosen on the first logic of
+279 cells. Scratch copies of the deck, run to 400 ns at tt on one thread each, saved the synchroniser, the state
+register and the timer. In the run at those settings run_sync[1] rose by 47 ns, and on the next clk_ref edge the
+timer took 2 where the RTL loads 3, and the state flops kept the idle state. With the idle state held, the same
+edge repeats on every cycle, so the logic never left it. The step after each clock edge was long enough that
+some flops of that edge did not resolve. Nothing in the netlist was wrong: a trace of the timer's bit 0 through
+its input cone found every cell on the kit's pin order.
+
+.. list-table:: Scratch runs of the deck to 400 ns at tt
+   :header-rows: 1
+
+   * - Settings
+     - State after release
+     - Timer at 100, 200 and 390 ns
+     - CPU
+   * - trtol 40, steps up to 1 ns (the deck)
+     - idle
+     - 2, 2, 2
+     - 201 s
+   * - ngspice's own trtol (7), steps up to 1 ns
+     - band wait
+     - 4, 8, 16
+     - 508 s
+   * - trtol 40, steps up to 0.2 ns
+     - band wait
+     - 4, 8, 16
+     - 496 s
+   * - ngspice's own trtol, steps up to 0.2 ns
+     - band wait
+     - 4, 8, 16
+     - 535 s
+
+The timer counts one a reference cycle from 4 at 100 ns, as the RTL does. The CPU figures are ngspice's own,
+with other simulations sharing the machine.
+
+Fix
+---
+
+The deck keeps ngspice's own trtol and its 1 ns step limit. A full run then takes about 35 CPU-minutes, so the
+reference configuration gives its one run 60 minutes. It stays outside CI.
