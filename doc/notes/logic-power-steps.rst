@@ -15,8 +15,8 @@ The deck ran gear with reltol 1e-3 and trtol 40, with steps of up to 1 ns, setti
 register and the timer. In the run at those settings run_sync[1] rose by 47 ns, and on the next clk_ref edge the
 timer took 2 where the RTL loads 3, and the state flops kept the idle state. With the idle state held, the same
 edge repeats on every cycle, so the logic never left it. The step after each clock edge was long enough that
-some flops of that edge did not resolve. Nothing in the netlist was wrong: a trace of the timer's bit 0 through
-its input cone found every cell on the kit's pin order.
+some flops of that edge did not resolve. The netlist is not the cause, because the same netlist leaves the idle
+state on that edge at tighter settings (below).
 
 .. list-table:: Scratch runs of the deck to 400 ns at tt
    :header-rows: 1
