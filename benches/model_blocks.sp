@@ -42,13 +42,13 @@ xcoils l_p l_n sw_p sw_n 0 dl_coils
 xbandsw vdd 0 band sw_p sw_n dl_bandsw
 
 * varactors and bank
-xtune vdd 0 vtune c0 c1 c2 c3 c4 c5 c6 c7 t_p t_n dl_tune
+xtune vdd 0 vtune vdd c0 c1 c2 c3 c4 c5 c6 c7 t_p t_n dl_tune
 
 * core
 xcore vdd 0 ibias en band k_p k_n dl_core
 
 * buffer with its own load
-xbuf vdd 0 ibias b_p b_n lo_p lo_n dl_buffer
+xbuf vdd 0 ibias vdd b_p b_n lo_p lo_n dl_buffer
 xpre vdd 0 ibias en lo_p lo_n div dl_prescaler
 clo_p lo_p 0 150f
 clo_n lo_n 0 150f

@@ -19,7 +19,7 @@ vtank_n source_n 0 sin(0 {-swing/4} {fin} 1n)
 rtank_p source_p tank_p 100
 rtank_n source_n tank_n 100
 
-xbuffer vdd_buf 0 ibias tank_p tank_n lo_p lo_n dl_buffer
+xbuffer vdd_buf 0 ibias vdd_buf tank_p tank_n lo_p lo_n dl_buffer
 clo_p lo_p 0 150f
 clo_n lo_n 0 150f
 xprescaler vdd_pre 0 ibias vdd_pre lo_p lo_n div dl_prescaler

@@ -1,4 +1,10 @@
-.subckt dl_buffer vdd vss ibias in_p in_n out_p out_n
+.subckt dl_buffer vdd vss ibias pwr_en in_p in_n out_p out_n
+
+* power-down
+* the pmos mirrors are off with ibias at vdd; the nmos reference is pulled to vss
+xoff_p pwr_off pwr_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xoff_n pwr_off pwr_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xoff_ref ref pwr_off vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * tail reference, 40 uA
 xmr1 ref ibias vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u

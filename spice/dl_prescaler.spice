@@ -108,8 +108,11 @@ xf1 vdd vss clk3 t1 t1_n dl_prescaler_dff
 xf2 vdd vss t1 t2 t2_n dl_prescaler_dff
 xf3 vdd vss t2 t3 t3_n dl_prescaler_dff
 xf4 vdd vss t3 t4 t4_n dl_prescaler_dff
+* output nor, so that div is held low while disabled
 xno div t4_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xpo div t4_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xno_en div en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpo_en out_mid en_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xpo div t4_n out_mid vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * wire estimates
 xcw1 clk1_p vss cparasitic c=5f

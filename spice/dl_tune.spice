@@ -1,14 +1,22 @@
 * dawnlock tuning: varactors and the 8-bit bank
-.subckt dl_tune vdd vss vtune c0 c1 c2 c3 c4 c5 c6 c7 tank_p tank_n
+.subckt dl_tune vdd vss vtune pwr_en c0 c1 c2 c3 c4 c5 c6 c7 tank_p tank_n
 
 * mid-control reference and varactor gate bias
 * The replica hangs one pmos vsg below 0.590 vdd, not vdd/2, and its well is on vdd like the varactors', so it
 * carries their body effect. The ratio balances the two weakest reaches of the low band, vtune at vdd at fast_hot
 * and vtune at 0 at slow_cold (doc/notes/varactor-centre.rst).
-xrmid_t vdd vmid vss rhigh w=0.5u l=6.97u
+xrmid_t mid_top vmid vss rhigh w=0.5u l=6.97u
 xrmid_b vmid vss vss rhigh w=0.5u l=10.03u
 xrep vgb vgb vmid vdd sg13_lv_pmos w=2u l=0.65u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xrrep vgb vss vss rhigh w=0.5u l=34u
+xrrep vgb rep_foot vss rhigh w=0.5u l=34u
+
+* power-down
+* The divider is cut at vdd and the replica's load at vss. vmid falls, the replica turns off, and vgb keeps its
+* charge through a short power-down. The divider's switch, about 100 ohm, moves vmid by under 1 mv.
+xoff_p pwr_off pwr_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xoff_n pwr_off pwr_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xoff_mid mid_top pwr_off vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=20.76u
+xoff_rep rep_foot pwr_en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * 60 pf on the gate bias
 * It filters the replica's and divider's noise, about 25 nv/rthz at 1 mhz, which moves both varactors together,
