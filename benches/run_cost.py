@@ -1,11 +1,12 @@
 """Runs and minutes of each bench in a signoff output folder: wall time from the times of each run's command and
-log files, and CPU time from what the run itself printed.
+log files, and each run's own count.
 
-Usage: python3 benches/run_cost.py build/signoff/NAME [...]. A run's CPU is the cpu_s that a command bench prints
-(its own process and every process it ran), or else the sum of ngspice's "Total analysis time" lines in a deck's
-log (its rusage). A run that printed neither (DRC, extraction, LVS, a fault's patch) counts its wall time, which is
-its CPU time or more. A fault's own `signoff run` only waits for the simulations under its folder, which are listed
-themselves, so it is not counted.
+Usage: python3 benches/run_cost.py build/signoff/NAME [...]. A run's own count is the cpu_s that a command bench
+prints (the CPU time of its own process and of every process it ran), or else the sum of ngspice's "Total analysis
+time" lines in a deck's log. ngspice's figure is elapsed time inside its analyses, so it is close to CPU time only
+where the run had a free core. A run that printed neither (DRC, extraction, LVS, a fault's patch) counts its wall
+time. The CPU time of a whole sign-off is the second line of `times` that .ci/run prints. A fault's own
+`signoff run` only waits for the simulations under its folder, which are listed themselves, so it is not counted.
 """
 
 import re
@@ -20,7 +21,7 @@ NGSPICE_CPU = re.compile(r"(?m)^Total analysis time \(seconds\) = ([0-9.]+)\s*$"
 
 
 def cpu_minutes(text):
-    """The CPU minutes that a run's log prints, or None where it prints none."""
+    """The minutes of a run's own count in its log, or None where it prints none."""
     command = COMMAND_CPU.findall(text)
     if command:
         return float(command[-1]) / 60
@@ -31,7 +32,8 @@ def cpu_minutes(text):
 
 
 def runs(folder):
-    """(group, bench, wall minutes, CPU minutes or None) for every run whose command file has its log beside it."""
+    """(group, bench, wall minutes, own count in minutes or None) for every run whose command file has its log
+    beside it."""
     found = []
     for command in sorted(Path(folder).rglob("*.log.cmd")):
         log = command.with_suffix("")
@@ -56,17 +58,17 @@ def runs(folder):
 
 
 def charged(minutes, cpu):
-    """A run's CPU minutes, or its wall minutes where it printed no CPU."""
+    """A run's own count, or its wall minutes where it printed none."""
     return minutes if cpu is None else cpu
 
 
 def table(found):
-    """The per-bench table; its CPU column counts wall time for runs that printed no CPU, and says how many."""
+    """The per-bench table; its own-count column takes wall time for runs that printed no count, and says how many."""
     totals = defaultdict(list)
     for group, bench, minutes, cpu in found:
         totals[(group, bench)].append((minutes, cpu))
     lines = [
-        "| configuration | bench | runs | longest run, wall minutes | wall minutes in all | CPU minutes in all "
+        "| configuration | bench | runs | longest run, wall minutes | wall minutes in all | own count, minutes in all "
         "| runs counted by wall |",
         "|---|---|---|---|---|---|---|",
     ]

@@ -1085,3 +1085,24 @@ ed9731c. Most of the rise is dl_core's and dl_bandsw's DRC, which ran on one cor
 and took 12.6 minutes of wall time against 1.1 in the run of ed9731c; the rest is the machine's own spread. The
 budget is therefore met by ngspice's count and missed by the per-run table, and ``ci_budget`` is back in
 ``signoff/pending``. The longest run took 7.9 minutes.
+
+The CPU time of the sign-off
+----------------------------
+
+ngspice's "Total analysis time" is elapsed time. A tuning run of one transient at tt, beside nine busy loops on
+the eight cores, printed 76.2 s of analysis time where ``/usr/bin/time`` gave 35.7 s of user time. The figures
+called ngspice's own CPU count above are therefore elapsed times, close to CPU time only where each run had a free
+core. Each command bench now prints ``cpu_s``, the CPU time of its own process and of every process it ran, and
+``.ci/run`` prints ``times`` for the sign-off, whose second line is the CPU time of every process that the
+sign-off ran (user, then system).
+
+``.ci/run`` was run in a fresh clone of commit b2d5e2f with an empty HOME, while three other design
+simulations and the logic's transistor deck shared the machine (a load of 12 to 17 on the eight cores for most of
+the run). It ended in SIGNOFF PASS for dawnlock, dl_core and dl_bandsw, with 322 tests passing, in 44.3 minutes of
+wall time. ``times`` gave **188.4 CPU-minutes** for the sign-off (187.1 user and 1.4 system), over the plan's 180;
+the whole of ``.ci/run`` took 189.0. Per bench, in the run's own counts: whole 111.3, calibration 29.2 (and 8.2 in
+its fault), agreement 27.2, vtune 24.1, startup 16.1 (and 3.1 in its fault), tuning 15.1, prescaler 8.0, flow 6.9,
+dl_core 10.1 and dl_bandsw 6.4. The whole-circuit runs' count rose from 48.7 to 111.3 minutes against the run of
+9833106 and equals their wall time, because it is elapsed time on a loaded machine. The longest single run took
+18.6 minutes of wall time, an agreement run, under signoff's 30-minute limit for one run but not far from it on a
+machine this loaded. ``ci_budget`` stays in ``signoff/pending``.

@@ -27,7 +27,7 @@ def test_minutes_per_bench_in_both_orders(tmp_path):
     assert "| all | | 3 | 6.5 | 11.0 | 11.0 | 3 |" in text
 
 
-def test_cpu_from_ngspice_rusage_and_from_a_command_benchs_cpu_s(tmp_path):
+def test_own_count_from_ngspice_rusage_and_from_a_command_benchs_cpu_s(tmp_path):
     deck = "Total analysis time (seconds) = 30.0\nTotal analysis time (seconds) = 60\n"
     make_run(tmp_path, "tuning", "tt", 2.0, text=deck)
     make_run(tmp_path, "calibration", "tt", 3.0, text="cpu_s = 12.5\ncpu_s = 120.0\n")
