@@ -16,3 +16,12 @@ r1p l1p_r sw_p 1.075
 l1n tank_n l1n_r 0.495n
 r1n l1n_r sw_n 1.075
 .ends dl_coils
+
+* doubler load, 9.2 nh differential, centre tap on vdd, outside the doubler's drawn area
+* q = 15 at 5.2 ghz, conductor loss only
+.subckt dl_coils_doubler dbl_p dbl_n tap
+ldp dbl_p ldp_r 4.6n
+rdp ldp_r tap 10.02
+ldn dbl_n ldn_r 4.6n
+rdn ldn_r tap 10.02
+.ends dl_coils_doubler
