@@ -1,33 +1,32 @@
 dawnlock doubler on the low band's lo at one end code
-.param end=0 dbl_on=1
+.param end=0
 * differential tank capacitance of the low band's code 0 and code 127, for the thermal kick
 .param ctank={end ? 3.00p : 1.86p}
 .param tkick=20p
 
 .include ../spice/dl_vco.spice
-.include ../spice/dl_doubler.spice
-* the doubler's coil is a second subcircuit in dl_coils' file, which the dl_coils cell alone does not bring
-.include ../spice/dl_coils.spice
 .include dl_vco_sources.inc
 
 * supply, bias and controls, enable through its driver
 xsources vdd ibias vtune band c0 c1 c2 c3 c4 c5 c6 c7 dl_vco_sources band=0 code={127*end}
 ven en_src 0 pwl(0 0 2n 0 2.05n {vdd})
 ren en_src en 100
-vdbl_en dbl_en_src 0 {dbl_on*vdd}
+vdbl_en dbl_en_src 0 {vdd}
 rdbl_en dbl_en_src dbl_en 1k
 
-xvco vdd 0 ibias vtune en band c0 c1 c2 c3 c4 c5 c6 c7 lo_p lo_n div dl_vco
+xvco vdd 0 ibias vtune vdd en dbl_en band c0 c1 c2 c3 c4 c5 c6 c7 lo_p lo_n dbl_p dbl_n div dl_vco
 clo_p lo_p 0 150f
 clo_n lo_n 0 150f
 cdiv div 0 5f
-
-* doubler and its load coil on a supply branch of their own, which carries the doubler's current
-vdbl_supply vdd vdd_dbl 0
-xdbl vdd_dbl 0 ibias dbl_en lo_p lo_n dbl_p dbl_n dl_doubler
-xcoil dbl_p dbl_n vdd_dbl dl_coils_doubler
 cdbl_p dbl_p 0 150f
 cdbl_n dbl_n 0 150f
+
+* a second doubler, off, on its own supply, driven by copies of lo that load nothing
+* It gives the off current while lo runs, as in either band.
+elo_p copy_p 0 lo_p 0 1
+elo_n copy_n 0 lo_n 0 1
+voff vdd_off 0 {vdd}
+xdbl_off vdd_off 0 ibias 0 copy_p copy_n off_p off_n dl_doubler
 
 * thermal kick at the enable edge: sqrt(kT C) of charge across the tank
 * the window source puts time points on the pulse's edges
@@ -48,8 +47,8 @@ ckick2 kick_slow xvco.xpre.q2_p 1f
 .csparam code_cs={127*end}
 
 .control
-save xvco.tank_p xvco.tank_n lo_p lo_n dbl_p dbl_n i(vdbl_supply)
-save @n.xdbl.xpush_p.nsg13_lv_nmos[ids] @n.xdbl.xpush_n.nsg13_lv_nmos[ids]
+save xvco.tank_p xvco.tank_n lo_p lo_n dbl_p dbl_n i(voff)
+save @n.xvco.xdbl.xpush_p.nsg13_lv_nmos[ids] @n.xvco.xdbl.xpush_n.nsg13_lv_nmos[ids]
 
 * doubler on, 16 tank cycles read from 40 ns
 let band_now=0
@@ -64,7 +63,7 @@ let vtank=v(xvco.tank_p)-v(xvco.tank_n)
 .include read_oscillation.inc
 
 * window of 16 whole tank cycles, so that the dividers' subharmonics fall out of the projection
-unlet t_w1 t_w2 t_d1 t_d2 t_dbl dbl_max dbl_min dbl_pp1 dbl_pp2 lo_max lo_min supply
+unlet t_w1 t_w2 t_d1 t_d2 t_dbl dbl_max dbl_min dbl_pp1 dbl_pp2 lo_max lo_min supply_off
 meas tran t_w1 when vtank=0 rise=1 from=$&t_late
 meas tran t_w2 when vtank=0 rise=17 from=$&t_late
 let f_tank=16/(t_w2-t_w1)
@@ -95,7 +94,7 @@ let dbl_balance_db=20*log10(dbl_p_pp/dbl_n_pp)
 * fundamental against 2f, projected over the window
 let phase=2*pi*f_tank*(time-t_w1)
 * the pair's channel current comes from the schematic's device names
-let icore=@n.xdbl.xpush_p.nsg13_lv_nmos[ids]+@n.xdbl.xpush_n.nsg13_lv_nmos[ids]
+let icore=@n.xvco.xdbl.xpush_p.nsg13_lv_nmos[ids]+@n.xvco.xdbl.xpush_n.nsg13_lv_nmos[ids]
 let core_c1=icore*cos(phase)
 let core_s1=icore*sin(phase)
 let core_c2=icore*cos(2*phase)
@@ -117,9 +116,9 @@ let core_fund_dbc=10*log10((a_core_c1^2+a_core_s1^2)/(a_core_c2^2+a_core_s2^2))
 let dbl_fund_dbc=10*log10((a_dbl_c1^2+a_dbl_s1^2)/(a_dbl_c2^2+a_dbl_s2^2))
 let core_2f_ma=2*sqrt(a_core_c2^2+a_core_s2^2)/(t_w2-t_w1)*1e3
 
-* supply current and lo
-meas tran supply avg i(vdbl_supply) from=$&t_w1 to=$&t_w2
-let i_doubler_ma=supply*1e3
+* off doubler's current and lo
+meas tran supply_off avg i(voff) from=$&t_w1 to=$&t_w2
+let i_doubler_off_ua=-supply_off*1e6
 let vlo=v(lo_p)-v(lo_n)
 meas tran lo_max max vlo from=$&t_w1 to=$&t_w2
 meas tran lo_min min vlo from=$&t_w1 to=$&t_w2
@@ -135,17 +134,8 @@ echo "core_fund_dbc = $&core_fund_dbc"
 echo "core_2f_ma = $&core_2f_ma"
 echo "dbl_fund_dbc = $&dbl_fund_dbc"
 echo "dbl_balance_db = $&dbl_balance_db"
-echo "i_doubler_ma = $&i_doubler_ma"
+echo "i_doubler_off_ua = $&i_doubler_off_ua"
 echo "lo_swing_mvpp = $&lo_swing_mvpp"
 
-* doubler off, before the tank starts
-alterparam dbl_on=0
-reset
-tran 10p 2n 0 $&tmax_now
-rusage time totiter tranpoints rejected
-unlet supply_off
-meas tran supply_off avg i(vdbl_supply) from=1n to=2n
-let i_doubler_off_ua=supply_off*1e6
-echo "i_doubler_off_ua = $&i_doubler_off_ua"
 .endc
 .end

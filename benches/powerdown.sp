@@ -21,7 +21,7 @@ vpwr pwr_src 0 pwl(0 0 {t_release} 0 {t_release+50p} {vdd})
 rpwr pwr_src pwr_en 100
 ven en 0 0
 
-xvco vdd 0 ibias vtune pwr_en en band c0 c1 c2 c3 c4 c5 c6 c7 lo_p lo_n div dl_vco
+xvco vdd 0 ibias vtune pwr_en en 0 band c0 c1 c2 c3 c4 c5 c6 c7 lo_p lo_n dbl_p dbl_n div dl_vco
 clo_p lo_p 0 150f
 clo_n lo_n 0 150f
 cdiv div 0 5f

@@ -1,4 +1,4 @@
-prescaler: dl_buffer into dl_prescaler, divide ratio over 1.85 to 6.3 GHz at the smallest tank swing
+prescaler: dl_buffer into dl_prescaler, with the doubler on lo, divide ratio over 1.85 to 6.3 GHz at the smallest tank swing
 
 .param fin=1.9e9 swing=0.4 qkick=1f
 
@@ -23,6 +23,10 @@ xbuffer vdd_buf 0 ibias vdd_buf tank_p tank_n lo_p lo_n dl_buffer
 clo_p lo_p 0 150f
 clo_n lo_n 0 150f
 xprescaler vdd_pre 0 ibias vdd_pre lo_p lo_n div dl_prescaler
+
+* the doubler's input on lo, off as in either band; its own loads hold dbl at vdd
+vdbl vdd_dbl 0 {vdd}
+xdoubler vdd_dbl 0 ibias 0 lo_p lo_n dbl_p dbl_n dl_doubler
 
 * symmetry kick into one latch of each divider
 * A noiseless run holds a balanced divider at its balanced point, so 1 fC starts it.

@@ -12,7 +12,7 @@ xsources vdd ibias vtune band c0 c1 c2 c3 c4 c5 c6 c7 dl_vco_sources band={band}
 ven en_src 0 pwl(0 0 2n 0 2.05n {vdd})
 ren en_src en 100
 
-xvco vdd 0 ibias vtune vdd en band c0 c1 c2 c3 c4 c5 c6 c7 lo_p lo_n div dl_vco
+xvco vdd 0 ibias vtune vdd en 0 band c0 c1 c2 c3 c4 c5 c6 c7 lo_p lo_n dbl_p dbl_n div dl_vco
 clo_p lo_p 0 150f
 clo_n lo_n 0 150f
 cdiv div 0 5f

@@ -2,7 +2,7 @@
 * the pair device named by $gm_vector (all set by the script)
 ven en 0 {vdd}
 xsources vdd ibias vtune band c0 c1 c2 c3 c4 c5 c6 c7 dl_vco_sources band={band} code={code} vt={vt}
-xvco vdd 0 ibias vtune vdd en band c0 c1 c2 c3 c4 c5 c6 c7 lo_p lo_n div dl_vco
+xvco vdd 0 ibias vtune vdd en 0 band c0 c1 c2 c3 c4 c5 c6 c7 lo_p lo_n dbl_p dbl_n div dl_vco
 clo_p lo_p 0 150f
 clo_n lo_n 0 150f
 iac xvco.tank_n xvco.tank_p dc 0 ac 1

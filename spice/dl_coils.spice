@@ -1,5 +1,5 @@
 * dawnlock lumped coils
-.subckt dl_coils tank_p tank_n sw_p sw_n vss
+.subckt dl_coils tank_p tank_n sw_p sw_n dbl_p dbl_n vdd vss
 
 * l2, 1.41 nh differential, centre tap on vss
 * q = 15 at 2.45 and 5.2 ghz from conductor and substrate loss
@@ -15,13 +15,11 @@ l1p tank_p l1p_r 0.495n
 r1p l1p_r sw_p 1.075
 l1n tank_n l1n_r 0.495n
 r1n l1n_r sw_n 1.075
-.ends dl_coils
 
 * doubler load, 9.2 nh differential, centre tap on vdd, outside the doubler's drawn area
 * q = 15 at 5.2 ghz, conductor loss only
-.subckt dl_coils_doubler dbl_p dbl_n tap
 ldp dbl_p ldp_r 4.6n
-rdp ldp_r tap 10.02
+rdp ldp_r vdd 10.02
 ldn dbl_n ldn_r 4.6n
-rdn ldn_r tap 10.02
-.ends dl_coils_doubler
+rdn ldn_r vdd 10.02
+.ends dl_coils
