@@ -37,11 +37,17 @@ MODEL_RUNS = {
         "beyond the high band's code 127",
         "on low band code 100",
         "on high band code 77",
+        "trial within one short count of its target",
+        "doubler bottom 5.00 GHz",
+        "doubler top 5.45 GHz",
+        "doubler beyond code 0",
+        "doubler beyond code 127",
         "window 8",
         "window 64",
         "window 512",
         "div slower than clk_ref",
         "reset in mid-search",
+        "reset during a doubler search",
         "short reset with a new band_in",
         "search low, high band",
         "search low, low band",
@@ -84,8 +90,16 @@ def single_figure(text, name):
     return int(match[1])
 
 
+# the reset test's own case, judged with the model's cases
+RESET_CASE = "pwr_en and dbl_en through reset"
+
+
 def reset_unknowns(text):
     return single_figure(text, "reset_unknowns")
+
+
+def enable_failures(text):
+    return single_figure(text, "enable_failures")
 
 
 def case_results(text, expected):
@@ -121,9 +135,10 @@ def failures(text, expected):
 
 
 def measure(folder):
-    unknowns = reset_unknowns(simulate(folder))
-    total = 0
-    report = []
+    reset_text = simulate(folder)
+    unknowns = reset_unknowns(reset_text)
+    total = enable_failures(reset_text)
+    report = [f"case {RESET_CASE}: {'FAIL' if total else 'PASS'}  {total} wrong readings of pwr_en or dbl_en"]
     for name, text in simulate_model(folder).items():
         count, results = failures(text, MODEL_RUNS[name][1])
         total += count

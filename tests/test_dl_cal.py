@@ -78,8 +78,8 @@ def test_miss_on_a_stall(tmp_path):
 
 
 @pytest.mark.parametrize("old, new", [
-    ("final_error > {8'd0, target[12:8]}", "final_error > {7'd0, target[12:7]}"),
-    ("final_error > {8'd0, target[12:8]}", "final_error >= {8'd0, target[12:8]}"),
+    ("error > {13'd0, target[12:8]}", "error > {12'd0, target[12:7]}"),
+    ("error > {13'd0, target[12:8]}", "error >= {13'd0, target[12:8]}"),
 ])
 def test_wrong_miss_threshold_is_caught(tmp_path, old, new):
     source = DESIGN.read_text()

@@ -93,6 +93,23 @@ def test_reset_clean(tmp_path):
     assert "FAIL" not in output, output
     assert re.search(r"(?m)^clocks running: vco_en 1 done 1 stall 0 miss [01] band 1 code \d+ count \d+$",
                      output), output
+    assert re.search(r"(?m)^clocks running: pwr_en 1 dbl_en 0, no clocks: pwr_en 1 dbl_en 1$", output), output
+    assert logic.enable_failures(output) == 0, output
+
+
+@pytest.mark.parametrize("old, new", [
+    ("  assign pwr_en = rst_n;\n", "  assign pwr_en = 1'b1;\n"),
+    ("  assign dbl_en = rst_n & dbl_latch;\n", "  assign dbl_en = dbl_latch;\n"),
+])
+def test_wrong_enable_is_counted(tmp_path, old, new):
+    # pwr_en high in reset, or dbl_en high in reset in the two doubler cases
+    source = logic.DESIGN.read_text()
+    assert source.count(old) == 1
+    design = tmp_path / "dl_cal_enable.sv"
+    design.write_text(source.replace(old, new))
+    output = logic.simulate(tmp_path, design)
+    assert logic.enable_failures(output) > 0, output
+    assert re.search(r"(?m)^FAIL .*, reset cycle \d+: pwr_en [01x] dbl_en [01x] with rst_n 0$", output), output
 
 
 def test_unreset_register_is_counted(tmp_path):
@@ -182,7 +199,7 @@ def test_script_prints_result(tmp_path):
     lines = run.stdout.splitlines()
     assert lines[-3:-1] == ["reset_unknowns = 0", "failures = 0"], run.stdout
     assert lines[-1].startswith("cpu_s = "), run.stdout
-    expected = [case for _, cases in logic.MODEL_RUNS.values() for case in cases]
+    expected = [logic.RESET_CASE] + [case for _, cases in logic.MODEL_RUNS.values() for case in cases]
     assert [line.split(":")[0][len("case "):] for line in lines[:-3]] == expected, run.stdout
     assert all(": PASS" in line for line in lines[:-3]), run.stdout
 
@@ -195,7 +212,8 @@ def test_compile_error_fails(tmp_path):
 
 
 MISS_CASES = ["between the bands, 3.2 GHz", "between the bands, 3.9 GHz", "beyond the low band's code 0",
-              "beyond the low band's code 255", "beyond the high band's code 0", "beyond the high band's code 127"]
+              "beyond the low band's code 255", "beyond the high band's code 0", "beyond the high band's code 127",
+              "doubler beyond code 0", "doubler beyond code 127"]
 
 
 def test_miss_cases_listed():
@@ -206,7 +224,8 @@ def test_miss_cases_listed():
 
 def test_search_without_miss_fails(tmp_path):
     source = logic.DESIGN.read_text()
-    broken = source.replace("              miss   <= off_target;\n", "", 1)
+    broken = source.replace("                miss   <= off_target({5'd0, take_cleared ? cleared_error : kept_error});\n", "",
+                            1)
     assert broken != source
     design = tmp_path / "dl_cal_no_miss.sv"
     design.write_text(broken)
@@ -233,3 +252,44 @@ def test_target_inside_the_reach_fails(tmp_path):
     assert not results["beyond the low band's code 0"][0], text
     assert re.search(r"(?m)^  FAIL beyond the low band's code 0: 2\.9500 GHz is not beyond the reach of band 0 "
                      r"code 0 \(\d\.\d+ GHz\), so the case proves nothing$", text), text
+
+
+def test_enable_failures_parsed():
+    assert logic.enable_failures("checked_instants = 48\nenable_failures = 3\n") == 3
+    with pytest.raises(ValueError):
+        logic.enable_failures("checked_instants = 48\n")
+    with pytest.raises(ValueError):
+        logic.enable_failures("enable_failures = 1x\n")
+
+
+def test_new_cases_listed():
+    cases = logic.MODEL_RUNS["tank"][1]
+    for case in ("trial within one short count of its target", "doubler bottom 5.00 GHz", "doubler top 5.45 GHz",
+                 "reset in mid-search", "reset during a doubler search"):
+        assert case in cases
+
+
+@pytest.mark.parametrize("guard", [0])
+def test_short_count_without_guard_fails(tmp_path, guard):
+    # deciding every bit on the short count alone loses the trial within one short count of its target
+    source = logic.DESIGN.read_text()
+    old = "  localparam int GUARD_COUNTS = 2;\n"
+    assert source.count(old) == 1
+    design = tmp_path / "dl_cal_no_guard.sv"
+    design.write_text(source.replace(old, f"  localparam int GUARD_COUNTS = {guard};\n"))
+    text = logic.simulate_model(tmp_path, design=design, runs=["tank"])["tank"]
+    _, results = logic.failures(text, logic.MODEL_RUNS["tank"][1])
+    assert not results["trial within one short count of its target"][0], text
+
+
+def test_doubler_codes_unmasked_fails(tmp_path):
+    # a doubler search over all 256 codes sets code[7] and ends below code 127 for a target beyond it
+    source = logic.DESIGN.read_text()
+    old = "  wire        doubled = band_q | dbl_latch;\n"
+    assert source.count(old) == 1
+    design = tmp_path / "dl_cal_no_doubler.sv"
+    design.write_text(source.replace(old, "  wire        doubled = band_q;\n"))
+    text = logic.simulate_model(tmp_path, design=design, runs=["tank"])["tank"]
+    _, results = logic.failures(text, logic.MODEL_RUNS["tank"][1])
+    assert not results["doubler beyond code 127"][0], text
+    assert re.search(r"(?m)^  FAIL doubler beyond code 127: code \d+ in doubler mode$", text), text

@@ -9,11 +9,14 @@ module dl_cal_count_tb;
   logic        rst_n;
   logic        div = 1'b0;
   logic        search = 1'b0;
+  logic        dbl = 1'b0;
   logic [1:0]  window = 2'd0;
   logic [12:0] target = 13'd0;
   logic        band_in = 1'b0;
   logic [7:0]  code_in = 8'd0;
+  logic        pwr_en;
   logic        vco_en;
+  logic        dbl_en;
   logic        band;
   logic [7:0]  code;
   logic [12:0] count;
@@ -27,9 +30,9 @@ module dl_cal_count_tb;
   int  reset_unknowns = 0;
 
   dl_cal dut (
-    .clk_ref(clk_ref), .rst_n(rst_n), .div(div), .search(search),
+    .clk_ref(clk_ref), .rst_n(rst_n), .div(div), .search(search), .dbl(dbl),
     .window(window), .target(target), .band_in(band_in), .code_in(code_in),
-    .vco_en(vco_en), .band(band), .code(code), .count(count),
+    .pwr_en(pwr_en), .vco_en(vco_en), .dbl_en(dbl_en), .band(band), .code(code), .count(count),
     .done(done), .stall(stall), .miss(miss)
   );
 
@@ -65,7 +68,9 @@ module dl_cal_count_tb;
   task automatic count_unknowns(input string when);
     int unknowns;
     unknowns = 0;
+    if ($isunknown(pwr_en)) unknowns++;
     if ($isunknown(vco_en)) unknowns++;
+    if ($isunknown(dbl_en)) unknowns++;
     if ($isunknown(band))   unknowns++;
     if ($isunknown(code))   unknowns++;
     if ($isunknown(count))  unknowns++;
@@ -99,8 +104,8 @@ module dl_cal_count_tb;
     div = 1'b0;
     div_period = 0.0;
     count_unknowns({name, " in reset"});
-    check(vco_en === 1'b0 && done === 1'b0 && stall === 1'b0 && miss === 1'b0,
-          {name, ": vco_en, done, stall or miss high in reset"});
+    check(pwr_en === 1'b0 && vco_en === 1'b0 && dbl_en === 1'b0 && done === 1'b0 && stall === 1'b0 &&
+          miss === 1'b0, {name, ": pwr_en, vco_en, dbl_en, done, stall or miss high in reset"});
 
     // div starts once the oscillator would have started
     @(negedge clk_ref);
@@ -124,7 +129,7 @@ module dl_cal_count_tb;
     check(done === 1'b1, $sformatf("%s: no done within %0d cycles", name, limit));
     check(stall === 1'b0, {name, ": stall raised"});
     check(miss === 1'b1, {name, ": miss low with target 0"});
-    check(vco_en === 1'b1, {name, ": vco_en low"});
+    check(vco_en === 1'b1 && pwr_en === 1'b1 && dbl_en === 1'b0, {name, ": vco_en or pwr_en low, or dbl_en high"});
     check(count >= expected - 1.0 && count <= expected + 1.0,
           $sformatf("%s: count %0d, expected %.2f", name, count, expected));
     code_expected = 8'hA5;
@@ -276,18 +281,44 @@ module dl_cal_count_tb;
     #1;
     check(band === 1'b0 && code === 8'h12, "code not followed in reset");
 
+    dbl = 1'b1;
+    code_in = 8'h9A;
+    #1;
+    check(band === 1'b0 && code === 8'h1A && dbl_en === 1'b0, "code[7] not masked in doubler mode in reset");
+    dbl = 1'b0;
+    #1;
+    check(code === 8'h9A, "code[7] masked in the low band in reset");
+
     band_in = 1'b1;
     code_in = 8'hC3;
     @(negedge clk_ref);
     rst_n = 1'b1;
+    #1;
+    check(pwr_en === 1'b1 && vco_en === 1'b0 && dbl_en === 1'b0, "pwr_en low or dbl_en high after release");
     repeat (BAND_WAIT + 4) @(posedge clk_ref);
     #1;
     check(vco_en === 1'b1, "vco_en not raised after reset");
     check(band === 1'b1 && code === 8'h43, "first count's code not masked in the high band");
     band_in = 1'b0;
     code_in = 8'hFF;
+    dbl = 1'b1;
     #1;
-    check(band === 1'b1 && code === 8'h43, "band or code followed the inputs after reset");
+    check(band === 1'b1 && code === 8'h43 && dbl_en === 1'b0, "band, code or dbl_en followed the inputs after reset");
+
+    // doubler mode from release on, with a single count in the low band
+    apply_reset(1'b0, 8'hE7, 2'd0, 1'b0);
+    dbl = 1'b1;
+    #1;
+    check(dbl_en === 1'b0 && code === 8'h67, "dbl_en high or code[7] unmasked in doubler mode in reset");
+    @(negedge clk_ref);
+    rst_n = 1'b1;
+    #1;
+    check(pwr_en === 1'b1 && dbl_en === 1'b1, "pwr_en or dbl_en low after release in doubler mode");
+    dbl = 1'b0;
+    repeat (BAND_WAIT + 4) @(posedge clk_ref);
+    #1;
+    check(dbl_en === 1'b1 && band === 1'b0 && code === 8'h67, "doubler mode not held after release");
+    dbl = 1'b0;
   endtask
 
   initial begin

@@ -7,16 +7,20 @@ module dl_cal_model_tb;
   localparam int BAND_WAIT = 48;
   localparam int START_WAIT = 3;
   localparam int CODE_SETTLE = 8;
+  localparam int SHORT_WINDOW = 64;
 
   logic        clk_ref = 1'b0;
-  logic        rst_n = 1'b0;
+  logic        rst_n = 1'b1;
   logic        search = 1'b0;
+  logic        dbl = 1'b0;
   logic [1:0]  window = 2'd0;
   logic [12:0] target = 13'd0;
   logic        band_in = 1'b0;
   logic [7:0]  code_in = 8'd0;
   logic        div;
+  logic        pwr_en;
   logic        vco_en;
+  logic        dbl_en;
   logic        band;
   logic [7:0]  code;
   logic [12:0] count;
@@ -25,9 +29,9 @@ module dl_cal_model_tb;
   logic        miss;
 
   dl_cal dut (
-    .clk_ref(clk_ref), .rst_n(rst_n), .div(div), .search(search),
+    .clk_ref(clk_ref), .rst_n(rst_n), .div(div), .search(search), .dbl(dbl),
     .window(window), .target(target), .band_in(band_in), .code_in(code_in),
-    .vco_en(vco_en), .band(band), .code(code), .count(count),
+    .pwr_en(pwr_en), .vco_en(vco_en), .dbl_en(dbl_en), .band(band), .code(code), .count(count),
     .done(done), .stall(stall), .miss(miss)
   );
 
@@ -121,23 +125,39 @@ module dl_cal_model_tb;
   endtask
 
   // band and code after release
-  // Each change must come at a clk_ref edge and a full count after the last
-  // one, or after the first count from release. A count ends at least 3 cycles
-  // after its window, and the next code follows a cycle later. A band change
-  // must keep vco_en low for the band wait.
-  real        released_at = 0.0;
+  // Each change must come at a clk_ref edge. While the oscillator runs, a new
+  // code must wait for a count of at least the short window (or the whole
+  // window, if shorter) on the last one, after its settling: a count ends at
+  // least 3 cycles after its window, and the next code follows a cycle later.
+  // With vco_en low, only the search's first band and code may be set, and a
+  // band change must keep vco_en low for the band wait. In doubler mode code[7]
+  // stays low.
   real        last_edge = 0.0;
   real        last_change = -1.0;
+  real        rose_at = -1.0;
   real        event_time = -1.0;
   int         low_left = 0;
+  int         low_changes = 0;
+  int         changes = 0;
   logic       held_band;
   logic [7:0] held_code;
 
+  function automatic int short_cycles(input logic [1:0] select);
+    return window_cycles(select) < SHORT_WINDOW ? window_cycles(select) : SHORT_WINDOW;
+  endfunction
+
   always @(posedge clk_ref) last_edge = $realtime;
 
+  always @(posedge vco_en) begin
+    rose_at = $realtime;
+    low_changes = 0;
+  end
+
   always @(posedge rst_n) begin
-    released_at = $realtime;
     last_change = -1.0;
+    rose_at = -1.0;
+    low_changes = 0;
+    changes = 0;
     held_band = band;
     held_code = code;
   end
@@ -155,24 +175,42 @@ module dl_cal_model_tb;
       if (rst_n === 1'b1 && {band, code} !== {held_band, held_code}) begin
         check(event_time == last_edge,
               $sformatf("band or code moved at %.3f ns, off a clk_ref edge", event_time));
-        if (last_change < 0.0) begin
-          gap = (event_time - released_at) / REF_PERIOD;
-          needed = BAND_WAIT + START_WAIT + window_cycles(window) + 4;
+        if (vco_en === 1'b1) begin
+          if (last_change > rose_at) begin
+            gap = (event_time - last_change) / REF_PERIOD;
+            needed = CODE_SETTLE + short_cycles(window) + 4;
+          end else begin
+            gap = (event_time - rose_at) / REF_PERIOD;
+            needed = START_WAIT + short_cycles(window) + 4;
+          end
+          check(gap >= needed, $sformatf("band %b code %0d after %.1f cycles, at least %0d expected",
+                                         band, code, gap, needed));
         end else begin
-          gap = (event_time - last_change) / REF_PERIOD;
-          needed = CODE_SETTLE + window_cycles(window) + 4;
+          low_changes++;
+          check(low_changes == 1, $sformatf("band %b code %0d is change %0d with vco_en low", band, code,
+                                            low_changes));
         end
-        check(gap >= needed, $sformatf("band %b code %0d after %.1f cycles, at least %0d expected",
-                                       band, code, gap, needed));
         if (band !== held_band) begin
           check(vco_en === 1'b0, "vco_en high at a band change");
           low_left = BAND_WAIT - 1;
         end
+        check(!(dbl_en === 1'b1 && code[7] !== 1'b0), $sformatf("code %0d in doubler mode", code));
         last_change = event_time;
+        changes++;
         held_band = band;
         held_code = code;
       end
     end
+  end
+
+  // supply and doubler enables follow reset and the mode
+  always @(posedge clk_ref) begin
+    #0.5;
+    if (rst_n === 1'b1)
+      check(pwr_en === 1'b1 && dbl_en === dbl, $sformatf("pwr_en %b dbl_en %b with dbl %b after release",
+                                                         pwr_en, dbl_en, dbl));
+    else if (rst_n === 1'b0)
+      check(pwr_en === 1'b0 && dbl_en === 1'b0, $sformatf("pwr_en %b dbl_en %b in reset", pwr_en, dbl_en));
   end
 
   // miss rises with done only, and holds with it
@@ -234,24 +272,26 @@ module dl_cal_model_tb;
 
   task automatic apply_reset(input logic search_value, input logic [1:0] window_value,
                              input logic [12:0] target_value, input logic band_value,
-                             input logic [7:0] code_value);
+                             input logic [7:0] code_value, input logic dbl_value = 1'b0);
     rst_n = 1'b0;
     search = search_value;
+    dbl = dbl_value;
     window = window_value;
     target = target_value;
     band_in = band_value;
     code_in = code_value;
     repeat (2) @(negedge clk_ref);
-    check(vco_en === 1'b0 && done === 1'b0 && stall === 1'b0 && miss === 1'b0 && count === 13'd0,
-          "vco_en, done, stall, miss or count not cleared in reset");
-    check(band === band_value && code === {code_value[7] & ~band_value, code_value[6:0]},
-          $sformatf("band %b code %0d in reset, inputs band %b code %0d", band, code, band_value, code_value));
+    check(pwr_en === 1'b0 && vco_en === 1'b0 && dbl_en === 1'b0 && done === 1'b0 && stall === 1'b0 &&
+          miss === 1'b0 && count === 13'd0, "pwr_en, vco_en, dbl_en, done, stall, miss or count not cleared in reset");
+    check(band === band_value && code === {code_value[7] & ~band_value & ~dbl_value, code_value[6:0]},
+          $sformatf("band %b code %0d in reset, inputs band %b code %0d dbl %b", band, code, band_value, code_value,
+                    dbl_value));
     rst_n = 1'b1;
   endtask
 
   task automatic wait_done(output int cycles);
     int limit;
-    limit = 2 * (BAND_WAIT + START_WAIT + 2) + 14 * (CODE_SETTLE + window_cycles(window) + 24);
+    limit = 2 * (BAND_WAIT + START_WAIT + 2) + 16 * (CODE_SETTLE + window_cycles(window) + 24);
     cycles = 0;
     while (done !== 1'b1 && cycles < limit) begin
       @(negedge clk_ref);
@@ -271,11 +311,12 @@ module dl_cal_model_tb;
     real  expected_count;
     string outcome;
 
-    expected_band = frequency_of(target, window) > BAND_SPLIT_HZ;
-    top = top_code(expected_band);
+    expected_band = !dbl && frequency_of(target, window) > BAND_SPLIT_HZ;
+    top = dbl ? 127 : top_code(expected_band);
     target_hz = frequency_of(target, window);
     resolution_hz = 64.0 / window_s(window);
     check(done === 1'b1 && stall === 1'b0, $sformatf("done %b stall %b", done, stall));
+    check(vco_en === 1'b1 && dbl_en === dbl, $sformatf("vco_en %b dbl_en %b with dbl %b", vco_en, dbl_en, dbl));
     check(band === expected_band, $sformatf("band %b, expected %b", band, expected_band));
     check(!$isunknown(code) && code <= top, $sformatf("code %0d outside the band", code));
     if ($isunknown(code) || code > top || band !== expected_band) begin
@@ -310,36 +351,37 @@ module dl_cal_model_tb;
     check(count >= expected_count - 1.0 && count <= expected_count + 1.0,
           $sformatf("count %0d, expected %.2f from the model", count, expected_count));
     check_miss(expected_count);
-    end_case($sformatf({"window %0d target %0d (%.4f GHz, %s) band %b code %0d at %.4f GHz count %0d miss %b, ",
-                        "%0d cycles"}, window_cycles(window), target, target_hz / 1e9, outcome, band, code,
-                       code_hz / 1e9, count, miss, cycles));
+    end_case($sformatf({"%swindow %0d target %0d (%.4f GHz, %s) band %b code %0d at %.4f GHz count %0d miss %b, ",
+                        "%0d cycles"}, dbl ? "doubler " : "", window_cycles(window), target, target_hz / 1e9, outcome,
+                       band, code, code_hz / 1e9, count, miss, cycles));
   endtask
 
+  // target_hz is the tank's frequency, half the LO's in doubler mode
   task automatic run_search(input string name, input logic [1:0] window_value, input real target_hz,
-                            input logic band_value, input logic [7:0] code_value);
+                            input logic band_value, input logic [7:0] code_value, input logic dbl_value = 1'b0);
     int cycles;
     start_case(name);
-    apply_reset(1'b1, window_value, target_of(target_hz, window_value), band_value, code_value);
+    apply_reset(1'b1, window_value, target_of(target_hz, window_value), band_value, code_value, dbl_value);
     wait_done(cycles);
     check_search(cycles);
   endtask
 
   // a fixed target beyond the reach of its band's end code by a count or more past the threshold
   task automatic run_beyond(input string name, input real target_hz, input int end_code, input logic band_value,
-                            input logic [7:0] code_value);
+                            input logic [7:0] code_value, input logic dbl_value = 1'b0);
     logic target_band;
     real  reach_hz;
     real  beyond;
     int   cycles;
 
     start_case(name);
-    target_band = target_hz > BAND_SPLIT_HZ;
+    target_band = !dbl_value && target_hz > BAND_SPLIT_HZ;
     reach_hz = frequency[target_band][end_code];
     beyond = (end_code == 0 ? target_hz - reach_hz : reach_hz - target_hz) / target_hz;
     check(beyond > 1.0 / 256.0 + 2.0 * 64.0 / window_s(2'd3) / target_hz,
           $sformatf("%.4f GHz is not beyond the reach of band %b code %0d (%.4f GHz), so the case proves nothing",
                     target_hz / 1e9, target_band, end_code, reach_hz / 1e9));
-    apply_reset(1'b1, 2'd3, target_of(target_hz, 2'd3), band_value, code_value);
+    apply_reset(1'b1, 2'd3, target_of(target_hz, 2'd3), band_value, code_value, dbl_value);
     wait_done(cycles);
     check(code === end_code[7:0], $sformatf("code %0d, band %b code %0d expected", code, target_band, end_code));
     check(miss === 1'b1, $sformatf("miss %b, %.2f%% beyond band %b code %0d", miss, 100.0 * beyond,
@@ -413,15 +455,69 @@ module dl_cal_model_tb;
     check_search(cycles);
   endtask
 
+  // Low band code 112 is bit 4's trial once bit 7 is cleared and bits 6 and 5
+  // are kept. The target lies a share of one short-window count above it,
+  // where that count alone can't place the trial on either side.
+  task automatic run_near_trial(input real share);
+    logic [7:0] trial_code;
+    real        target_hz;
+    real        short_count_hz;
+    int         cycles;
+
+    start_case("trial within one short count of its target");
+    trial_code = 8'h70;
+    short_count_hz = 64.0 / (SHORT_WINDOW * REF_PERIOD * 1e-9);
+    target_hz = frequency[0][trial_code] + share * short_count_hz;
+    check(frequency[0][8'h80] < target_hz && frequency[0][8'h40] >= target_hz && frequency[0][8'h60] >= target_hz,
+          $sformatf("%.4f GHz does not lead the search to trial code %0d, so the case proves nothing",
+                    target_hz / 1e9, trial_code));
+    check(frequency[0][trial_code - 1] < target_hz - 2.0 * 64.0 / window_s(2'd3),
+          $sformatf("code %0d is within two counts of %.4f GHz, so the case proves nothing", trial_code - 1,
+                    target_hz / 1e9));
+    $display("  trial code %0d at %.4f GHz, %.2f short counts below %.4f GHz", trial_code,
+             frequency[0][trial_code] / 1e9, share, target_hz / 1e9);
+    apply_reset(1'b1, 2'd3, target_of(target_hz, 2'd3), 1'b1, 8'h00);
+    wait_done(cycles);
+    check(code < trial_code, $sformatf("code %0d kept the trial's bit", code));
+    check_search(cycles);
+  endtask
+
   // reset during the successive approximation, then a search to another band
+  task automatic reset_after_changes(input int wanted, input logic [1:0] window_value);
+    int cycles;
+    @(negedge clk_ref);
+    cycles = 1;
+    while (changes < wanted && cycles < 2 * BAND_WAIT + wanted * (CODE_SETTLE + window_cycles(window_value) + 24)) begin
+      @(negedge clk_ref);
+      cycles++;
+    end
+    check(changes >= wanted, $sformatf("%0d band or code changes before the reset, %0d expected", changes, wanted));
+    repeat (20) @(negedge clk_ref);
+    check(done === 1'b0, "done before the reset");
+  endtask
+
   task automatic run_reset_mid_search();
     int cycles;
     start_case("reset in mid-search");
     apply_reset(1'b1, 2'd2, target_of(5.2e9, 2'd2), 1'b0, 8'h80);
-    repeat (BAND_WAIT + START_WAIT + 5 * (CODE_SETTLE + 512 + 6) + 100) @(negedge clk_ref);
-    check(done === 1'b0 && band === 1'b1, $sformatf("done %b band %b before the reset", done, band));
+    reset_after_changes(5, 2'd2);
+    check(band === 1'b1, $sformatf("band %b before the reset", band));
     $display("  reset at band %b code %0d count %0d", band, code, count);
     apply_reset(1'b1, 2'd2, target_of(2.45e9, 2'd2), 1'b1, 8'hff);
+    wait_done(cycles);
+    check_search(cycles);
+  endtask
+
+  // reset during a doubler search, then a search in the high band
+  task automatic run_reset_doubler();
+    int cycles;
+    start_case("reset during a doubler search");
+    apply_reset(1'b1, 2'd3, target_of(0.5 * 5.2e9, 2'd3), 1'b1, 8'hff, 1'b1);
+    reset_after_changes(6, 2'd3);
+    check(band === 1'b0 && code[7] === 1'b0 && dbl_en === 1'b1,
+          $sformatf("band %b code %0d dbl_en %b before the reset", band, code, dbl_en));
+    $display("  reset at band %b code %0d count %0d", band, code, count);
+    apply_reset(1'b1, 2'd3, target_of(5.3e9, 2'd3), 1'b0, 8'hff, 1'b0);
     wait_done(cycles);
     check_search(cycles);
   endtask
@@ -477,7 +573,11 @@ module dl_cal_model_tb;
                        window_cycles(window_value), band, code, count, stall, miss, cycles));
   endtask
 
+  // a falling edge of rst_n, so that the div domain's flops are reset too
+  initial #1 rst_n = 1'b0;
+
   initial begin
+    #2;
     if ($test$plusargs("dl_vco_dead")) begin
       run_dead("dead tank, div still", 2'd1, 5.2e9, 1'b0);
       run_dead("dead tank, div still, window 2048", 2'd3, 2.45e9, 1'b0);
@@ -505,6 +605,13 @@ module dl_cal_model_tb;
       run_beyond("beyond the high band's code 127", 4.30e9, 127, 1'b1, 8'h00);
       run_on_code("on low band code 100", 1'b0, 8'd100, 1'b1);
       run_on_code("on high band code 77", 1'b1, 8'd77, 1'b0);
+      run_near_trial(0.6);
+
+      // doubler mode: the tank at half the LO frequency
+      run_search("doubler bottom 5.00 GHz", 2'd3, 0.5 * 5.00e9, 1'b1, 8'h00, 1'b1);
+      run_search("doubler top 5.45 GHz", 2'd3, 0.5 * 5.45e9, 1'b0, 8'hff, 1'b1);
+      run_beyond("doubler beyond code 0", 0.5 * 5.90e9, 0, 1'b1, 8'h7f, 1'b1);
+      run_beyond("doubler beyond code 127", 0.5 * 4.45e9, 127, 1'b0, 8'hff, 1'b1);
 
       run_search("window 8", 2'd0, 5.2e9, 1'b0, 8'h80);
       run_search("window 64", 2'd1, 2.45e9, 1'b1, 8'h40);
@@ -512,6 +619,7 @@ module dl_cal_model_tb;
 
       run_slow_div();
       run_reset_mid_search();
+      run_reset_doubler();
       run_short_reset();
 
       run_single("search low, high band", 2'd0, 1'b1, 8'h20, 0.0);

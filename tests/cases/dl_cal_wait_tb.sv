@@ -10,11 +10,14 @@ module dl_cal_wait_tb;
   logic        rst_n = 1'b1;
   logic        div = 1'b0;
   logic        search = 1'b0;
+  logic        dbl = 1'b0;
   logic [1:0]  window = 2'd0;
   logic [12:0] target = 13'd0;
   logic        band_in = 1'b0;
   logic [7:0]  code_in = 8'd0;
+  logic        pwr_en;
   logic        vco_en;
+  logic        dbl_en;
   logic        band;
   logic [7:0]  code;
   logic [12:0] count;
@@ -25,9 +28,9 @@ module dl_cal_wait_tb;
   int failures = 0;
 
   dl_cal dut (
-    .clk_ref(clk_ref), .rst_n(rst_n), .div(div), .search(search),
+    .clk_ref(clk_ref), .rst_n(rst_n), .div(div), .search(search), .dbl(dbl),
     .window(window), .target(target), .band_in(band_in), .code_in(code_in),
-    .vco_en(vco_en), .band(band), .code(code), .count(count),
+    .pwr_en(pwr_en), .vco_en(vco_en), .dbl_en(dbl_en), .band(band), .code(code), .count(count),
     .done(done), .stall(stall), .miss(miss)
   );
 
@@ -58,8 +61,8 @@ module dl_cal_wait_tb;
     code_in = code_reset;
     repeat (3) @(posedge clk_ref);
     #1;
-    check(vco_en === 1'b0 && band === band_reset && code === code_expected,
-          $sformatf("%s: vco_en %b band %b code %h in reset", name, vco_en, band, code));
+    check(pwr_en === 1'b0 && vco_en === 1'b0 && band === band_reset && code === code_expected,
+          $sformatf("%s: pwr_en %b vco_en %b band %b code %h in reset", name, pwr_en, vco_en, band, code));
 
     // release
     @(posedge clk_ref);
@@ -69,8 +72,8 @@ module dl_cal_wait_tb;
     band_in = ~band_reset;
     code_in = ~code_reset;
     #0.5;
-    check(vco_en === 1'b0 && band === band_reset && code === code_expected,
-          $sformatf("%s: vco_en %b band %b code %h right after release", name, vco_en, band, code));
+    check(pwr_en === 1'b1 && vco_en === 1'b0 && band === band_reset && code === code_expected,
+          $sformatf("%s: pwr_en %b vco_en %b band %b code %h right after release", name, pwr_en, vco_en, band, code));
 
     // band wait, settling and count, edge by edge
     edges = 0;
@@ -84,8 +87,8 @@ module dl_cal_wait_tb;
         low_edges = edges;
       if (done === 1'b1)
         done_edges = edges;
-      check(band === band_reset && code === code_expected,
-            $sformatf("%s: band %b code %h after edge %0d", name, band, code, edges));
+      check(pwr_en === 1'b1 && band === band_reset && code === code_expected,
+            $sformatf("%s: pwr_en %b band %b code %h after edge %0d", name, pwr_en, band, code, edges));
       if (edges > low_edges)
         check(vco_en === 1'b1, $sformatf("%s: vco_en %b after edge %0d", name, vco_en, edges));
       band_in = ~band_in;
