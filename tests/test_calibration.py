@@ -84,11 +84,14 @@ def test_targets_straddle_the_bit_transitions_in_range():
     assert middle < 2.30e9 and all(target >= 2.30e9 for target in chosen)
 
 
-def result_text(rows, stall=0, misses=(), starts=None):
+def result_text(rows, stall=0, misses=(), starts=None, modes=None, times=None):
     lines = []
     for index, (target, band, code, frequency) in enumerate(rows):
+        doubler = modes[index] if modes else 0
         start = starts[index] if starts else band ^ (index % 2)
-        lines.append(f"result {target:.9e} {band} {code} {frequency:.9e} {stall} 1840 {int(index in misses)} {start}")
+        time_ns = times[index] if times else 200e3 + index
+        lines.append(f"result {target:.9e} {band} {code} {frequency:.9e} {stall} 1840 {int(index in misses)} {start} "
+                     f"{doubler} {time_ns:.1f} {10 + index} {2 + index}")
     return "\n".join(lines)
 
 
@@ -102,7 +105,60 @@ def test_parse_results_reads_every_target():
 
 def test_parse_searches_reads_miss_and_start():
     rows = calibration.parse_searches(result_text(ROWS, misses=(2,)), 3)
-    assert [(miss, start) for *_, miss, start in rows] == [(0, 0), (0, 1), (1, 1)]
+    assert [row[4:6] for row in rows] == [(0, 0), (0, 1), (1, 1)]
+
+
+def test_parse_searches_reads_mode_time_and_windows():
+    rows = calibration.parse_searches(result_text(ROWS, times=[150e3, 250.5e3, 90e3]), 3)
+    assert [row[6:] for row in rows] == [(0, 150.0, 10, 2), (0, 250.5, 11, 3), (0, 90.0, 12, 4)]
+
+
+DOUBLER_ROWS = [(2.30e9, 0, 180, 2.301e9), (2.55e9, 0, 60, 2.551e9), (2.65e9, 0, 40, 2.649e9)]
+
+
+def test_parse_searches_doubler_starts_from_the_high_band():
+    # a doubler target's own band is the low band, so every other search starts from the high band
+    text = result_text(DOUBLER_ROWS, modes=[0, 1, 1], starts=[0, 1, 0])
+    rows = calibration.parse_searches(text, 3, [0, 1, 1])
+    assert [row[6] for row in rows] == [0, 1, 1]
+    with pytest.raises(ValueError):
+        calibration.parse_searches(text, 3, [0, 1, 1][:2])
+
+
+@pytest.mark.parametrize("modes", [[0, 0, 1], [0, 1, 0], [1, 1, 1]])
+def test_parse_searches_fails_when_dbl_en_differs_from_the_mode(modes):
+    text = result_text(DOUBLER_ROWS, modes=[0, 1, 1], starts=[0, 1, 0])
+    with pytest.raises(ValueError):
+        calibration.parse_searches(text, 3, modes)
+
+
+@pytest.mark.parametrize("time_ns", ["0.0", "-3.0", "nan", "inf"])
+def test_parse_searches_fails_on_a_bad_time(time_ns):
+    text = result_text(ROWS).splitlines()
+    fields = text[1].split()
+    fields[10] = time_ns
+    text[1] = " ".join(fields)
+    with pytest.raises(ValueError):
+        calibration.parse_searches("\n".join(text), 3)
+
+
+def test_worst_times_by_class():
+    rows = calibration.parse_searches(
+        result_text(ROWS + DOUBLER_ROWS[1:], modes=[0, 0, 0, 1, 1], starts=[0, 1, 1, 1, 0],
+                    times=[150e3, 250.5e3, 90e3, 120e3, 230e3]), 5, [0, 0, 0, 1, 1])
+    worst = calibration.worst_times(rows)
+    assert worst["low"] == (250.5, 2.40e9, 11, 3)
+    assert worst["high"] == (90.0, 5.0e9, 12, 4)
+    # the doubler's target is given at the LO, twice the tank's
+    assert worst["doubler"] == (230.0, 5.30e9, 14, 6)
+
+
+def test_search_lines_name_the_lo():
+    rows = calibration.parse_searches(result_text(DOUBLER_ROWS, modes=[0, 1, 1], starts=[0, 1, 0]), 3, [0, 1, 1])
+    lines = calibration.search_lines(rows)
+    assert len(lines) == 3
+    assert lines[1].startswith("search 5.100000 GHz doubler band 0 code  60 error +0.0392%")
+    assert " = " not in "".join(lines)
 
 
 def test_parse_results_fails_on_a_missing_target():
@@ -121,8 +177,11 @@ def test_parse_results_fails_on_a_stall():
 
 
 @pytest.mark.parametrize("line", ["result 2.5e9 0 12", "result 2.5e9 0 12 2.5e9 0 2000 0",
-                                  "result 2.5e9 0 12 2.5e9 0 2000 2 0", "result 2.5e9 0 12 2.5e9 0 2000 0 x",
-                                  "result 2.5e9 0 12 2.5e9 0 2000 0 0 0"])
+                                  "result 2.5e9 0 12 2.5e9 0 2000 2 0 0 2e5 10 2",
+                                  "result 2.5e9 0 12 2.5e9 0 2000 0 x 0 2e5 10 2",
+                                  "result 2.5e9 0 12 2.5e9 0 2000 0 0 2 2e5 10 2",
+                                  "result 2.5e9 0 12 2.5e9 0 2000 0 0 0 2e5 10",
+                                  "result 2.5e9 0 12 2.5e9 0 2000 0 0 0 2e5 10 2 0"])
 def test_parse_results_fails_on_a_garbled_line(line):
     with pytest.raises(ValueError):
         calibration.parse_results(result_text(ROWS) + "\n" + line, 4)
@@ -136,6 +195,9 @@ def test_parse_results_fails_unless_every_other_search_starts_in_the_other_band(
 
 def test_target_band_splits_at_3_8_ghz():
     assert [calibration.target_band(f) for f in (2.6e9, 3.79e9, 3.81e9, 5.0e9)] == [0, 0, 1, 1]
+    assert [calibration.target_band(f, 1) for f in (2.6e9, 5.0e9)] == [0, 0]
+    assert [calibration.target_class(f, d) for f, d in ((2.6e9, 0), (5.0e9, 0), (2.6e9, 1))] == \
+        ["low", "high", "doubler"]
 
 
 def test_band_wait_cycles_of_the_logic():
