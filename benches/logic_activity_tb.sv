@@ -13,7 +13,9 @@ module logic_activity_tb;
   logic        clk_ref = 1'b0;
   logic        rst_n = 1'b0;
   logic        div = 1'b0;
+  wire         pwr_en;
   wire         vco_en;
+  wire         dbl_en;
   wire         band;
   wire  [7:0]  code;
   wire  [12:0] count;
@@ -23,11 +25,11 @@ module logic_activity_tb;
 
   string vcd_file;
 
-  // search low, window 0, target 0, low band, code 0xa5
+  // search low, doubler off, window 0, target 0, low band, code 0xa5
   dl_cal dut (
-    .clk_ref(clk_ref), .rst_n(rst_n), .div(div), .search(1'b0),
+    .clk_ref(clk_ref), .rst_n(rst_n), .div(div), .search(1'b0), .dbl(1'b0),
     .window(2'd0), .target(13'd0), .band_in(1'b0), .code_in(8'ha5),
-    .vco_en(vco_en), .band(band), .code(code), .count(count),
+    .pwr_en(pwr_en), .vco_en(vco_en), .dbl_en(dbl_en), .band(band), .code(code), .count(count),
     .done(done), .stall(stall), .miss(miss)
   );
 

@@ -31,15 +31,17 @@ vdiv div_src 0 pulse(0 {vdd} 1213.3n 50p 50p 6.2n 12.5n)
 rdiv div_src div_in 200
 xdiv_drv div div_in vdd_drive vss sg13g2_buf_1
 
-* search low, window 0, target 0, low band, code 0xa5
-xlogic vdd_logic vss clk_ref rst_n div vss vss vss
+* search low, doubler off, window 0, target 0, low band, code 0xa5
+xlogic vdd_logic vss clk_ref rst_n div vss vss vss vss
 + vss vss vss vss vss vss vss vss vss vss vss vss vss
 + vss vdd_logic vss vdd_logic vss vss vdd_logic vss vdd_logic
-+ vco_en band c0 c1 c2 c3 c4 c5 c6 c7
++ pwr_en vco_en dbl_en band c0 c1 c2 c3 c4 c5 c6 c7
 + n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 done stall miss dl_cal_gates
 
 * kit buffers into the blocks, as in the macro
+xpwr_en_buf pwr_en_out pwr_en vdd_drive vss sg13g2_buf_1
 xvco_en_buf vco_en_out vco_en vdd_drive vss sg13g2_buf_1
+xdbl_en_buf dbl_en_out dbl_en vdd_drive vss sg13g2_buf_1
 xband_buf band_out band vdd_drive vss sg13g2_buf_1
 xc0_buf c0_out c0 vdd_drive vss sg13g2_buf_1
 xc1_buf c1_out c1 vdd_drive vss sg13g2_buf_1
