@@ -99,12 +99,10 @@ def target_class(target, doubler):
 
 def parse_searches(text, expected, modes=None):
     """Rows of target, band, code, model frequency, miss, the band the search started from, doubler mode, search
-    time in us, windows opened and windows run to their end. modes gives each search's doubler flag (none by
-    default), which dbl_en must show. A timeout, a stall or a missing target is an error, and so is any but every
-    other search starting from the other band."""
-    if modes is None:
-        modes = [0] * expected
-    if len(modes) != expected:
+    time in us, windows opened and windows run to their end. modes, where given, holds each search's doubler flag,
+    which dbl_en must show. A timeout, a stall or a missing target is an error, and so is any but every other
+    search starting from the other band."""
+    if modes is not None and len(modes) != expected:
         raise ValueError(f"{len(modes)} modes for {expected} targets")
     timeouts = re.findall(r"(?m)^timeout (\S+)", text)
     if timeouts:
@@ -118,7 +116,7 @@ def parse_searches(text, expected, modes=None):
             target, band, code, frequency, stall, count, miss, start, doubler, time_ns, windows, full = fields[1:]
             if int(stall):
                 raise ValueError(f"the search stalled at target {float(target):.6g} Hz")
-            if len(rows) < expected and int(doubler) != modes[len(rows)]:
+            if modes is not None and len(rows) < expected and int(doubler) != modes[len(rows)]:
                 raise ValueError(f"dbl_en {doubler} at target {float(target):.6g} Hz, doubler mode {modes[len(rows)]}")
             time_us = float(time_ns) / 1e3
             if not (math.isfinite(time_us) and time_us > 0):

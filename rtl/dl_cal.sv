@@ -275,7 +275,7 @@ module dl_cal (
           end
         end
 
-        // band from the target, then the band's code 0; a band change restarts the wait
+        // band from the target and its code 0, with the wait restarted on a band change
         PICK: begin
           own    <= 1'b1;
           band_q <= high_band;

@@ -132,6 +132,11 @@ def test_parse_searches_fails_when_dbl_en_differs_from_the_mode(modes):
         calibration.parse_searches(text, 3, modes)
 
 
+def test_parse_results_without_modes_takes_dbl_en_from_the_log():
+    text = result_text(DOUBLER_ROWS, modes=[0, 1, 1], starts=[0, 1, 0])
+    assert calibration.parse_results(text, 3) == DOUBLER_ROWS
+
+
 @pytest.mark.parametrize("time_ns", ["0.0", "-3.0", "nan", "inf"])
 def test_parse_searches_fails_on_a_bad_time(time_ns):
     text = result_text(ROWS).splitlines()
