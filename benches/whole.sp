@@ -28,7 +28,7 @@ rrst rst_src rst_n 1k
 xcal vdd 0 clk_ref rst_n div 0 band_in c_in0 c_in1 c_in2 c_in3 c_in4 c_in5 c_in6 c_in7
 + pwr_en vco_en dbl_en band c0 c1 c2 c3 c4 c5 c6 c7 done stall miss
 + n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 dl_cal_mixed vhigh={vdd}
-xvco vdd 0 ibias vtune vdd vco_en 0 band c0 c1 c2 c3 c4 c5 c6 c7 lo_p lo_n dbl_p dbl_n div dl_vco
+xvco vdd 0 ibias vtune pwr_en vco_en dbl_en band c0 c1 c2 c3 c4 c5 c6 c7 lo_p lo_n dbl_p dbl_n div dl_vco
 clo_p lo_p 0 150f
 clo_n lo_n 0 150f
 

@@ -63,12 +63,14 @@ xtp4 qb clk s1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=
 .subckt dl_prescaler vdd vss ibias en in_p in_n div
 
 * enable, since the first divider runs free with no input and would clock the logic
-* disabled, the biases sit at vss and the converter output is held low
+* disabled, the biases sit at vss and the converter output is held high
+* Held low, the converter's output fought its own pmos mirror, since the latches' outputs sit at vdd and keep the
+* pair on, and it drew 0.24 ma in every band wait (doc/notes/prescaler-disabled-current.rst).
 xen_p en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xen_n en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xoff_bias bias en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xoff_ref ref en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xoff_conv conv_o en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xoff_conv conv_o en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * references, 20 uA each
 xmr ref ibias vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u

@@ -1,5 +1,4 @@
-dawnlock power-down: off current and wake-up of the tail
-.param band=1
+* dl_vco off in reset, then pwr_en rises at release with vco_en low
 .param t_release=1u
 * vco_en rises 48 reference cycles after release; the tail is read a cycle before
 .param t_read={t_release+47*25n}
@@ -8,10 +7,8 @@ dawnlock power-down: off current and wake-up of the tail
 .csparam t_read={t_read}
 .csparam t_end={t_end}
 
-.include ../spice/dl_vco.spice
-.include dl_vco_sources.inc
-.include ../build/logic/dl_cal.spice
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+* with vco_en low, gmin stepping fails on this circuit where source stepping finds the operating point
+.options gminsteps=0
 
 * supply, bias, and the band and code that the logic holds in reset
 xsources vdd ibias vtune band c0 c1 c2 c3 c4 c5 c6 c7 dl_vco_sources band={band} code={128*(1-band)}
@@ -26,17 +23,10 @@ clo_p lo_p 0 150f
 clo_n lo_n 0 150f
 cdiv div 0 5f
 
-* the logic in reset on the same supply, for its leakage
-xlogic vdd 0 0 0 div 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0
-+ l_vco_en l_band l_c0 l_c1 l_c2 l_c3 l_c4 l_c5 l_c6 l_c7
-+ l_n0 l_n1 l_n2 l_n3 l_n4 l_n5 l_n6 l_n7 l_n8 l_n9 l_n10 l_n11 l_n12 l_done l_stall l_miss dl_cal_gates
-
 .control
 set num_threads=1
 save i(v.xsources.vsupply) xvco.ibias xvco.xtune.vgb xvco.xtune.vmid xvco.xcore.tail xvco.xbuf.ref div
-save @n.xvco.xcore.xdump.nsg13_lv_nmos[ids]
+save @n.xvco.xcore.$DUMP.nsg13_lv_nmos[ids]
 tran 1n $&t_end 0 20n
 rusage time totiter tranpoints rejected
 
@@ -44,16 +34,17 @@ rusage time totiter tranpoints rejected
 let t_off=t_release-200n
 meas tran supply_off avg i(v.xsources.vsupply) from=$&t_off to=$&t_release
 let off_ua = -supply_off*1e6 - 100
-echo "off_current_ua = $&off_ua"
+echo "analog_off_ua = $&off_ua"
 meas tran div_off max v(div) from=0 to=$&t_release
 echo "div_off_v = $&div_off"
 
 * tail through the dump with vco_en low, a cycle before vco_en, against its value 3 us after release
-meas tran tail_read find @n.xvco.xcore.xdump.nsg13_lv_nmos[ids] at=$&t_read
+meas tran tail_read find @n.xvco.xcore.$DUMP.nsg13_lv_nmos[ids] at=$&t_read
 let t_last=t_end-100n
-meas tran tail_final avg @n.xvco.xcore.xdump.nsg13_lv_nmos[ids] from=$&t_last to=$&t_end
+meas tran tail_final avg @n.xvco.xcore.$DUMP.nsg13_lv_nmos[ids] from=$&t_last to=$&t_end
 let wake_pct = abs(tail_read/tail_final - 1)*100
-echo "tail_final_ma = $&tail_final"
+let tail_final_ma = abs(tail_final)*1000
+echo "tail_final_ma = $&tail_final_ma"
 echo "wake_error_pct = $&wake_pct"
 
 * the varactors' gate bias at the same instant
@@ -62,4 +53,3 @@ meas tran vgb_final avg v(xvco.xtune.vgb) from=$&t_last to=$&t_end
 let vgb_mv = (vgb_read-vgb_final)*1000
 echo "vgb_error_mv = $&vgb_mv"
 .endc
-.end
