@@ -1,7 +1,11 @@
 * tank blocks of dl_vco, each held at its tank pins by its own pair of sources (analyses set by model_params.py)
 
-* supply, bias, mid-control and controls through their drivers' resistance
+* supply with the core, buffer and prescaler on ammeters of their own, bias, mid-control and controls through
+* their drivers' resistance
 vsupply vdd 0 {vdd}
+vsupply_core vdd vdd_core 0
+vsupply_buffer vdd vdd_buffer 0
+vsupply_prescaler vdd vdd_prescaler 0
 ibias ibias 0 100u
 vtune_src vtune 0 {vdd/2}
 vband band_src 0 pwl(0 {band_from*vdd} 20n {band_from*vdd} 20.2n {band*vdd})
@@ -45,11 +49,11 @@ xbandsw vdd 0 band sw_p sw_n dl_bandsw
 xtune vdd 0 vtune c0 c1 c2 c3 c4 c5 c6 c7 t_p t_n dl_tune
 
 * core
-xcore vdd 0 ibias en band k_p k_n dl_core
+xcore vdd_core 0 ibias en band k_p k_n dl_core
 
 * buffer with its own load
-xbuf vdd 0 ibias b_p b_n lo_p lo_n dl_buffer
-xpre vdd 0 ibias en lo_p lo_n div dl_prescaler
+xbuf vdd_buffer 0 ibias b_p b_n lo_p lo_n dl_buffer
+xpre vdd_prescaler 0 ibias en lo_p lo_n div dl_prescaler
 clo_p lo_p 0 150f
 clo_n lo_n 0 150f
 cdiv div 0 5f

@@ -9,12 +9,19 @@ the blocks are measured apart and the whole file comes from one mismatch draw. N
   of dl_tune, the core and the buffer. The oscillation amplitude is where the core's conductance meets the loss
   of the rest at the band's centre.
 - A second ngspice run drives each band at its oscillation amplitude until the AC-coupled biases (varactor and
-  buffer gates, bank plates) have settled, and the effective capacitances are read from its last cycles. Their
-  change from a window ending 10 ns earlier is printed as the tank frequency's drift.
-- A dead tank (the first divider running free), an enable step (tail rise) and a band step (switch settling).
+  buffer gates, bank plates) have settled, and the effective capacitances and the supply currents are read from
+  its last cycles. The capacitances' change from a window ending 10 ns earlier is printed as the tank frequency's
+  drift.
+- A third run, where a bench asks for it, holds dl_tune alone at the oscillation amplitude of each band's middle
+  code with vtune at each point of VTUNE_SHARES, settled as the second run, for the varactor's large-signal
+  capacitance against vtune. Without it the file holds the varactor at mid-control only (c_var), which is all
+  that a search at mid-control reads.
+- A dead tank (the first divider running free), an enable step (tail rise) and a band step (switch settling, and
+  the supply current with the core disabled).
 
 c_fixed + c_var is the large-signal capacitance of dl_tune at code 0, the core and the buffer, plus the wiring of
-dl_vco at the tank. c_var is the varactor's small-signal value plus the large-signal shift of dl_tune at code 0.
+dl_vco at the tank. c_var is the varactor's small-signal value plus the large-signal shift of dl_tune at code 0,
+and the table cv adds to it dl_tune's large-signal change from mid-control at each vtune of the third run.
 """
 
 import argparse
@@ -46,12 +53,18 @@ SETTLE_RUN = 2.5e-6
 # 20 ns of drive: against 30 ns the model's end-code frequencies at tt moved by 0.008% or less (doc/run_cost.rst)
 SETTLED_RUN = 20e-9
 EARLY_WINDOW_END = 10e-9
+# vtune as a share of vdd, mid-control included, closer near mid-control where Kvco is read
+VTUNE_SHARES = (0.0, 0.2, 0.35, 0.45, 0.5, 0.55, 0.65, 0.8, 1.0)
+# The varactor's table is driven at the swing of each band's middle code (the vtune bench's), because the swing
+# falls across a band by half (0.78 to 0.39 V in the high band at tt) and the large-signal slope with it.
+MIDDLE_CODES = {0: 128, 1: 64}
 PAIRS = {"coils": "vl", "tune": "vt", "core": "vk", "buffer": "vb", "wiring": "vw"}
 NODES = {"tank_p": "w_p", "tank_n": "w_n", "sw_p": "sw_p", "sw_n": "sw_n", "lo_p": "lo_p", "lo_n": "lo_n",
          "vss": "0", "0": "0"}
 SAVED_AC = "i(vl_p) i(vl_n) i(vt_p) i(vt_n) i(vk_p) i(vk_n) i(vb_p) i(vb_n) i(vw_p) i(vw_n) i(vtune_src)"
-SAVED_TRAN = SAVED_AC + " i(vsupply) v(xpre.q1_p) v(xpre.q1_n) v(xbandsw.a) v(xbandsw.b)"
-SAVED_SETTLED = "i(vt_p) i(vt_n) i(vk_p) i(vk_n) i(vb_p) i(vb_n)"
+SUPPLIES = "i(vsupply) i(vsupply_core) i(vsupply_buffer) i(vsupply_prescaler)"
+SAVED_TRAN = SAVED_AC + f" {SUPPLIES} v(xpre.q1_p) v(xpre.q1_n) v(xbandsw.a) v(xbandsw.b)"
+SAVED_SETTLED = f"i(vt_p) i(vt_n) i(vk_p) i(vk_n) i(vb_p) i(vb_n) {SUPPLIES}"
 
 WRAPPER = """* dawnlock model parameters from block runs
 .include {header}
@@ -71,6 +84,29 @@ WRAPPER = """* dawnlock model parameters from block runs
 set wr_singlescale
 set wr_vecnames
 save {saved}
+{control}
+.endc
+.end
+"""
+
+VARACTOR_WRAPPER = """* dawnlock varactor against vtune: dl_tune alone at code 0, tank pins driven differentially
+.include {header}
+.include {netlist}
+.param amp=0 freq=2.45e9 share=0.5
+
+vsupply vdd 0 {{vdd}}
+vtune_src vtune 0 {{share*vdd}}
+vcode off 0 0
+vt_p t_p 0 dc 0 sin(0 {{amp/2}} {{freq}})
+vt_n t_n 0 dc 0 sin(0 {{-amp/2}} {{freq}})
+xtune vdd 0 vtune off off off off off off off off t_p t_n dl_tune
+
+.options method=trap
+
+.control
+set wr_singlescale
+set wr_vecnames
+save i(vt_p) i(vt_n)
 {control}
 .endc
 .end
@@ -282,6 +318,58 @@ def settled_control(amplitudes):
     return "\n".join(lines)
 
 
+def varactor_control(amplitudes):
+    """dl_tune alone at each band's oscillation amplitude, one run of SETTLED_RUN for each vtune share, kept from a
+    cycle before the early window."""
+    lines = []
+    for band, amplitude in amplitudes.items():
+        spec = BANDS[band]
+        period = 1 / spec["centre"]
+        step = period / STEPS_PER_CYCLE
+        kept = EARLY_WINDOW_END - (MEASURED_CYCLES + 1) * period
+        lines += ["", f"* band {band}", f"alterparam freq={spec['centre']:g}", f"alterparam amp={amplitude!r}"]
+        for index, share in enumerate(VTUNE_SHARES):
+            lines += [f"alterparam share={share:g}", "reset",
+                      f"tran {step:.4g} {SETTLED_RUN:g} {kept:.4g} {step:.4g}",
+                      f"wrdata cv_b{band}_v{index}.txt i(vt_p) i(vt_n)"]
+    lines.append("rusage time totiter tranpoints rejected")
+    return "\n".join(lines)
+
+
+def varactor_deck(amplitudes):
+    return VARACTOR_WRAPPER.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                                   control=varactor_control(amplitudes))
+
+
+def varactor_table(folder, band, amplitude, mid, total, vdd):
+    """(vtune, capacitance) at each of VTUNE_SHARES: mid at vdd/2, plus dl_tune's large-signal change from vdd/2
+    in the varactor runs; and the largest frequency drift of those changes from the window ending at
+    EARLY_WINDOW_END to the run's last cycles, in percent of a tank of total capacitance.
+
+    Only the changes from vdd/2 are taken from these runs, so their integration error cancels, and a mismatch
+    run keeps mid-control from the draw of the other block runs.
+    """
+    if 0.5 not in VTUNE_SHARES:
+        raise ValueError("the vtune shares leave out mid-control")
+    if not total > 0:
+        raise ValueError("the tank's capacitance is not positive")
+    centre = BANDS[band]["centre"]
+    late, early = [], []
+    for index in range(len(VTUNE_SHARES)):
+        where = f"cv_b{band}_v{index}"
+        columns = read(folder, where)
+        late.append(large_signal(columns, "vt", amplitude, centre, where)[1])
+        early.append(large_signal(columns, "vt", amplitude, centre, where, EARLY_WINDOW_END)[1])
+    centre_index = VTUNE_SHARES.index(0.5)
+    table, drift = [], 0.0
+    for share, now, before in zip(VTUNE_SHARES, late, early):
+        change = now - late[centre_index]
+        moved = change - (before - early[centre_index])
+        table.append((share * vdd, mid + change))
+        drift = max(drift, abs(moved) / (2 * total) * 100)
+    return table, drift
+
+
 def codes(band):
     return [0] + [2 ** bit for bit in range(8)] + [BANDS[band]["top"]]
 
@@ -312,22 +400,26 @@ def small_signal(folder, band):
     return frequencies, y, tune
 
 
-def driven(folder, band):
+def driven(folder, band, code=None):
     """Effective values of the blocks at each drive amplitude, and the amplitude where the tank's loss meets the
-    core's gain."""
+    core's gain: at the band's centre, or with a code's bank loss added at that code's own resonance."""
     centre = BANDS[band]["centre"]
-    frequencies, y, _ = small_signal(folder, band)
-    loss = interpolate(centre, frequencies, [a + b for a, b in zip(y["coils"], y["wiring"])]).real
+    frequencies, y, tune = small_signal(folder, band)
+    if code is None:
+        loss = interpolate(centre, frequencies, [a + b for a, b in zip(y["coils"], y["wiring"])]).real
+    else:
+        total = [sum(values) for values in zip(y["coils"], y["wiring"], tune[code], y["core"], y["buffer"])]
+        f0 = crossing(frequencies, [value.imag for value in total])
+        if f0 is None:
+            raise ValueError(f"band {band}, code {code}: no resonance in the sweep")
+        loss = interpolate(f0, frequencies, [a + b + c - d for a, b, c, d in
+                                             zip(y["coils"], y["wiring"], tune[code], tune[0])]).real
     rows = []
     for index, amplitude in enumerate(AMPLITUDES):
         where = f"ls_b{band}_a{index}"
         columns = read(folder, where)
-        row = {block: large_signal(columns, PAIRS[block], amplitude, centre, where)
-               for block in ("tune", "core", "buffer")}
-        times = column(columns, "time", where)
-        supply = column(columns, "i(vsupply)", where)
-        row["supply"] = -mean_over(times, supply, times[-1] - MEASURED_CYCLES / centre)
-        rows.append(row)
+        rows.append({block: large_signal(columns, PAIRS[block], amplitude, centre, where)
+                     for block in ("tune", "core", "buffer")})
     net = [loss + sum(row[block][0] for block in ("tune", "core", "buffer")) for row in rows]
     amplitude = crossing(AMPLITUDES, net)
     if amplitude is None:
@@ -354,8 +446,9 @@ def drift_pct(late, early, total):
     return -(sum(late.values()) - sum(early.values())) / (2 * total) * 100
 
 
-def band_parameters(folder, band, vdd, temperature):
-    """The model's parameters of one band from its runs' files, and the intermediate figures."""
+def band_parameters(folder, band, vdd, temperature, vtune_runs=False):
+    """The model's parameters of one band from its runs' files, its Y_L and varactor tables (None without the
+    vtune runs), and the intermediate figures."""
     spec = BANDS[band]
     centre = spec["centre"]
     omega = 2 * math.pi * centre
@@ -378,14 +471,21 @@ def band_parameters(folder, band, vdd, temperature):
     # capacitances at the oscillation amplitude once the biases have settled
     amplitude, rows = driven(folder, band)
     where = f"settled_b{band}"
-    late, early = settled(read(folder, where), amplitude, centre, where)
+    settled_run = read(folder, where)
+    late, early = settled(settled_run, amplitude, centre, where)
     unsettled = {block: interpolate(amplitude, AMPLITUDES, [row[block][1] for row in rows])
                  for block in ("tune", "core", "buffer")}
 
     wiring = at_centre(y["wiring"]).imag / omega
     c_var = varactor + late["tune"] - tune_off
     c_fixed = tune_off - varactor + late["core"] + late["buffer"] + wiring
-    supply = interpolate(amplitude, AMPLITUDES, [row["supply"] for row in rows])
+    cv, cv_drift, middle = None, None, None
+    if vtune_runs:
+        middle = driven(folder, band, MIDDLE_CODES[band])[0]
+        cv, cv_drift = varactor_table(folder, band, middle, c_var, c_fixed + c_var, vdd)
+
+    # supply currents over the settled run's last 10 ns
+    running = supply_currents(settled_run, EARLY_WINDOW_END, where)
 
     # tail rise after enable
     enable = read(folder, f"en_b{band}")
@@ -417,7 +517,7 @@ def band_parameters(folder, band, vdd, temperature):
     rail = 0.0 if band else vdd
     settle = max(settle_time(times, column(step, f"v(xbandsw.{node})", "band step run"), rail, 0.1 * vdd,
                              BAND_STEP) for node in ("a", "b"))
-    idle = -mean_over(times, column(step, "i(vsupply)", "band step run"), times[-1] - 100e-9)
+    idle = supply_currents(step, times[-1] - 100e-9, "band step run")
 
     parameters = {
         f"c_fixed_b{band}": c_fixed,
@@ -425,17 +525,30 @@ def band_parameters(folder, band, vdd, temperature):
         **{f"c_bit_b{band}_{bit}": value for bit, value in bits.items()},
         f"tau_settle_b{band}": settle / math.log(10),
         f"t_start_b{band}": t_tail + max(growth),
-        f"i_supply_b{band}": supply,
-        f"i_idle_b{band}": idle,
+        f"i_supply_b{band}": running["total"],
+        f"i_idle_b{band}": idle["total"],
         f"amplitude_b{band}": amplitude,
     }
     table = [(f, value.imag) for f, value in zip(frequencies, y["coils"])]
     notes = {"tune_small_f": tune_off, "tune_large_f": late["tune"],
-             "varactor_small_f": varactor, "core_f": late["core"], "buffer_f": late["buffer"],
-             "wiring_f": wiring, "t_tail_s": t_tail,
+             "varactor_small_f": varactor, "core_f": late["core"],
+             "buffer_f": late["buffer"], "wiring_f": wiring, "t_tail_s": t_tail,
+             **{f"running_{block}_a": value for block, value in running.items() if block != "total"},
+             **{f"idle_{block}_a": value for block, value in idle.items() if block != "total"},
              "settle_drift_pct": drift_pct(late, early, c_fixed + c_var),
+             **({"vtune_table_drift_pct": cv_drift, "vtune_table_amplitude_v": middle} if vtune_runs else {}),
              "unsettled_f": sum(unsettled.values()) - sum(late.values())}
-    return parameters, table, notes
+    return parameters, table, cv, notes
+
+
+def supply_currents(columns, start, where):
+    """Mean supply current from start on: the total, and the core's, buffer's and prescaler's own. vsupply's
+    current runs out of the supply into vdd, and each ammeter's from vdd into its block."""
+    times = column(columns, "time", where)
+    currents = {"total": -mean_over(times, column(columns, "i(vsupply)", where), start)}
+    for block in ("core", "buffer", "prescaler"):
+        currents[block] = mean_over(times, column(columns, f"i(vsupply_{block})", where), start)
+    return currents
 
 
 def free_running(columns):
@@ -453,10 +566,13 @@ def free_running(columns):
     return (len(edges) - 1) / (edges[-1] - edges[0]) / 32
 
 
-def write(path, parameters, tables, header):
+def write(path, parameters, tables, varactors, header):
     lines = [f"# {line}" for line in header]
     for name, value in parameters.items():
         lines.append(f"{name} {value:.9g}")
+    for band, table in varactors.items():
+        if table:
+            lines += [f"cv_b{band} {v:.9g} {c:.9g}" for v, c in table]
     for band, table in tables.items():
         lines += [f"yl_b{band} {f:.9g} {b:.9g}" for f, b in table]
     path.write_text("\n".join(lines) + "\n")
@@ -467,29 +583,37 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def generate(folder, header_lines=()):
-    """Run the blocks in folder and write folder/dl_vco_params.txt. Returns its path, the runs' CPU seconds,
-    the parameters and the intermediate figures by band."""
+def generate(folder, header_lines=(), vtune_runs=False):
+    """Run the blocks in folder and write folder/dl_vco_params.txt, with the varactor's table over vtune when
+    vtune_runs is set. Returns its path, the runs' CPU seconds, the parameters and the intermediate figures by
+    band."""
     folder = Path(folder)
     start = children_cpu()
     batch.run(deck(), "model_blocks_run.sp", folder)
-    middle = children_cpu()
-    batch.run(deck(settled_control({band: driven(folder, band)[0] for band in BANDS})), "model_settled_run.sp",
-              folder)
-    cpu = children_cpu() - start
+    amplitudes = {band: driven(folder, band)[0] for band in BANDS}
+    settling = children_cpu()
+    batch.run(deck(settled_control(amplitudes)), "model_settled_run.sp", folder)
+    sweeping = children_cpu()
+    if vtune_runs:
+        middle = {band: driven(folder, band, MIDDLE_CODES[band])[0] for band in BANDS}
+        batch.run(varactor_deck(middle), "model_varactor_run.sp", folder)
+    end = children_cpu()
+    cpu = end - start
     vdd = float(os.environ["SIGNOFF_VDD"])
     temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
-    parameters, tables, notes = {}, {}, {}
+    parameters, tables, varactors, notes = {"vdd": vdd}, {}, {}, {}
     for band in BANDS:
-        values, tables[band], notes[band] = band_parameters(folder, band, vdd, temperature)
+        values, tables[band], varactors[band], notes[band] = band_parameters(folder, band, vdd, temperature,
+                                                                             vtune_runs)
         parameters.update(values)
     parameters["f_div_free_hz"] = free_running(read(folder, "free"))
-    notes["settled_cpu_s"] = cpu - (middle - start)
+    notes["settled_cpu_s"] = sweeping - settling
+    notes["varactor_cpu_s"] = end - sweeping
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     seed = os.environ.get("SIGNOFF_SEED", "")
     sample = f"mismatch seed {seed}" if seed else "no mismatch"
     path = folder / "dl_vco_params.txt"
-    write(path, parameters, tables,
+    write(path, parameters, tables, varactors,
           [f"generated by benches/model_params.py from block runs at corner {corner}, {sample}", *header_lines])
     return path, cpu, parameters, notes
 
@@ -499,7 +623,7 @@ def main():
     parser.add_argument("--note", action="append", default=[], help="a comment line for the file's head")
     args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    path, cpu, parameters, notes = generate(folder, args.note)
+    path, cpu, parameters, notes = generate(folder, args.note, vtune_runs=True)
     for band in BANDS:
         for name in ("c_fixed", "c_var"):
             print(f"{name}_b{band}_ff = {parameters[f'{name}_b{band}'] * 1e15:.5g}")
@@ -507,11 +631,14 @@ def main():
         print(f"tau_settle_b{band}_ns = {parameters[f'tau_settle_b{band}'] * 1e9:.4g}")
         print(f"t_start_b{band}_ns = {parameters[f't_start_b{band}'] * 1e9:.4g}")
         print(f"i_supply_b{band}_ma = {parameters[f'i_supply_b{band}'] * 1e3:.4g}")
+        print(f"i_idle_b{band}_ma = {parameters[f'i_idle_b{band}'] * 1e3:.4g}")
         print(f"settle_drift_b{band}_pct = {notes[band].pop('settle_drift_pct'):.4g}")
+        print(f"vtune_table_drift_b{band}_pct = {notes[band].pop('vtune_table_drift_pct'):.4g}")
         for name, value in notes[band].items():
             print(f"block_b{band}_{name} = {value:.5g}")
     print(f"model_params_cpu_s = {cpu:.1f}")
     print(f"settled_runs_cpu_s = {notes['settled_cpu_s']:.1f}")
+    print(f"varactor_runs_cpu_s = {notes['varactor_cpu_s']:.1f}")
     return 0
 
 

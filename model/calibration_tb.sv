@@ -23,7 +23,8 @@ module calibration_tb;
     .done(done), .stall(stall), .miss(miss)
   );
 
-  dl_vco_model vco (.vco_en(vco_en), .band(band), .code(code), .div(div));
+  dl_vco_model vco (.pwr_en(1'b1), .vco_en(vco_en), .dbl_en(1'b0), .band(band), .code(code),
+                   .vtune(vco.vtune_mid), .div(div));
 
   string path;
   int    fd;

@@ -189,3 +189,92 @@ def test_parameter_differences_counts_changed_missing_and_extra_values():
 def test_parameter_differences_fails_on_a_garbled_file(fresh):
     with pytest.raises(ValueError):
         agreement.parameter_differences(fresh, "c_fixed_b0 1e-12\n")
+
+
+def model_text(f_dbl=None, skip_code=None, modes=agreement.MODES):
+    """The codes testbench's doubler, vtune and mode lines for a low band falling 4 MHz a code from 2.8 GHz, and a
+    law falling 150 MHz/V from 2.4 GHz at band 0 code 128."""
+    lines = ["code 0 0 2.8e9 4.375e7"]
+    for code in range(128):
+        if code == skip_code:
+            continue
+        f_lo = 2.8e9 - 4e6 * code
+        lines.append(f"doubler {code} {f_lo:.9e} {(f_dbl or 2 * f_lo):.9e}")
+    for step in range(21):
+        vtune = 1.2 * step / 20
+        lines.append(f"vtune 0 128 {vtune:.6f} {2.4e9 - 150e6 * vtune:.9e}")
+    for index, name in enumerate(modes):
+        lines.append(f"mode {name} {1e-3 * index:.9e} 0.0 0.0 0")
+    return "\n".join(lines) + "\n"
+
+
+def test_parse_model_reads_doubler_law_and_modes():
+    doubler, law, modes = agreement.parse_model(model_text())
+    assert doubler[127] == pytest.approx(2 * (2.8e9 - 508e6))
+    assert len(law[(0, 128)]) == 21
+    assert modes["low"][0] == pytest.approx(3e-3)
+    assert modes["off"][0] == 0
+
+
+@pytest.mark.parametrize("text", [
+    model_text(f_dbl=5.0e9),
+    model_text(skip_code=127),
+    model_text(modes=agreement.MODES[:-1]),
+    model_text() + "mode low 1e-3 0 0\n",
+    model_text() + "doubler 5 2.7e9\n",
+    model_text().replace("vtune 0 128 0.600000", "vtune 0 128 0.6x"),
+])
+def test_parse_model_fails_on_missing_or_garbled_lines(text):
+    with pytest.raises(ValueError):
+        agreement.parse_model(text)
+
+
+def test_kvco_mid_of_a_falling_and_a_rising_law():
+    rows = [(1.2 * step / 20, 2.4e9 - 150e6 * 1.2 * step / 20) for step in range(21)]
+    assert agreement.kvco_mid(rows, 1.2) == pytest.approx(-150.0)
+    assert agreement.kvco_mid([(v, 5e9 + 400e6 * v) for v, _ in rows], 1.2) == pytest.approx(400.0)
+    # only the points at 0.45 and 0.55 vdd count, with mid-control left out
+    bent = [(v, f + (1e9 if v < 0.6 else 0)) for v, f in rows if abs(v - 0.6) > 1e-9]
+    assert agreement.kvco_mid(bent, 1.2) == pytest.approx(-150.0 - 1e9 / 0.12 / 1e6)
+
+
+def test_kvco_mid_needs_both_points():
+    rows = [(1.2 * step / 20, 2.4e9) for step in range(21) if step != 11]
+    with pytest.raises(ValueError):
+        agreement.kvco_mid(rows, 1.2)
+
+
+def test_reach_from_mid_control_both_ways():
+    rows = [(0.0, 2.5e9), (0.6, 2.4e9), (1.2, 2.2e9)]
+    up, down = agreement.reach_pct(rows, 1.2)
+    assert up == pytest.approx(100 / 24)
+    assert down == pytest.approx(200 / 24)
+    with pytest.raises(ValueError):
+        agreement.reach_pct(rows[1:], 1.2)
+
+
+def test_doubler_codes_are_added_once_in_order():
+    assert agreement.with_doubler_codes(RUNS) == RUNS
+    runs = [(0, 0), (0, 255), (1, 0), (1, 127), (0, 191), (0, 192), (1, 63), (1, 64)]
+    assert agreement.with_doubler_codes(runs) == runs + [(0, 127)]
+    assert agreement.with_doubler_codes([(1, 0)]) == [(1, 0), (0, 0), (0, 127)]
+
+
+def test_doubler_agreement_against_twice_the_tank_in_either_order():
+    doubler = {code: 2 * (2.8e9 - 4e6 * code) for code in range(128)}
+    transistors = {(0, 0): 2.8e9 * 1.01, (0, 127): (2.8e9 - 508e6) * 0.995}
+    model, doubled, difference, code = agreement.doubler_agreement(doubler, transistors)
+    assert doubled[(0, 127)] == pytest.approx(2 * transistors[(0, 127)])
+    assert difference == pytest.approx(1 / 1.01, rel=1e-9)
+    assert code == 0
+    transistors = {(0, 0): 2.8e9 * 0.998, (0, 127): (2.8e9 - 508e6) * 1.02}
+    difference, code = agreement.doubler_agreement(doubler, transistors)[2:]
+    assert difference == pytest.approx(2 / 1.02, rel=1e-9)
+    assert code == 127
+
+
+def test_parameter_differences_reads_the_varactor_table():
+    committed = "# head\nvdd 1.2\ncv_b0 0 4.9e-14\ncv_b0 1.2 1.96e-13\nyl_b0 1.6e+09 -0.0623\n"
+    assert agreement.parameter_differences(committed, committed) == 0
+    assert agreement.parameter_differences(committed.replace("1.96e-13", "1.95e-13"), committed) == 1
+    assert agreement.parameter_differences(committed.replace("cv_b0 0 4.9e-14\n", ""), committed) == 1

@@ -213,3 +213,97 @@ def test_settled_control_drives_each_band_at_its_amplitude_past_the_early_window
         assert stop == pytest.approx(model_params.SETTLED_RUN)
         assert kept < model_params.EARLY_WINDOW_END - cycles
         assert stop - model_params.EARLY_WINDOW_END >= 10e-9 * (1 - 1e-9)
+
+
+def test_varactor_control_runs_every_vtune_share_at_each_band_amplitude():
+    text = model_params.varactor_control({0: 0.5218, 1: 0.6564})
+    assert "alterparam amp=0.5218" in text and "alterparam amp=0.6564" in text
+    shares = [float(line.split("=")[1]) for line in text.splitlines() if line.startswith("alterparam share=")]
+    assert shares == list(model_params.VTUNE_SHARES) * 2
+    assert 0.0 in shares and 1.0 in shares and 0.5 in shares
+    runs = [line.split() for line in text.splitlines() if line.startswith("tran ")]
+    assert len(runs) == 2 * len(model_params.VTUNE_SHARES)
+    for index, fields in enumerate(runs):
+        centre = model_params.BANDS[index // len(model_params.VTUNE_SHARES)]["centre"]
+        assert float(fields[2]) == pytest.approx(model_params.SETTLED_RUN)
+        assert float(fields[3]) < model_params.EARLY_WINDOW_END - model_params.MEASURED_CYCLES / centre
+    written = [line.split()[1] for line in text.splitlines() if line.startswith("wrdata ")]
+    assert written[0] == "cv_b0_v0.txt" and written[-1] == f"cv_b1_v{len(model_params.VTUNE_SHARES) - 1}.txt"
+
+
+def varactor_run(frequency, amplitude, capacitance, start=None, tau=4e-9, points=60):
+    """Source currents of dl_tune alone under a differential sine for SETTLED_RUN, its capacitance settling from
+    start to capacitance with time constant tau (no settling without start)."""
+    lines = ["time i(vt_p) i(vt_n)"]
+    omega = 2 * math.pi * frequency
+    cycles = int(model_params.SETTLED_RUN * frequency) + 1
+    for index in range(cycles * points + 1):
+        time = index / (frequency * points)
+        value = capacitance if start is None else capacitance + (start - capacitance) * math.exp(-time / tau)
+        current = amplitude * value * omega * math.cos(omega * time)
+        lines.append(f"{time:.12e} {-current:.12e} {current:.12e}")
+    return "\n".join(lines) + "\n"
+
+
+def write_varactor_runs(folder, band, amplitude, law, unsettled=None):
+    frequency = model_params.BANDS[band]["centre"]
+    for index, share in enumerate(model_params.VTUNE_SHARES):
+        start = unsettled if share == 0.5 else None
+        (folder / f"cv_b{band}_v{index}.txt").write_text(varactor_run(frequency, amplitude, law(share), start))
+
+
+def test_varactor_table_adds_the_change_from_mid_control_to_its_value(tmp_path):
+    # dl_tune rises 150 fF over 0 to vdd; the varactor at mid-control is 120 fF from the other runs
+    def law(share):
+        return 0.60e-12 + 0.15e-12 * share
+
+    write_varactor_runs(tmp_path, 0, 0.52, law)
+    table, drift = model_params.varactor_table(tmp_path, 0, 0.52, 0.12e-12, 1.3e-12, 1.2)
+    assert [v for v, _ in table] == pytest.approx([share * 1.2 for share in model_params.VTUNE_SHARES])
+    for (_, c), share in zip(table, model_params.VTUNE_SHARES):
+        assert c == pytest.approx(0.12e-12 + 0.15e-12 * (share - 0.5), abs=2e-16)
+    assert drift == pytest.approx(0, abs=1e-4)
+
+
+def test_varactor_table_drift_is_mid_control_still_settling(tmp_path):
+    # mid-control settles 2 fF with tau 4 ns: its offset to every other point moves by about 2 fF e^(-t / tau)
+    # between the windows centred 4 cycles before 10 ns and before 20 ns, in a 1.3 pF tank
+    def law(share):
+        return 0.60e-12 + 0.15e-12 * share
+
+    write_varactor_runs(tmp_path, 1, 0.66, law, unsettled=0.60e-12 + 0.15e-12 * 0.5 - 2e-15)
+    table, drift = model_params.varactor_table(tmp_path, 1, 0.66, 0.12e-12, 1.3e-12, 1.2)
+    window = model_params.MEASURED_CYCLES / 2 / 5.2e9
+    moved = 2e-15 * (math.exp(-(10e-9 - window) / 4e-9) - math.exp(-(20e-9 - window) / 4e-9))
+    assert drift == pytest.approx(moved / (2 * 1.3e-12) * 100, rel=0.03)
+    centre = model_params.VTUNE_SHARES.index(0.5)
+    assert table[centre][1] == pytest.approx(0.12e-12)
+
+
+def test_varactor_table_fails_on_a_missing_run(tmp_path):
+    write_varactor_runs(tmp_path, 0, 0.52, lambda share: 0.6e-12)
+    (tmp_path / "cv_b0_v3.txt").unlink()
+    with pytest.raises(ValueError):
+        model_params.varactor_table(tmp_path, 0, 0.52, 0.12e-12, 1.3e-12, 1.2)
+
+
+def test_supply_currents_by_block_with_their_signs():
+    times = [index * 1e-9 for index in range(21)]
+    columns = {"time": times, "i(vsupply)": [-9e-3 if t >= 10e-9 else -1e-3 for t in times],
+               "i(vsupply_core)": [4.7e-3] * 21, "i(vsupply_buffer)": [3.0e-3] * 21,
+               "i(vsupply_prescaler)": [1.8e-3] * 21}
+    currents = model_params.supply_currents(columns, 10e-9, "test")
+    assert currents == pytest.approx({"total": 9e-3, "core": 4.7e-3, "buffer": 3.0e-3, "prescaler": 1.8e-3})
+    del columns["i(vsupply_buffer)"]
+    with pytest.raises(ValueError):
+        model_params.supply_currents(columns, 10e-9, "test")
+
+
+def test_write_puts_the_varactor_table_between_the_values_and_y_l(tmp_path):
+    path = tmp_path / "params.txt"
+    model_params.write(path, {"vdd": 1.2, "c_var_b0": 1.2e-13}, {0: [(1.6e9, -0.06)]},
+                       {0: [(0.0, 4.9e-14), (1.2, 1.96e-13)]}, ["head"])
+    assert path.read_text() == "# head\nvdd 1.2\nc_var_b0 1.2e-13\ncv_b0 0 4.9e-14\ncv_b0 1.2 1.96e-13\n" \
+                               "yl_b0 1.6e+09 -0.06\n"
+    model_params.write(path, {"vdd": 1.2}, {0: [(1.6e9, -0.06)]}, {0: None}, [])
+    assert "cv_b0" not in path.read_text()

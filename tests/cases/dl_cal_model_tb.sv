@@ -31,7 +31,8 @@ module dl_cal_model_tb;
     .done(done), .stall(stall), .miss(miss)
   );
 
-  dl_vco_model vco (.vco_en(vco_en), .band(band), .code(code), .div(div));
+  dl_vco_model vco (.pwr_en(1'b1), .vco_en(vco_en), .dbl_en(1'b0), .band(band), .code(code),
+                   .vtune(vco.vtune_mid), .div(div));
 
   // second oscillator for the frequency table
   logic       reference_en = 1'b0;
@@ -39,8 +40,8 @@ module dl_cal_model_tb;
   logic [7:0] reference_code = 8'd0;
   logic       reference_div;
 
-  dl_vco_model reference (.vco_en(reference_en), .band(reference_band), .code(reference_code),
-                          .div(reference_div));
+  dl_vco_model reference (.pwr_en(1'b1), .vco_en(reference_en), .dbl_en(1'b0), .band(reference_band),
+                          .code(reference_code), .vtune(reference.vtune_mid), .div(reference_div));
 
   real   frequency [0:1][0:255];
   int    failures = 0;
