@@ -63,7 +63,7 @@ settle: all layout
 
 # outside CI: the phase-noise estimate in both bands at every corner, about 9 CPU-minutes
 pnoise: all layout
-	$(SIGNOFF) sim benches/pnoise.toml pnoise pnoise_high --corner tt,slow_cold,fast_hot --out build/pnoise
+	$(SIGNOFF) sim benches/pnoise.toml pnoise pnoise_high pnoise_doubler --corner tt,slow_cold,fast_hot --out build/pnoise
 
 # the logic through the stock OpenROAD flow, as the flow bench runs it, about 5 CPU-minutes
 logic-flow:

@@ -2,9 +2,12 @@
 * measure only the settled oscillation; the deck gives its own dl_vco_sources instance (band, code and vtune)
 ven en_src 0 pwl(0 0 1n 0 1.05n {vdd})
 ren en_src en 100
-xvco vdd 0 ibias vtune vdd en 0 band c0 c1 c2 c3 c4 c5 c6 c7 lo_p lo_n dbl_p dbl_n div dl_vco
+vdbl_en dbl_en 0 0
+xvco vdd 0 ibias vtune vdd en dbl_en band c0 c1 c2 c3 c4 c5 c6 c7 lo_p lo_n dbl_p dbl_n div dl_vco
 clo_p lo_p 0 150f
 clo_n lo_n 0 150f
+cdbl_p dbl_p 0 150f
+cdbl_n dbl_n 0 150f
 cdiv div 0 5f
 ikick xvco.tank_n xvco.tank_p pwl(0 0 1.05n 0 1.1n 2m 1.15n 0)
 

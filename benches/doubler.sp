@@ -47,7 +47,7 @@ ckick2 kick_slow xvco.xpre.q2_p 1f
 .csparam code_cs={127*end}
 
 .control
-save xvco.tank_p xvco.tank_n lo_p lo_n dbl_p dbl_n i(voff)
+save xvco.tank_p xvco.tank_n lo_p lo_n dbl_p dbl_n i(voff) i(v.xsources.vsupply)
 save @n.xvco.xdbl.xpush_p.nsg13_lv_nmos[ids] @n.xvco.xdbl.xpush_n.nsg13_lv_nmos[ids]
 
 * doubler on, 16 tank cycles read from 40 ns
@@ -63,7 +63,7 @@ let vtank=v(xvco.tank_p)-v(xvco.tank_n)
 .include read_oscillation.inc
 
 * window of 16 whole tank cycles, so that the dividers' subharmonics fall out of the projection
-unlet t_w1 t_w2 t_d1 t_d2 t_dbl dbl_max dbl_min dbl_pp1 dbl_pp2 lo_max lo_min supply_off
+unlet t_w1 t_w2 t_d1 t_d2 t_dbl dbl_max dbl_min dbl_pp1 dbl_pp2 lo_max lo_min supply_off supply_vco
 meas tran t_w1 when vtank=0 rise=1 from=$&t_late
 meas tran t_w2 when vtank=0 rise=17 from=$&t_late
 let f_tank=16/(t_w2-t_w1)
@@ -118,6 +118,8 @@ let core_2f_ma=2*sqrt(a_core_c2^2+a_core_s2^2)/(t_w2-t_w1)*1e3
 
 * off doubler's current and lo
 meas tran supply_off avg i(voff) from=$&t_w1 to=$&t_w2
+meas tran supply_vco avg i(v.xsources.vsupply) from=$&t_w1 to=$&t_w2
+let supply_ma=-supply_vco*1e3
 let i_doubler_off_ua=-supply_off*1e6
 let vlo=v(lo_p)-v(lo_n)
 meas tran lo_max max vlo from=$&t_w1 to=$&t_w2
@@ -135,6 +137,7 @@ echo "core_2f_ma = $&core_2f_ma"
 echo "dbl_fund_dbc = $&dbl_fund_dbc"
 echo "dbl_balance_db = $&dbl_balance_db"
 echo "i_doubler_off_ua = $&i_doubler_off_ua"
+echo "supply_ma = $&supply_ma"
 echo "lo_swing_mvpp = $&lo_swing_mvpp"
 
 .endc

@@ -99,7 +99,7 @@ vtune_src vtune 0 {{share*vdd}}
 vcode off 0 0
 vt_p t_p 0 dc 0 sin(0 {{amp/2}} {{freq}})
 vt_n t_n 0 dc 0 sin(0 {{-amp/2}} {{freq}})
-xtune vdd 0 vtune off off off off off off off off t_p t_n dl_tune
+xtune vdd 0 vtune vdd off off off off off off off off t_p t_n dl_tune
 
 .options method=trap
 

@@ -11,6 +11,9 @@ against vtune, and that of the two gates' sum, which carries their shared bias c
 (K v_n)^2 / (2 df^2), with K the frequency's sensitivity to one gate, measured by shifting the gates' bias with a
 small current. The bench's own 1 kOhm vtune source is left out of the gate terms and printed apart, beside Kvco
 from the small-signal resonance at 0.45 and 0.55 of vdd, so that a loop filter's noise can take its place.
+
+With --doubler the tank runs in the low band at 2.6 GHz, half of 5.2 GHz, and the doubler's output is estimated as
+the tank's phase noise plus 20 log10(2), an ideal frequency doubler's gain; the doubler's own noise is not included.
 """
 
 import argparse
@@ -31,6 +34,7 @@ BANDS = {
     0: {"target": 2.45e9, "top": 255, "sweep": (1.8e9, 3.4e9), "noise": (2.2e9, 2.7e9)},
     1: {"target": 5.2e9, "top": 127, "sweep": (3.8e9, 6.6e9), "noise": (4.7e9, 5.7e9)},
 }
+DOUBLER_TANK = 2.6e9
 GATE_OUTPUTS = ("gate_p", "gate_n", "gates")
 GATE_CURRENT = 0.5e-6
 KVCO_SHARES = (0.45, 0.55)
@@ -179,8 +183,11 @@ def leeson(f0, q, noise_factor, power, temperature, offset=OFFSET):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--band", type=int, choices=sorted(BANDS), default=0)
+    parser.add_argument("--doubler", action="store_true", help="the low band at 2.6 GHz, for 5.2 GHz at dbl")
     args = parser.parse_args()
-    band, spec = args.band, BANDS[args.band]
+    if args.doubler and args.band != 0:
+        parser.error("the doubler runs on the low band")
+    band, spec = args.band, dict(BANDS[args.band], target=DOUBLER_TANK) if args.doubler else BANDS[args.band]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -240,6 +247,8 @@ def main():
     print(f"pn_gates_dbc = {gate_terms['gates']:.4g}")
     print(f"pn_bench_vtune_source_dbc = {source_dbc:.4g}")
     print(f"pn_1mhz_dbc = {total:.4g}")
+    if args.doubler:
+        print(f"pn_doubler_1mhz_dbc = {total + 20 * math.log10(2):.4g}")
     return 0
 
 

@@ -26,7 +26,7 @@ ANALOG = """* analog supply current, band {band}
 .include {netlist}
 .include {root}/spice/dl_vco.spice
 .include {root}/benches/dl_vco_sources.inc
-.param band={band}
+.param band={band} dbl={dbl}
 .include {root}/benches/power_analog.sp
 .end
 """
@@ -86,9 +86,13 @@ def main():
     if sys.argv[1:]:
         raise ValueError(f"unknown arguments {sys.argv[1:]}")
     band = int(float(os.environ["SIGNOFF_BAND"]))
+    doubler = int(float(os.environ.get("SIGNOFF_DBL", "0")))
+    if doubler and band:
+        raise ValueError("doubler mode runs the low band")
     vdd = float(os.environ["SIGNOFF_VDD"])
     logic = gate_level_power(folder)
-    current = analog_current(run(ANALOG.format(band=band, header=header, netlist=netlist, root=ROOT), "analog.sp", folder))
+    deck = ANALOG.format(band=band, dbl=doubler, header=header, netlist=netlist, root=ROOT)
+    current = analog_current(run(deck, "analog.sp", folder))
     if current <= 0:
         raise ValueError("the analog blocks drew no current")
     print(f"i_analog_ma = {current * 1e3:.4g}")

@@ -7,16 +7,17 @@
 .csparam t_read={t_read}
 .csparam t_end={t_end}
 
-* with vco_en low, gmin stepping fails on this circuit where source stepping finds the operating point
-.options gminsteps=0
 
 * supply, bias, and the band and code that the logic holds in reset
 xsources vdd ibias vtune band c0 c1 c2 c3 c4 c5 c6 c7 dl_vco_sources band={band} code={128*(1-band)}
 
-* reset released at t_release: pwr_en rises through its driver, vco_en stays low
-vpwr pwr_src 0 pwl(0 0 {t_release} 0 {t_release+50p} {vdd})
+* enabled at first, reset at 20 ns, released at t_release: pwr_en rises through its driver, vco_en stays low
+* With vco_en low from the start the operating point fails to converge at slow_cold, so the run starts enabled;
+* no kick is given, so the tank does not start in those 20 ns.
+vpwr pwr_src 0 pwl(0 {vdd} 20n {vdd} 20.05n 0 {t_release} 0 {t_release+50p} {vdd})
 rpwr pwr_src pwr_en 100
-ven en 0 0
+ven en_src 0 pwl(0 {vdd} 20n {vdd} 20.05n 0)
+ren en_src en 100
 
 xvco vdd 0 ibias vtune pwr_en en 0 band c0 c1 c2 c3 c4 c5 c6 c7 lo_p lo_n dbl_p dbl_n div dl_vco
 clo_p lo_p 0 150f
@@ -35,7 +36,7 @@ let t_off=t_release-200n
 meas tran supply_off avg i(v.xsources.vsupply) from=$&t_off to=$&t_release
 let off_ua = -supply_off*1e6 - 100
 echo "analog_off_ua = $&off_ua"
-meas tran div_off max v(div) from=0 to=$&t_release
+meas tran div_off max v(div) from=$&t_off to=$&t_release
 echo "div_off_v = $&div_off"
 
 * tail through the dump with vco_en low, a cycle before vco_en, against its value 3 us after release

@@ -6,7 +6,9 @@ a tank of two lumped coils and a band switch. With the switch open the tank sees
 2.30 to 2.60 GHz. With it closed, L1's branch is in parallel and the tank runs from 5.00 to 5.45 GHz near 0.51 nH.
 An 8-bit binary bank of MIM capacitors sets the coarse frequency and pMOS inversion-mode varactors, AC coupled
 to the tank, tune finely. A CML buffer drives the LO outputs and a prescaler divides by 64 for the calibration
-logic, which counts the divided clock against a 40 MHz reference.
+logic, which counts the divided clock against a 40 MHz reference. A frequency doubler on the LO gives a second
+high-band option: the tank runs in the low band at half the wanted frequency and the doubler's outputs carry 5.00
+to 5.45 GHz.
 
 At power-up the logic counts div over a window of reference cycles and searches band and code for a target
 count, so that the tank comes up within about half a bank step of the target frequency with vtune at mid-control. The
@@ -64,18 +66,27 @@ Analog ports (dl_vco)
    * - vtune
      - in
      - fine tuning, 0 to vdd; mid-control is vdd/2, and the frequency falls as vtune rises
+   * - pwr_en
+     - in
+     - low turns every block off (see Modes)
    * - vco_en
      - in
      - enables the core and the prescaler
+   * - dbl_en
+     - in
+     - enables the doubler
    * - band
      - in
      - 0 for the low band, 1 for the high band
    * - c0 to c7
      - in
-     - bank code, binary; c7 must be low in the high band
+     - bank code, binary; c7 must be low in the high band and in doubler mode
    * - lo_p, lo_n
      - out
      - LO, CML, 150 fF on each
+   * - dbl_p, dbl_n
+     - out
+     - LO at twice the tank's frequency in doubler mode, 150 fF on each; at vdd with dbl_en low
    * - div
      - out
      - tank frequency divided by 64, CMOS
@@ -100,7 +111,10 @@ Logic ports (dl_cal)
      - prescaled clock, asynchronous to clk_ref
    * - search
      - in
-     - 1: search band and code after the first count; 0: count once and stop. Taken at reset release.
+     - 1: search band and code; 0: count once and stop. Taken at reset release.
+   * - dbl
+     - in
+     - 1: doubler mode, in which the search stays in the low band, codes 0 to 127. Taken at reset release.
    * - window[1:0]
      - in
      - count window of 8, 64, 512 or 2048 reference cycles
@@ -111,10 +125,17 @@ Logic ports (dl_cal)
    * - band_in, code_in[7:0]
      - in
      - band and code of the first count, taken as rst_n rises; they must be steady then
+   * - pwr_en
+     - out
+     - to dl_vco; low while rst_n is low, so the macro is off in reset
    * - vco_en, band, code[7:0]
      - out
-     - to dl_vco; during reset band and code follow band_in and code_in, with code[7] masked in the high band,
-       and from reset release on they hold the values taken at release until the search writes its own
+     - to dl_vco; during reset band and code follow band_in and code_in, with code[7] masked in the high band
+       and in doubler mode, and from reset release on they hold the values taken at release until the search
+       writes its own
+   * - dbl_en
+     - out
+     - to dl_vco; dbl from reset release on, low in reset
    * - count[12:0]
      - out
      - the last count, or after a search the count of the code kept
@@ -150,7 +171,9 @@ circuits of 4819994 (dl_core and dl_bandsw extracted) and not kept in the reposi
      - 0.363 V
      - 0.221 V
      - 0.527 V
-     - gate and drain of a diode-connected pMOS; 100 uA must be drawn out of it, and it must not be driven
+     - gate and drain of a diode-connected pMOS; 100 uA must be drawn out of it, and it must not be driven.
+       With pwr_en low a pMOS of about 120 ohm pulls it to within 15 mV of vdd, which turns off every mirror,
+       and the 100 uA keeps flowing through that pMOS. The reference may be left on while the macro is off.
    * - lo_p, lo_n, common mode
      - 0.966 V
      - 0.845 V
@@ -193,6 +216,11 @@ frequencies, the start-up margin and the swing rest on these values.
      - 0.99 nH differential (0.495 nH a side)
      - 15 at 5.2 GHz: 1.075 ohm in series a side
      - from tank_p and tank_n to the band switch's two terminals sw_p and sw_n, which split it at its middle
+   * - doubler load
+     - 9.2 nH differential (4.6 nH a side)
+     - 15 at 5.2 GHz: 10.02 ohm in series a side
+     - from dbl_p and dbl_n to vdd at its centre tap; the doubler adds 1.5 kOhm across each side, for a
+       loaded Q of about 6 over 4.5 to 5.7 GHz
 
 Calibration sequence
 --------------------

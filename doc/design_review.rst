@@ -275,8 +275,7 @@ estimated wire loads) unless they say extracted.
 Found in the work
 -----------------
 
-This case was found while the run cost was being cut, not by a reviewer, so it has no number of the review's
-record.
+These cases were found in the work, not by a reviewer, so they have no number of the review's record.
 
 .. list-table::
    :header-rows: 1
@@ -295,6 +294,30 @@ record.
        with a step of at most 1/64 of the code's period, which reads 0.08% low by the rule's frequency warping.
      - ``benches/frequency_step.inc`` in the tuning, vtune and agreement benches and dl_bandsw's configuration
        (doc/notes/frequency-integration.rst).
+   * - ngspice's "Total analysis time", which the run-cost tables summed as CPU time, is elapsed time: a tuning
+       run beside nine busy loops printed 76.2 s where its process used 35.7 s of CPU.
+     - minor
+     - Command benches print their own CPU time, ``.ci/run`` prints the sign-off's CPU time from ``times``, and
+       the run-cost table names each column for what it counts.
+     - ``benches/run_cost.py`` and doc/run_cost.rst.
+   * - The prescaler, disabled, held its converter's output low against the converter's own pmos mirror, since
+       the latches' outputs sit at vdd and keep the converter's pair on. It drew 0.24 mA in every band wait, and
+       would have held the off current at 238 uA.
+     - serious
+     - The converter's output is held high while disabled, and div is held low by the output gate.
+     - The off-current row (doc/notes/prescaler-disabled-current.rst).
+   * - The logic's transistor deck never raised vco_en on the 1,051-cell logic. At trtol 40 the state flops
+       missed the edge that leaves idle; with tighter steps the timer held 25 in the band wait.
+     - minor
+     - The deck takes ngspice's own trtol. The hold at 25 is not explained, and the logic's power on
+       transistors stays in the pending list.
+     - doc/notes/logic-power-steps.rst.
+   * - With vco_en low, gmin stepping fails on dl_vco's operating point, and source stepping takes 4.5 minutes
+       once the logic's 1,499 cells are in the same deck.
+     - minor
+     - The power-down bench runs dl_vco and the logic in two decks, skips gmin stepping on dl_vco's, and gives
+       the logic's deck KLU.
+     - ``benches/powerdown.py``.
 
 Budgets
 -------

@@ -24,7 +24,7 @@ module calibration_tb;
     .code(code), .count(count), .done(done), .stall(stall), .miss(miss)
   );
 
-  dl_vco_model vco (.pwr_en(1'b1), .vco_en(vco_en), .dbl_en(1'b0), .band(band), .code(code),
+  dl_vco_model vco (.pwr_en(pwr_en), .vco_en(vco_en), .dbl_en(dbl_en), .band(band), .code(code),
                    .vtune(vco.vtune_mid), .div(div));
 
   // windows opened, and those that ran to their end

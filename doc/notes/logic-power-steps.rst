@@ -50,3 +50,12 @@ Fix
 
 The deck keeps ngspice's own trtol and its 1 ns step limit. A full run then takes about 35 CPU-minutes, so the
 reference configuration gives its one run 60 minutes. It stays outside CI.
+
+Still open
+----------
+
+``make logic-power`` on commit b2d5e2f, with ngspice's own trtol, again saw vco_en and done stay low over the
+1592 ns run (1512 s of analysis). A third run of the same deck with steps of at most 0.2 ns, saving the state
+and timer flops, saw the timer count one a reference cycle to 24 by 600 ns and then hold 25 from about 625 ns to
+the end, still in the band wait. The RTL and the gate-level netlist in Icarus count on to 48. The cause of the
+hold at 25 is not found, and the logic's power on transistors stays open.

@@ -35,7 +35,7 @@ module dl_cal_model_tb;
     .done(done), .stall(stall), .miss(miss)
   );
 
-  dl_vco_model vco (.pwr_en(1'b1), .vco_en(vco_en), .dbl_en(1'b0), .band(band), .code(code),
+  dl_vco_model vco (.pwr_en(pwr_en), .vco_en(vco_en), .dbl_en(dbl_en), .band(band), .code(code),
                    .vtune(vco.vtune_mid), .div(div));
 
   // second oscillator for the frequency table

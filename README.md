@@ -12,8 +12,8 @@ that search over every target at every corner.
         vtune        code[7:0]       band
           |              |             |
    +------v--------------v---+   +-----v-----+      +-----------+
-   | dl_tune                 |   | dl_bandsw |------| dl_coils  |  L2 1.41 nH, L1 0.99 nH
-   | varactors, 8-bit bank   |   | switch    |      | (lumped)  |
+   | dl_tune                 |   | dl_bandsw |------| dl_coils  |  L2 1.41 nH, L1 0.99 nH,
+   | varactors, 8-bit bank   |   | switch    |      | (lumped)  |  doubler load 9.2 nH
    +-----------+-------------+   +-----------+      +-----+-----+
                |  tank_p / tank_n                         |
    +-----------+------------------------------------------+-+
@@ -21,14 +21,27 @@ that search over every target at every corner.
    +-----------+----------------------------------------------+
                |
    +-----------v---+  lo_p / lo_n (150 fF each)
-   | dl_buffer     +-------------------------------> LO
-   +-----------+---+
-               |
-   +-----------v--------------+  div   +---------------+
-   | dl_prescaler: /2 /2 /16  +------->| dl_cal (SV)   |<--- clk_ref, 40 MHz
-   +--------------------------+        | count, search |---> vco_en, band, code, count
-                                       +---------------+     done, stall, miss
+   | dl_buffer     +-------------------------------> LO at f
+   +---+-------+---+
+       |       |       +-------------+  dbl_p / dbl_n (150 fF each)
+       |       +------>| dl_doubler  +-----------> LO at 2f, doubler mode
+       |               +-------------+
+   +---v----------------------+  div   +---------------+
+   | dl_prescaler: /2 /2 /16  +------->| dl_cal (SV)   |<--- clk_ref, 40 MHz, rst_n, dbl
+   +--------------------------+        | count, search |---> pwr_en, vco_en, dbl_en,
+                                       +---------------+     band, code, count,
+                                                             done, stall, miss
 ```
+
+The macro has four modes. pwr_en, low in reset, turns every block of dl_vco off; it rises at reset release,
+and the logic then waits 48 reference cycles before vco_en starts the oscillator.
+
+| mode | set by | tank | outputs |
+|---|---|---|---|
+| off | rst_n low | off | none, div low |
+| low band | dbl low, target below 3.8 GHz | L2 | lo at 2.30 to 2.60 GHz |
+| high band, switched coil | dbl low, target above 3.8 GHz | L2 and L1 | lo at 5.00 to 5.45 GHz |
+| high band, doubler | dbl high | L2, code[7] low | lo at half the frequency, dbl at 5.00 to 5.45 GHz |
 
 ## Results
 
