@@ -120,11 +120,12 @@ Logic ports (dl_cal)
      - count window of 8, 64, 512 or 2048 reference cycles
    * - target[12:0]
      - in
-     - count expected at the target frequency over the window, target / 64 times the window's length; it must
-       stay steady through a search
+     - count expected at the target frequency over the window, target / 64 times the window's length (in
+       doubler mode, half the LO's frequency); it must stay steady through a search
    * - band_in, code_in[7:0]
      - in
-     - band and code of the first count, taken as rst_n rises; they must be steady then
+     - band and code during reset, and of the single count with search low, taken as rst_n rises; they must be
+       steady then
    * - pwr_en
      - out
      - to dl_vco; low while rst_n is low, so the macro is off in reset
@@ -222,41 +223,111 @@ frequencies, the start-up margin and the swing rest on these values.
      - from dbl_p and dbl_n to vdd at its centre tap; the doubler adds 1.5 kOhm across each side, for a
        loaded Q of about 6 over 4.5 to 5.7 GHz
 
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Set by
+     - Tank
+     - Outputs
+   * - off
+     - rst_n low
+     - off
+     - none; div low, dbl_p and dbl_n at vdd
+   * - low band
+     - dbl low, target below 3.8 GHz
+     - L2
+     - lo at 2.30 to 2.60 GHz
+   * - high band, switched coil
+     - dbl low, target above 3.8 GHz
+     - L2 and L1
+     - lo at 5.00 to 5.45 GHz
+   * - high band, doubler
+     - dbl high
+     - L2, code[7] low
+     - lo at 2.50 to 2.73 GHz, dbl at 5.00 to 5.45 GHz
+
+In reset pwr_en is low. ibias is then pulled to vdd, which turns off every pMOS mirror, the nMOS references are
+pulled to vss, the varactors' bias divider and its replica are cut, and div is held low. The bias divider is cut
+at vdd and the replica's load at vss, so the varactors' gate bias keeps its charge through a short reset: after 1 us
+of reset it is within 0.02 mV of its final value when vco_en rises (power-down bench, tt and slow_cold). From a
+cold start, with the node at its leakage level, it was still 38 mV (tt) and 42 mV (fast_hot) away when vco_en
+rose, in an earlier version of the same bench, and the first counts of a search see the frequency that goes
+with it. The off
+current and the tail's wake-up are rows of the table below.
+
+The two high-band options compare as follows at tt. The switched coil puts L1's series loss into the tank, and the
+doubler runs the tank at half the frequency and pays for the doubler's current and for 6 dB of phase noise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - At 5.2 GHz, tt
+     - Switched coil
+     - Doubler
+   * - phase noise at 1 MHz, estimate
+     - -108.8 dBc/Hz (5.18 GHz)
+     - -110.3 dBc/Hz (5.21 GHz): the tank's -116.3 dBc/Hz at 2.607 GHz plus 6.0 dB, the doubler's own noise not
+       included
+   * - power, logic included
+     - 11.37 mW (code 0)
+     - 10.18 mW (code 0)
+   * - Kvco at mid-control
+     - -946 MHz/V
+     - -683 MHz/V (twice the tank's -342 MHz/V)
+   * - codes, largest step
+     - 0 to 127, 0.35% at slow_cold (bank-step rows)
+     - 0 to 127 of the low band, 0.19% at tt (the model's steps in doubler mode)
+   * - fundamental at the output
+     - the LO itself
+     - at least 30 dB below 2f at dbl by its row; -69 dBc at worst in the corner runs
+
+The phase-noise, power and Kvco figures come from ``make pnoise`` (benches pnoise_high and pnoise_doubler) and
+``signoff sim`` of the power bench at tt on the circuits of commit afcd2ca, schematic but for the extracted dl_core
+and dl_bandsw. The doubler is a push-push pair, biased near threshold, into a cascode and its load coil on dbl_n,
+with an inverting stage that drives dbl_p from dbl_n; its input adds 42 to 45 fF to each lo output.
+
 Calibration sequence
 --------------------
 
-After reset release the logic holds vco_en low through the first 48 reference cycles, so that the band switch's
-blocking caps recharge, and raises it on the 49th rising edge of clk_ref. It then waits 3 reference cycles,
-counts div over the window, and raises done with the count. For the 8-cycle window done rises on the 64th rising
-edge of clk_ref after reset release with div at 80 MHz, and on the 63rd to the 67th with div from 29 to 100 MHz,
-since the end of the window crosses into the div domain and back.
+pwr_en follows rst_n. From reset release the logic holds vco_en low through 48 reference cycles, so that the
+biases wake up and the band switch's blocking caps recharge, raises it on the 49th rising edge of clk_ref, waits
+3 reference cycles, counts div over the window and raises done with the count. For the 8-cycle window done rises
+on the 64th rising edge of clk_ref after reset release with div at 80 MHz, and on the 63rd to the 67th with div
+from 29 to 100 MHz, since the end of the window crosses into the div domain and back.
 
-With search high the logic goes on after that first count:
+With search high the logic searches instead of counting once:
 
-#. The band follows the target. A target count above that of 3.8 GHz over the window (11, 95, 760 and 3040 for
-   windows of 8, 64, 512 and 2048 cycles) selects the high band. A band change is followed by 48 cycles with
-   vco_en low and the 3-cycle wait, as at reset release.
-#. Code 0 and the band's top code (255 in the low band, 127 in the high band) are counted.
-#. A successive approximation runs over the band's code bits, 8 in the low band and 7 in the high band, from the
-   top bit down. A bit stays set while the count is at or above the target, since a higher code is a lower
+#. The band is set at release from the target: a target count above that of 3.8 GHz over the window (11, 95, 760
+   and 3040 for windows of 8, 64, 512 and 2048 cycles) selects the high band. In doubler mode the search stays in
+   the low band with codes 0 to 127, and the target is the tank's count, half that of the LO at dbl. A band change
+   is followed by 48 cycles with vco_en low and the 3-cycle wait.
+#. Code 0 and the band's top code are counted over 64 reference cycles, to check that the count moves with the
+   code.
+#. One trial a code bit from the top down, 8 in the low band and 7 in the high band and in doubler mode. A trial's
+   count is read at 64, 256 and 1024 reference cycles as it runs, and the bit is decided at the first reading that
+   lies more than two of its own counts from the target scaled to that length; otherwise the count runs to the
+   full window. A bit stays set while the count is at or above the target, since a higher code is a lower
    frequency.
-#. The result's two neighbours are counted, clamped to the band's codes.
-#. The code with the smallest difference between count and target, of every code counted in the band, is kept;
-   count then holds that code's count, and done rises. miss rises with done when that count differs from the
-   target by more than target / 256. This holds only while every step between adjacent codes is 0.6% of
-   frequency or less, which the bank-step rows hold at every corner.
+#. The last code kept and the last code cleared, one code apart, are the candidates. Each is counted over the
+   full window if it has no full count yet, and the one nearer the target is kept; count then holds its count and
+   done rises. miss rises with done when that count differs from the target by more than target / 256. This holds
+   only while every step between adjacent codes is 0.6% of frequency or less, which the bank-step rows hold at
+   every corner.
 
-Every code change is followed by 8 reference cycles of settling before its count. A search takes about 13 counts,
-so 0.67 ms at the 2048-cycle window, and its error to the target is at most half a bank step plus the count's
-own quantisation (one count, 0.06% of the frequency at the 2048-cycle window).
+Every code change is followed by 8 reference cycles of settling before its count. At the 2048-cycle window a
+search takes up to 254 us on the model (the search-time row), and its error to the target is at most half a bank
+step plus the count's own quantisation (one count, 0.06% of the frequency).
 
 A dead oscillator ends the search with done and stall. If div stops, the count times out with count 0. If the
 tank is dead but the first CML divider runs free, div keeps a rate of its own that does not follow the code, so
 a count that does not fall by more than target / 32 from code 0 to the top code ends the search with stall and
-done and a nonzero count. At the 8-cycle window this test only catches a count that does not fall at all.
+done and a nonzero count.
 
-Note that band and code take the search's values through a flag set on its first write. That flag is cleared
-by rst_n falling, so a reset must be asserted once after power-up before band and code are defined.
+A reset must be asserted once after power-up, since the logic's registers take their first values from it.
 
 Performance
 -----------
@@ -453,6 +524,14 @@ starts a start-up time after vco_en, and after a band change only once the switc
 of their rails (ln 10 times the pull resistance and blocking cap's time constant); until then div stands still.
 A dead tank can be set with div still or running free at the divider's own rate, for the logic's tests.
 
+The model's ports are those of dl_vco's controls (pwr_en, vco_en, dbl_en, band, code) and vtune as a real
+number, and it gives div, the LO frequency (f_lo), twice it with dbl_en high (f_dbl) and the supply current of
+the mode (i_supply), which leaves out the doubler's own current. div stands still with pwr_en or vco_en low, and
+a rising pwr_en restarts the band switch's wait. C(vtune) is a table from dl_tune's settled large-signal runs at
+nine vtune points at the swing of each band's middle code, so the model gives Kvco: at tt and mid-control it
+read -167 MHz/V (low band, code 128) and -505 MHz/V (high band, code 64) against -171 and -504 MHz/V from the
+transistors' vtune deck (scratch runs on the model's branch before integration).
+
 benches/model_params.py takes every parameter from one ngspice run of the blocks at the run's corner and
 mismatch sample: AC runs of dl_coils with dl_bandsw in each band, AC runs of dl_tune with each bit on and off and
 with the varactor driven alone, large-signal runs of dl_core, dl_tune and the buffer's input at the oscillation
@@ -507,8 +586,13 @@ A dead tank with vco_en high still lets the first CML divider run at its own rat
 the model's parameter run). A single count with search low reports that rate as if it were the tank's, and only
 the search's test above flags it as stall.
 
-While vco_en is low the core's tail current (2.5 mA in the low band, 4.7 mA in the high band at tt) is dumped to
-vss, and the buffer and the prescaler's biases keep running. The macro has no off state yet.
+While vco_en is low in a band wait, with pwr_en high, the core's tail current (2.5 mA in the low band, 4.7 mA
+in the high band at tt) is dumped to vss and the buffer keeps running.
+
+The off current at fast_hot is 14.1 uA against the 10 uA allowed, of which the logic's 1,499 cells leak 10.1 uA
+in reset (see signoff/pending).
+
+The reference's pull-up for power-down sits in dl_vco beside the drawn core, not in dl_core's layout.
 
 At the low-supply crossings the prescaler misses 64 at 1.85 GHz (ff, 1.08 V, 85 C) and at 6.3 GHz (ss, 1.08 V,
 85 C), both beyond what the tank reaches there (doc/crossings.rst).
@@ -522,8 +606,11 @@ The following are not simulated or not held by any row, and the figures above sa
   the printed sensitivity;
 - pulling by a load or by the supply, and the LO's harmonics and spurs;
 - the coils' own parasitics beyond their lumped Q, and any coupling between the coils and the drawn cells;
-- the routing between blocks, which is an estimate (0.10 pF differential at the tank), and the dl_tune, dl_buffer
-  and dl_prescaler layouts, which are not drawn;
+- the routing between blocks, which is an estimate (0.10 pF differential at the tank), and the dl_tune, dl_buffer,
+  dl_prescaler and dl_doubler layouts, which are not drawn;
 - ESD, latch-up and reliability beyond the gate voltages of doc/crossings.rst;
 - the logic's power on transistors since the miss output was added (the gate-level figure is used);
+- the doubler's own phase noise, its amplitude balance between dbl_p and dbl_n (up to 4.5 dB at code 0), and its
+  output spurs beyond the fundamental;
+- the doubler's current in the model's supply current;
 - any target frequency outside the calibration bench's list.

@@ -24,6 +24,10 @@ SOURCE = {
     "band_wait_margin": "model", "calibration_miss": "RTL and model in Icarus",
     "model_steps": "model against transistors", "drift_agreement": "transistors, dl_core and dl_bandsw extracted",
     "model_params_file": "block runs against the committed file",
+    "dbl_agreement": "model against transistors", "search_time": "RTL and model in Icarus",
+    "calibration_doubler": "model", "calibration_doubler_miss": "RTL and model in Icarus",
+    "power_doubler": "transistors, logic from gate-level activity",
+    "off_current": "transistors, dl_core and dl_bandsw extracted, logic's gates on transistors",
 }
 
 

@@ -117,14 +117,14 @@ On a fresh machine, from the repository's root:
 `make review-steps`, `make review-margin` and `make review-prescaler`. Their results are kept in
 `doc/design_review.rst`. Outside CI, `make crossings` and `make mismatch` run the crossings and 30 mismatch
 samples, `make settle` runs one band at a time to 3 us at tt (about 40 CPU-minutes each), `make pnoise` runs the
-phase-noise estimate in both bands at every corner, `make logic-power` runs the logic's power on transistors, `make model-params` regenerates the logic
+phase-noise estimate in both bands and for the doubler at every corner, `make logic-power` runs the logic's power on transistors, `make model-params` regenerates the logic
 bench's model parameters, and `make datasheet-data` and `make datasheet-plots` remake the datasheet's curves.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| `spice/` | one block a file, hand-written SPICE: dl_core, dl_bandsw, dl_tune, dl_coils, dl_buffer, dl_prescaler, and the analog top dl_vco |
+| `spice/` | one block a file, hand-written SPICE: dl_core, dl_bandsw, dl_tune, dl_coils, dl_buffer, dl_prescaler, dl_doubler, and the analog top dl_vco |
 | `rtl/` | dl_cal, the calibration logic |
 | `model/` | the real-number model of dl_vco and its Icarus testbenches |
 | `layout/` | Magic Tcl for the drawn dl_core and dl_bandsw |
