@@ -1,5 +1,6 @@
-"""Off current and wake-up of the macro: dl_vco through reset and release, and the synthesised logic's leakage in
-reset on transistors, since the kit's Liberty has no view above 25 C."""
+"""Off current and wake-up of the macro: dl_vco through reset and release, and the synthesised logic behind its
+switched supply (spice/dl_cal_switch.spice) on transistors, in reset for its leakage, since the kit's Liberty has
+no view above 25 C, and then through its wake-up."""
 
 import os
 import re
@@ -21,10 +22,11 @@ ANALOG = """* dl_vco through power-down and wake-up, band {band}
 .end
 """
 
-LOGIC = """* the logic's leakage in reset
+LOGIC = """* the logic behind its switched supply, in reset and at release
 .include {header}
 .include {pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include {root}/build/logic/dl_cal.spice
+.include {root}/spice/dl_cal_switch.spice
 .options klu
 .include {root}/benches/powerdown_logic.sp
 .end
@@ -70,12 +72,17 @@ def main():
     analog_off = figure("analog_off_ua", analog)
     print(f"analog_off_ua = {analog_off:.4g}")
 
-    # the logic in reset is the same in either band, so its run of about 1.5 CPU-minutes goes with band 1 alone
+    # the logic behind its switched supply is the same in either band, so its run of about 3.5 CPU-minutes, in
+    # reset and then through its wake-up, goes with band 1 alone
     if band == 1:
         logic = run(LOGIC.format(header=header, pdk=os.environ["PDK_ROOT"], root=ROOT), "logic.sp", folder)
         leakage = figure("logic_leakage_ua", logic)
         print(f"logic_leakage_ua = {leakage:.4g}")
         print(f"off_current_ua = {analog_off + leakage:.4g}")
+        for name in ("vdd_l_off_v", "reset_margin_ns", "vdd_l_drop_mv", "wake_wrong_outputs"):
+            print(f"{name} = {figure(name, logic):.4g}")
+        clamp = max(figure("clamp_vco_en_v", logic), figure("clamp_code_v", logic))
+        print(f"clamp_max_v = {clamp:.4g}")
     for name in ("div_off_v", "tail_final_ma", "wake_error_pct", "vgb_error_mv"):
         print(f"{name} = {figure(name, analog):.4g}")
     return 0

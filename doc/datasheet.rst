@@ -105,7 +105,8 @@ Logic ports (dl_cal)
      - 40 MHz reference
    * - rst_n
      - in
-     - asynchronous reset, active low
+     - asynchronous reset, active low; low also switches off the logic's own supply, and the logic leaves reset
+       on a delayed copy of rst_n, a few ns after it rises (below)
    * - div
      - in
      - prescaled clock, asynchronous to clk_ref
@@ -124,16 +125,15 @@ Logic ports (dl_cal)
        doubler mode, half the LO's frequency); it must stay steady through a search
    * - band_in, code_in[7:0]
      - in
-     - band and code during reset, and of the single count with search low, taken as rst_n rises; they must be
-       steady then
+     - band and code from reset release, and of the single count with search low, taken as the delayed reset
+       rises; they must be steady from rst_n rising until 20 ns after
    * - pwr_en
      - out
      - to dl_vco; low while rst_n is low, so the macro is off in reset
    * - vco_en, band, code[7:0]
      - out
-     - to dl_vco; during reset band and code follow band_in and code_in, with code[7] masked in the high band
-       and in doubler mode, and from reset release on they hold the values taken at release until the search
-       writes its own
+     - to dl_vco; low during reset; from reset release on band and code hold band_in and code_in as taken at
+       release, with code[7] masked in the high band and in doubler mode, until the search writes its own
    * - dbl_en
      - out
      - to dl_vco; dbl from reset release on, low in reset
@@ -256,8 +256,17 @@ at vdd and the replica's load at vss, so the varactors' gate bias keeps its char
 of reset it is within 0.02 mV of its final value when vco_en rises (power-down bench, tt and slow_cold). From a
 cold start, with the node at its leakage level, it was still 38 mV (tt) and 42 mV (fast_hot) away when vco_en
 rose, in an earlier version of the same bench, and the first counts of a search see the frequency that goes
-with it. The off
-current and the tail's wake-up are rows of the table below.
+with it.
+
+The logic's own supply is switched off in reset too (spice/dl_cal_switch.spice, doc/notes/logic-leakage-in-reset.rst),
+since its 1,499 cells alone leaked 10.1 uA at fast_hot. A pMOS header of 120 um from vdd feeds the cells, and is
+off while rst_n is low. The logic's reset is rst_n delayed by sixteen delay cells and a buffer on the always-on
+supply, so the flops stay in reset until their supply is up, and every output passes an and2 clamp enabled by
+that delayed reset, so the outputs are low through reset and the wake-up. About 16 pF of gate capacitance on the
+switched supply carries part of each clock edge's charge. At release the header draws up to 27 mA for about 2 ns
+at fast_hot. The logic's sequence counts reference cycles from the delayed reset, not from rst_n. The off
+current, the delayed reset's margin over the switched supply, the outputs at wake-up, the clamps and the switched
+supply's drop at a clock edge are rows of the table below.
 
 The two high-band options compare as follows at tt. The switched coil puts L1's series loss into the tank, and the
 doubler runs the tank at half the frequency and pays for the doubler's current and for 6 dB of phase noise.
@@ -589,8 +598,9 @@ the search's test above flags it as stall.
 While vco_en is low in a band wait, with pwr_en high, the core's tail current (2.5 mA in the low band, 4.7 mA
 in the high band at tt) is dumped to vss and the buffer keeps running.
 
-The off current at fast_hot is 14.1 uA against the 10 uA allowed, of which the logic's 1,499 cells leak 10.1 uA
-in reset (see signoff/pending).
+The logic's switched supply, its delay and its clamps are a schematic of kit cells and devices; the stock
+OpenROAD flow that places the logic does not place them, and the whole-circuit bench runs dl_cal's RTL without
+them, so it does not see the delayed reset.
 
 The reference's pull-up for power-down sits in dl_vco beside the drawn core, not in dl_core's layout.
 

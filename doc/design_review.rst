@@ -264,8 +264,8 @@ estimated wire loads) unless they say extracted.
    * - 40
      - The kit has no Liberty view at 85 C for the off row's leakage.
      - minor
-     - The logic's leakage comes from its synthesised netlist on transistors.
-     - Not built yet.
+     - The logic's leakage comes from its synthesised netlist on transistors, behind its switched supply.
+     - Row ``off_current`` (benches/powerdown.py), with the logic's switch rows beside it.
    * - 41
      - The miss threshold sat below half the allowed step.
      - minor
@@ -318,6 +318,13 @@ These cases were found in the work, not by a reviewer, so they have no number of
      - The power-down bench runs dl_vco and the logic in two decks, skips gmin stepping on dl_vco's, and gives
        the logic's deck KLU.
      - ``benches/powerdown.py``.
+   * - The synthesised logic's 1,499 cells leaked 10.14 uA in reset at fast_hot, over the 10 uA off-current
+       limit with dl_vco's 3.95 uA beside it; the kit has no higher-threshold cells.
+     - serious
+     - The logic's supply is switched off in reset by a pMOS header, its reset is delayed until the switched
+       supply is up, and its outputs are clamped low until then (spice/dl_cal_switch.spice).
+     - Rows ``off_current``, ``logic_reset_margin``, ``logic_wake``, ``logic_clamp`` and ``logic_droop``
+       (doc/notes/logic-leakage-in-reset.rst).
 
 Budgets
 -------
