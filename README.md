@@ -29,12 +29,16 @@ that search over every target at every corner.
    +---v----------------------+  div   +---------------+
    | dl_prescaler: /2 /2 /16  +------->| dl_cal (SV)   |<--- clk_ref, 40 MHz, rst_n, dbl
    +--------------------------+        | count, search |---> pwr_en, vco_en, dbl_en,
-                                       +---------------+     band, code, count,
-                                                             done, stall, miss
+                                       +-------^-------+     band, code, count,
+                                               |             done, stall, miss
+                                       dl_cal_switch: supply switched off in reset,
+                                       reset delayed, outputs clamped low
 ```
 
 The macro has four modes. pwr_en, low in reset, turns every block of dl_vco off; it rises at reset release,
-and the logic then waits 48 reference cycles before vco_en starts the oscillator.
+and the logic then waits 48 reference cycles before vco_en starts the oscillator. In reset the logic's own
+supply is switched off as well, with its outputs clamped low, since its cells alone would leak the whole
+off-current limit at fast_hot.
 
 | mode | set by | tank | outputs |
 |---|---|---|---|
@@ -124,7 +128,7 @@ bench's model parameters, and `make datasheet-data` and `make datasheet-plots` r
 
 | folder | contents |
 |---|---|
-| `spice/` | one block a file, hand-written SPICE: dl_core, dl_bandsw, dl_tune, dl_coils, dl_buffer, dl_prescaler, dl_doubler, and the analog top dl_vco |
+| `spice/` | one block a file, hand-written SPICE: dl_core, dl_bandsw, dl_tune, dl_coils, dl_buffer, dl_prescaler, dl_doubler, the analog top dl_vco, and dl_cal_switch, the logic's switched supply |
 | `rtl/` | dl_cal, the calibration logic |
 | `model/` | the real-number model of dl_vco and its Icarus testbenches |
 | `layout/` | Magic Tcl for the drawn dl_core and dl_bandsw |
