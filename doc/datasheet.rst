@@ -268,6 +268,36 @@ at fast_hot. The logic's sequence counts reference cycles from the delayed reset
 current, the delayed reset's margin over the switched supply, the outputs at wake-up, the clamps and the switched
 supply's drop at a clock edge are rows of the table below.
 
+Supply current by mode, from the CI run of commit ad09de3 (transistors, dl_core and dl_bandsw extracted, the
+other blocks schematics): the off current from the power-down bench (dl_vco and the logic's cells, beyond the
+reference's 100 uA, worst of the two bands' runs), the bands from the tuning bench at their end codes, and doubler
+mode from the doubler bench at the low band's codes 0 and 127 with the doubler on. The active modes are dl_vco's
+current alone; the logic adds 0.18 mW at tt (power bench).
+
+.. list-table:: Supply current by mode
+   :header-rows: 1
+
+   * - Corner
+     - Off, uA
+     - Low band, mA
+     - High band, switched coil, mA
+     - Doubler mode, mA
+   * - tt
+     - 0.138
+     - 7.41 to 7.51
+     - 9.31 to 9.41
+     - 8.42
+   * - slow_cold
+     - 0.013
+     - 6.94 to 7.07
+     - 8.77 to 8.91
+     - 7.88 to 7.90
+   * - fast_hot
+     - 5.42
+     - 7.65 to 7.74
+     - 9.65 to 9.75
+     - 8.69 to 8.70
+
 The two high-band options compare as follows at tt. The switched coil puts L1's series loss into the tank, and the
 doubler runs the tank at half the frequency and pays for the doubler's current and for 6 dB of phase noise.
 
@@ -363,7 +393,7 @@ Supply current, tuning gain and phase noise
 -------------------------------------------
 
 dl_vco's supply current at the end codes, varactor at mid-control, from the tuning bench in the CI run of commit
-ed9731c (transistors, dl_core and dl_bandsw extracted). It holds the core, the buffer and the prescaler; the logic
+ad09de3 (transistors, dl_core and dl_bandsw extracted, the doubler off). It holds the core, the buffer and the prescaler; the logic
 adds about 0.1 mW at tt.
 
 .. list-table:: Supply current of dl_vco, mA
@@ -375,20 +405,20 @@ adds about 0.1 mW at tt.
      - High band, code 0
      - High band, code 127
    * - tt
-     - 7.54
-     - 7.42
-     - 9.46
-     - 9.34
+     - 7.51
+     - 7.41
+     - 9.41
+     - 9.31
    * - slow_cold
-     - 7.08
-     - 6.96
-     - 8.92
-     - 8.79
+     - 7.07
+     - 6.94
+     - 8.91
+     - 8.77
    * - fast_hot
-     - 7.78
+     - 7.74
      - 7.65
-     - 9.78
-     - 9.68
+     - 9.75
+     - 9.65
 
 The frequency falls as vtune rises over the whole 0 to vdd, in both bands at every corner. Kvco below is the
 slope of the tank's small-signal resonance between 0.45 and 0.55 vdd (mid-control), with its least and greatest
@@ -408,20 +438,20 @@ at 0.36 and 0.84 V, and under 12 MHz/V within 0.24 V of either rail. The usable 
      - High band, code 0
      - High band, code 127
    * - tt
-     - -415 (2.4, 415)
+     - -414 (2.4, 414)
      - -163 (0.9, 163)
-     - -1505 (8.3, 1505)
-     - -568 (3.3, 568)
+     - -1501 (8.2, 1501)
+     - -567 (3.2, 567)
    * - slow_cold
-     - -384 (2.4, 393)
-     - -142 (0.8, 147)
-     - -1427 (9.2, 1427)
-     - -502 (3.1, 509)
+     - -391 (2.4, 391)
+     - -144 (0.8, 144)
+     - -1452 (9.2, 1452)
+     - -511 (3.1, 511)
    * - fast_hot
-     - -237 (1.0, 390)
-     - -100 (0.4, 163)
-     - -835 (3.3, 1423)
-     - -341 (1.4, 567)
+     - -232 (0.9, 396)
+     - -98 (0.4, 166)
+     - -818 (3.2, 1443)
+     - -334 (1.4, 574)
 
 Phase noise at 1 MHz offset is an estimate, not a simulation of phase noise: ngspice has no periodic noise
 analysis. It adds Leeson's formula (tank Q and loss from an AC run, noise factor from .noise of the biased core,
@@ -548,19 +578,21 @@ amplitude, and every wiring capacitance of dl_vco outside the blocks, read from 
 large-signal capacitances are read after 20 ns of drive, once the AC-coupled biases have settled, and the run prints
 their frequency drift against a window ending 10 ns earlier. Every block run integrates by the trapezoidal rule,
 which reads a capacitor's current exactly at their 60 steps a cycle (gear read it 0.27% high,
-doc/notes/frequency-integration.rst). Nothing is fitted to the oscillating circuit. In the CI run of commit ed9731c
-the model at tt reads 0.71% above the transistors at the high band's code 0 and within 0.25% of them at the other
-three end codes, since it has one effective amplitude a band and leaves out the shift from harmonics.
+doc/notes/frequency-integration.rst). Nothing is fitted to the oscillating circuit. In the CI run of commit ad09de3
+the model at tt reads 0.69% away from the transistors at the high band's code 0, the worst of the four end codes,
+since it has one effective amplitude a band and leaves out the shift from harmonics.
 
 Logic implementation
 --------------------
 
-dl_cal is synthesised by Yosys onto the kit's cells for the whole-circuit and power benches (1,051 cells),
+dl_cal is synthesised by Yosys onto the kit's cells for the whole-circuit, power and power-down benches (1,499
+cells in the build of ad09de3),
 and placed and routed by the kit's stock OpenROAD flow (flow/run_flow.sh, flow/orfs/) with clk_ref at 25 ns and
 div at 10 ns as asynchronous clocks, at the slow and fast corners with a 5% derate. In the CI run of commit
-ed9731c the routed block had no violation, 7.22 ns of setup slack and 0.12 ns of hold slack, 20,448 um2 of
-cells on a die of 67,748 um2, and 1.12 mW at the fast corner with OpenSTA's default activity.
-The logic's power over reset release and one count, from its real activity, is 0.101 mW (power bench, tt, same run).
+ad09de3 the routed block had no violation, 7.13 ns of setup slack and 0.12 ns of hold slack, 34,962 um2 of
+cells on a die of 105,703 um2, and 1.50 mW at the fast corner with OpenSTA's default activity.
+The logic's power over reset release and one count, from its real activity, is 0.182 mW (power bench, tt, high
+band, same run).
 The latches that hold band_in and code_in during reset are enabled by rst_n, not a clock, so their 9 data
 inputs are left unconstrained by the flow's timing.
 

@@ -329,7 +329,7 @@ These cases were found in the work, not by a reviewer, so they have no number of
 Budgets
 -------
 
-The figures below are from the CI run of commit 4819994 (transistors with dl_core and dl_bandsw extracted, model
+The figures below are from the CI run of commit ad09de3 (transistors with dl_core and dl_bandsw extracted, model
 where it says so) unless the last column names another run. They compare with the plan's budgets, which are not
 rows of the specification.
 
@@ -342,7 +342,7 @@ rows of the specification.
      - Run
    * - Power at tt, logic included
      - 12 mW high band, 10 mW low band
-     - 11.34 mW high band, 9.04 mW low band
+     - 11.37 mW high band, 9.08 mW low band, 10.18 mW in doubler mode
      - bench ``power``
    * - Start-up
      - 30 ns at the worst end code and corner
@@ -350,7 +350,7 @@ rows of the specification.
      - bench ``startup``
    * - Swing at the buffer input at slow_cold
      - 450 mVpp
-     - 460 mVpp
+     - 462 mVpp
      - bench ``startup``
    * - Largest bank step
      - 0.6%
@@ -358,29 +358,29 @@ rows of the specification.
      - bench ``bank_steps``
    * - Calibrated error
      - 0.25%
-     - 0.156% (slow_cold), 0.139% (8 samples)
-     - bench ``calibration``, model, CI run of ed9731c
+     - 0.145% (tt), 0.145% (8 samples), 0.136% in doubler mode (slow_cold)
+     - bench ``calibration``, model
    * - Model against transistors
      - 0.5% at the end codes, steps within 20%
-     - 0.71% at the end codes, steps within 9.6%
-     - bench ``agreement``, CI run of ed9731c
+     - 0.69% at the end codes, steps within 9.9%
+     - bench ``agreement``
    * - Frequency drift over a bench's two windows
      - 0.02%
-     - 0.0130% (tt, high band, code 0); 0.0137% at the crossings (fast_cold_high)
-     - benches ``tuning``, ``vtune``, ``agreement``, CI run of ed9731c; tuning at the crossings (doc/crossings.rst)
+     - 0.0136% (tt, high band, code 0); 0.0137% at the crossings (fast_cold_high)
+     - benches ``tuning``, ``vtune``, ``agreement``; tuning at the crossings (doc/crossings.rst)
    * - Lowest start-up margin gm Rp / 2
      - 1.5
      - 1.33 (slow_hot_low, high band, code 127)
      - ``make crossings`` on commit 0716c96
    * - Search time at 40 MHz
      - 300 us
-     - 671 us, not yet cut
-     - the search is unchanged in this round
+     - 254 us (fast_hot), over the targets of both bands and doubler mode
+     - bench ``calibration``, model
    * - Off current beyond the reference
      - 10 uA
-     - not built
-     -
+     - 5.42 uA (fast_hot), the logic's cells on transistors behind their switched supply
+     - bench ``powerdown``
    * - CI
      - 180 CPU-minutes, 30 minutes on 8 cores
-     - about 166 CPU-minutes and 23.7 minutes; 187 and 25.3 on a second run, over
-     - ``.ci/run`` in fresh clones of ed9731c and 9833106 (doc/run_cost.rst)
+     - 292.4 CPU-minutes by ``times`` and 42.6 minutes, over both
+     - ``.ci/run`` in a fresh clone of ad09de3 (doc/run_cost.rst)

@@ -1106,3 +1106,188 @@ dl_core 10.1 and dl_bandsw 6.4. The whole-circuit runs' count rose from 48.7 to 
 9833106 and equals their wall time, because it is elapsed time on a loaded machine. The longest single run took
 18.6 minutes of wall time, an agreement run, under signoff's 30-minute limit for one run but not far from it on a
 machine this loaded. ``ci_budget`` stays in ``signoff/pending``.
+
+Fifth round: the modes
+----------------------
+
+``.ci/run`` in a fresh clone of commit ad09de3 (the modes, the doubler and the logic's switched supply) with HOME
+empty, on 8 cores with nothing else running, ended in SIGNOFF PASS for dawnlock, dl_core and dl_bandsw with 378
+tests passing, in 42.6 minutes of wall time. ``times`` gave **292.4 CPU-minutes** for the sign-off (290.3 user,
+2.0 system), over the plan's 180, and the wall time is over its 30 minutes: dawnlock's rows took 36.7 minutes and
+its four faults, which signoff runs one after another, 5.2 more. The longest single run was an agreement run of
+15.5 minutes, about half of signoff's 30-minute limit for one run. ``ci_budget`` stays in ``signoff/pending``.
+The table is ``python3 benches/run_cost.py`` over the run's three output folders; a run's own count is the cpu_s
+that a command bench prints, or else ngspice's analysis time, which is elapsed time and close to CPU time here,
+since dawnlock's eight runs and the two drawn cells' configurations shared the eight cores.
+
+.. list-table:: CI of ad09de3, own count
+   :header-rows: 1
+
+   * - Configuration
+     - Bench
+     - Runs
+     - Longest run, wall minutes
+     - Minutes in all
+   * - dawnlock
+     - whole (6 high band, 3 low band)
+     - 9
+     - 13.8
+     - 88.7
+   * - dawnlock
+     - agreement
+     - 3
+     - 15.5
+     - 45.2
+   * - dawnlock
+     - calibration (3 corners, 8 samples at tt)
+     - 11
+     - 4.3
+     - 32.7
+   * - dawnlock
+     - powerdown (band 1 with the logic on transistors)
+     - 6
+     - 6.3
+     - 18.0
+   * - dawnlock
+     - startup
+     - 12
+     - 2.9
+     - 17.4
+   * - dawnlock
+     - vtune
+     - 6
+     - 4.1
+     - 17.4
+   * - dawnlock
+     - tuning
+     - 3
+     - 5.3
+     - 15.0
+   * - dawnlock
+     - flow
+     - 1
+     - 14.5
+     - 14.4
+   * - dawnlock
+     - prescaler
+     - 3
+     - 2.8
+     - 7.7
+   * - dawnlock
+     - doubler, power, law, phase noise, bank steps, logic
+     - 20
+     - 2.3
+     - 15.2
+   * - dawnlock, fault bank_bits_swap
+     - calibration at 3 corners
+     - 3
+     - 2.8
+     - 7.8
+   * - dawnlock, fault doubler_input_wide
+     - doubler
+     - 6
+     - 0.8
+     - 3.8
+   * - dawnlock, fault tail_ratio_half
+     - startup at slow_cold, and make layout
+     - 4 + 2
+     - 1.3
+     - 3.4
+   * - dawnlock, fault window_short
+     - logic
+     - 1
+     - 0.1
+     - 0.1
+   * - dl_core
+     - startup, drc, fault
+     - 7
+     - 4.0
+     - 7.7
+   * - dl_bandsw
+     - tuning, drc
+     - 6
+     - 4.5
+     - 10.8
+   * - all, with 31 cell extractions and checks of under 0.1 minute each
+     -
+     - 134
+     - 15.5
+     - 305.4
+
+Against the run of ed9731c (166.0 minutes by the same table) every oscillating bench costs more: whole 88.7
+against 44.7, agreement 45.2 against 20.6, tuning 15.0 against 10.2 with the same 47,687 time points at tt,
+startup 17.4 against 11.6. The new benches add powerdown 18.0, doubler 5.4 and its fault 3.8. The flow rose from
+6.0 to 14.4 minutes, 11.7 of them in the detailed router (702 CPU-seconds), on 1,499 cells against 1,051.
+
+Where the time per point went, measured on copies of this run's own decks (``ngspice -b`` with signoff's start-up
+file, ``/usr/bin/time`` for user time), each after the CI run had ended:
+
+- **The doubler.** The tuning deck's high band at code 0, one transient, took 72.7 s with dl_vco as built and
+  64.3 s with the doubler's instance commented out, side by side: the doubler's devices, off in every bench but
+  its own, cost 13% of each dl_vco point. It is part of the macro's netlist and stays.
+- **Load.** The same transient without the doubler took 69.8 s alone, 73 to 80 s each with four copies running
+  and 80 to 99 s (87 on average) with eight. ``times`` therefore counts about a quarter more CPU on CI's full
+  machine than the same runs would take alone, and ngspice's elapsed figures in the table above inflate alike.
+- **Newton tolerance in the frequency decks.** Their steps are fixed at 1/64 of a period, with no rejected
+  point, and each point took about 3.4 iterations. reltol 1e-3 in place of 1e-4 took the iterations from 61,891
+  to 59,164 and moved the frequency by 0.01%; ngspice's KLU solver gave no gain. Nothing was changed.
+- **Steps of 1/48 of a period** in the frequency decks took 13% fewer points in the high band (code 0) and 24%
+  fewer in the low band (code 255), and read 0.051% and 0.062% lower. The 1/64 steps were chosen for accuracy
+  (doc/notes/frequency-integration.rst); at about 12 CPU-minutes over tuning, vtune and agreement the saving would
+  not bring the sum near 180, so they stay.
+- **The whole-circuit bench** at tt, high band, four step settings side by side (time points, rejected points,
+  user time, frequency, count and count error):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Setting
+       - Points
+       - Rejected
+       - User, s
+       - Frequency, GHz
+       - Count
+       - Count error
+     * - xtrtol 20, reltol 1e-4 (as built)
+       - 94,639
+       - 34,088
+       - 472.7
+       - 5.92812
+       - 18
+       - 0.525
+     * - trtol 7, reltol 1e-3
+       - 52,535
+       - 16,843
+       - 264.9
+       - 5.8651
+       - 18
+       - 0.328
+     * - xtrtol 20, reltol 3e-4
+       - 58,876
+       - 21,107
+       - 298.9
+       - 5.87587
+       - 19
+       - 0.638
+     * - xtrtol 20, reltol 1e-3
+       - 19,988
+       - 3,962
+       - 111.2
+       - 5.53155
+       - 18
+       - 0.714
+
+  The second and third settings would save about 40% of the bench, but the frequency moves by 0.9 to 1.1% and the
+  count error by 0.11 to 0.20 count, where the plan allows a relaxed setting only if a row's figure moves by less
+  than a tenth of its margin (0.048 count here). Not kept.
+- **The model's parameter run** (model_blocks_run at tt) took 88.6 s alone: 19.4 s of it is its 41 resets (the
+  same deck with every analysis commented out), about 16 s the two 2.5-us band-change transients, and the AC
+  sweeps about 1 s. Every calibration and agreement run and each run of the bank-swap fault makes it, 17 runs in
+  all. Not changed in this round.
+- **The logic on transistors** in the power-down bench (band 1 only) took 291 s of analysis for 604 time points,
+  113 ms a Newton iteration on the 1,499 cells.
+
+Every saving found that keeps the plan's accuracy rule (the resets and band-change runs of the model's parameter
+run, a shorter reset in the power-down deck) is a few CPU-minutes, and the whole-circuit bench alone, whose nine
+runs the specification's rows fix, takes 89 of the 180. The budget is not met by this run, and no change of this
+round brings the projected sum under 180; the figures above are those of ad09de3, which lands as it ran.
