@@ -1,11 +1,12 @@
 * tank blocks of dl_vco, each held at its tank pins by its own pair of sources (analyses set by model_params.py)
 
-* supply with the core, buffer and prescaler on ammeters of their own, bias, mid-control and controls through
-* their drivers' resistance
+* supply with the core, buffer, prescaler and doubler on ammeters of their own, bias, mid-control and controls
+* through their drivers' resistance
 vsupply vdd 0 {vdd}
 vsupply_core vdd vdd_core 0
 vsupply_buffer vdd vdd_buffer 0
 vsupply_prescaler vdd vdd_prescaler 0
+vsupply_doubler vdd vdd_doubler 0
 ibias ibias 0 100u
 vtune_src vtune 0 {vdd/2}
 vband band_src 0 pwl(0 {band_from*vdd} 20n {band_from*vdd} 20.2n {band*vdd})
@@ -41,8 +42,8 @@ vb_n b_n 0 dc 0 ac 0.5 180 sin(0 {-amp/2} {freq})
 vw_p w_p 0 dc 0 ac 0.5 sin(0 {amp/2} {freq})
 vw_n w_n 0 dc 0 ac 0.5 180 sin(0 {-amp/2} {freq})
 
-* inductive network
-xcoils l_p l_n sw_p sw_n coil_dbl_p coil_dbl_n vdd 0 dl_coils
+* inductive network; the doubler's load coil, centre-tapped on the doubler's ammeter, carries its DC current
+xcoils l_p l_n sw_p sw_n dbl_p dbl_n vdd_doubler 0 dl_coils
 xbandsw vdd 0 band sw_p sw_n dl_bandsw
 
 * varactors and bank
@@ -57,6 +58,14 @@ xpre vdd_prescaler 0 ibias en lo_p lo_n div dl_prescaler
 clo_p lo_p 0 150f
 clo_n lo_n 0 150f
 cdiv div 0 5f
+
+* doubler on the buffer's outputs, as in dl_vco, so its input loads lo in every run; on (dbl_on=1) only in the
+* low band's doubler run, for its own supply current
+vdbl_en dbl_en_src 0 {dbl_on*vdd}
+rdbl_en dbl_en_src dbl_en 1k
+xdbl vdd_doubler 0 ibias dbl_en lo_p lo_n dbl_p dbl_n dl_doubler
+cdbl_p dbl_p 0 150f
+cdbl_n dbl_n 0 150f
 
 * 1 fC into one latch of each divider at 2 ns, once enabled
 * A noiseless run holds a balanced divider at its balanced point, and the free-running rate needs it moving.

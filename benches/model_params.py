@@ -18,6 +18,11 @@ the blocks are measured apart and the whole file comes from one mismatch draw. N
   that a search at mid-control reads.
 - A dead tank (the first divider running free), an enable step (tail rise) and a band step (switch settling, and
   the supply current with the core disabled).
+- The doubler, on the buffer's outputs in every run as in dl_vco, is on in one more settled run of the low band,
+  for its own supply current in doubler mode (i_doubler).
+- A last run holds dl_vco itself, enabled for 20 ns with no kick and then in reset, for the supply current of the
+  off mode (i_off): the reference's 100 uA through the pull-up on ibias and every block's leakage, read over the
+  last 200 ns of 1 us as the power-down bench reads it.
 
 c_fixed + c_var is the large-signal capacitance of dl_tune at code 0, the core and the buffer, plus the wiring of
 dl_vco at the tank. c_var is the varactor's small-signal value plus the large-signal shift of dl_tune at code 0,
@@ -62,14 +67,19 @@ PAIRS = {"coils": "vl", "tune": "vt", "core": "vk", "buffer": "vb", "wiring": "v
 NODES = {"tank_p": "w_p", "tank_n": "w_n", "sw_p": "sw_p", "sw_n": "sw_n", "lo_p": "lo_p", "lo_n": "lo_n",
          "vss": "0", "0": "0"}
 SAVED_AC = "i(vl_p) i(vl_n) i(vt_p) i(vt_n) i(vk_p) i(vk_n) i(vb_p) i(vb_n) i(vw_p) i(vw_n) i(vtune_src)"
-SUPPLIES = "i(vsupply) i(vsupply_core) i(vsupply_buffer) i(vsupply_prescaler)"
+SUPPLIES = "i(vsupply) i(vsupply_core) i(vsupply_buffer) i(vsupply_prescaler) i(vsupply_doubler)"
+# dl_vco in reset: the run starts enabled, since with vco_en low from the start the operating point fails to
+# converge at slow_cold (benches/powerdown_analog.sp), and the current is read over its last 200 ns
+OFF_RESET = 20e-9
+OFF_RUN = 1e-6
+OFF_WINDOW = 200e-9
 SAVED_TRAN = SAVED_AC + f" {SUPPLIES} v(xpre.q1_p) v(xpre.q1_n) v(xbandsw.a) v(xbandsw.b)"
 SAVED_SETTLED = f"i(vt_p) i(vt_n) i(vk_p) i(vk_n) i(vb_p) i(vb_n) {SUPPLIES}"
 
 WRAPPER = """* dawnlock model parameters from block runs
 .include {header}
 .include {netlist}
-.param band=0 band_from=0 en_from=1 en_to=1 code=0 amp=0 freq=2.45e9 tune_p=0.5 tune_n=-0.5
+.param band=0 band_from=0 en_from=1 en_to=1 code=0 amp=0 freq=2.45e9 tune_p=0.5 tune_n=-0.5 dbl_on=0
 
 * capacitors of dl_vco outside its blocks, from {vco}
 {capacitors}
@@ -314,6 +324,17 @@ def settled_control(amplitudes):
                   f"alterparam amp={amplitude!r}", "reset",
                   f"tran {step:.4g} {SETTLED_RUN:g} {kept:.4g} {step:.4g}",
                   f"wrdata settled_b{band}.txt {SAVED_SETTLED}"]
+
+    # doubler mode: the low band's run again with the doubler on, for the doubler's own current
+    spec = BANDS[0]
+    period = 1 / spec["centre"]
+    step = period / STEPS_PER_CYCLE
+    kept = EARLY_WINDOW_END - (MEASURED_CYCLES + 1) * period
+    lines += ["", "* doubler mode", "alterparam band=0", "alterparam band_from=0", "alterparam en_from=1",
+              "alterparam code=0", f"alterparam freq={spec['centre']:g}", f"alterparam amp={amplitudes[0]!r}",
+              "alterparam dbl_on=1", "reset",
+              f"tran {step:.4g} {SETTLED_RUN:g} {kept:.4g} {step:.4g}",
+              f"wrdata settled_dbl.txt {SAVED_SETTLED}", "alterparam dbl_on=0"]
     lines.append("rusage time totiter tranpoints rejected")
     return "\n".join(lines)
 
@@ -334,6 +355,59 @@ def varactor_control(amplitudes):
                       f"wrdata cv_b{band}_v{index}.txt i(vt_p) i(vt_n)"]
     lines.append("rusage time totiter tranpoints rejected")
     return "\n".join(lines)
+
+
+OFF_WRAPPER = """* dawnlock model parameters: dl_vco in reset, for the off mode's supply current
+.include {header}
+.include {netlist}
+.include {root}/spice/dl_vco.spice
+.include {root}/benches/dl_vco_sources.inc
+
+* the band and code that the logic's clamped outputs give in reset, vtune at mid-control
+xsources vdd ibias vtune band c0 c1 c2 c3 c4 c5 c6 c7 dl_vco_sources band=0 code=0
+
+* enabled at first, then reset: pwr_en and vco_en fall through their drivers, and no kick starts the tank
+vpwr pwr_src 0 pwl(0 {{vdd}} {reset:g} {{vdd}} {fall:g} 0)
+rpwr pwr_src pwr_en 100
+ven en_src 0 pwl(0 {{vdd}} {reset:g} {{vdd}} {fall:g} 0)
+ren en_src en 100
+vdbl_en dbl_en 0 0
+xvco vdd 0 ibias vtune pwr_en en dbl_en band c0 c1 c2 c3 c4 c5 c6 c7 lo_p lo_n dbl_p dbl_n div dl_vco
+clo_p lo_p 0 150f
+clo_n lo_n 0 150f
+cdbl_p dbl_p 0 150f
+cdbl_n dbl_n 0 150f
+cdiv div 0 5f
+
+.control
+set wr_singlescale
+set wr_vecnames
+save i(v.xsources.vsupply)
+tran 1n {stop:g} 0 20n
+wrdata off.txt i(v.xsources.vsupply)
+rusage time totiter tranpoints rejected
+.endc
+.end
+"""
+
+
+def off_deck():
+    return OFF_WRAPPER.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
+                              reset=OFF_RESET, fall=OFF_RESET + 50e-12, stop=OFF_RUN)
+
+
+def off_current(columns):
+    """Mean supply current of dl_vco in reset over the run's last OFF_WINDOW, the reference's 100 uA included."""
+    times = column(columns, "time", "off run")
+    currents = column(columns, "i(v.xsources.vsupply)", "off run")
+    if times[-1] < OFF_RUN * (1 - 1e-6):
+        raise ValueError(f"the off run stopped at {times[-1]:.4g} s, before {OFF_RUN:g} s")
+    # weighted by time, since the steps grow through reset; the window's first point is read between points
+    start = OFF_RUN - OFF_WINDOW
+    points = [(start, interpolate(start, times, currents))]
+    points += [(time, value) for time, value in zip(times, currents) if time > start]
+    area = sum((t1 - t0) * (i0 + i1) / 2 for (t0, i0), (t1, i1) in zip(points, points[1:]))
+    return -area / (points[-1][0] - start)
 
 
 def varactor_deck(amplitudes):
@@ -542,11 +616,11 @@ def band_parameters(folder, band, vdd, temperature, vtune_runs=False):
 
 
 def supply_currents(columns, start, where):
-    """Mean supply current from start on: the total, and the core's, buffer's and prescaler's own. vsupply's
-    current runs out of the supply into vdd, and each ammeter's from vdd into its block."""
+    """Mean supply current from start on: the total, and the core's, buffer's, prescaler's and doubler's own.
+    vsupply's current runs out of the supply into vdd, and each ammeter's from vdd into its block."""
     times = column(columns, "time", where)
     currents = {"total": -mean_over(times, column(columns, "i(vsupply)", where), start)}
-    for block in ("core", "buffer", "prescaler"):
+    for block in ("core", "buffer", "prescaler", "doubler"):
         currents[block] = mean_over(times, column(columns, f"i(vsupply_{block})", where), start)
     return currents
 
@@ -597,6 +671,8 @@ def generate(folder, header_lines=(), vtune_runs=False):
     if vtune_runs:
         middle = {band: driven(folder, band, MIDDLE_CODES[band])[0] for band in BANDS}
         batch.run(varactor_deck(middle), "model_varactor_run.sp", folder)
+    varying = children_cpu()
+    batch.run(off_deck(), "model_off_run.sp", folder)
     end = children_cpu()
     cpu = end - start
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -607,8 +683,12 @@ def generate(folder, header_lines=(), vtune_runs=False):
                                                                              vtune_runs)
         parameters.update(values)
     parameters["f_div_free_hz"] = free_running(read(folder, "free"))
+    parameters["i_doubler"] = supply_currents(read(folder, "settled_dbl"), EARLY_WINDOW_END,
+                                              "doubler run")["doubler"]
+    parameters["i_off"] = off_current(read(folder, "off"))
     notes["settled_cpu_s"] = sweeping - settling
-    notes["varactor_cpu_s"] = end - sweeping
+    notes["varactor_cpu_s"] = varying - sweeping
+    notes["off_cpu_s"] = end - varying
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     seed = os.environ.get("SIGNOFF_SEED", "")
     sample = f"mismatch seed {seed}" if seed else "no mismatch"
@@ -636,9 +716,12 @@ def main():
         print(f"vtune_table_drift_b{band}_pct = {notes[band].pop('vtune_table_drift_pct'):.4g}")
         for name, value in notes[band].items():
             print(f"block_b{band}_{name} = {value:.5g}")
+    print(f"i_doubler_ma = {parameters['i_doubler'] * 1e3:.4g}")
+    print(f"i_off_ua = {parameters['i_off'] * 1e6:.4g}")
     print(f"model_params_cpu_s = {cpu:.1f}")
     print(f"settled_runs_cpu_s = {notes['settled_cpu_s']:.1f}")
     print(f"varactor_runs_cpu_s = {notes['varactor_cpu_s']:.1f}")
+    print(f"off_run_cpu_s = {notes['off_cpu_s']:.1f}")
     return 0
 
 

@@ -565,8 +565,11 @@ A dead tank can be set with div still or running free at the divider's own rate,
 
 The model's ports are those of dl_vco's controls (pwr_en, vco_en, dbl_en, band, code) and vtune as a real
 number, and it gives div, the LO frequency (f_lo), twice it with dbl_en high (f_dbl) and the supply current of
-the mode (i_supply), which leaves out the doubler's own current. div stands still with pwr_en or vco_en low, and
-a rising pwr_en restarts the band switch's wait. C(vtune) is a table from dl_tune's settled large-signal runs at
+the mode (i_supply). The off mode's current comes from a run of dl_vco itself held in reset (100.1 uA at tt, the
+reference's 100 uA included), and doubler mode adds the doubler's own current from a settled run of the low band
+with the doubler on (1.05 mA at tt), beside the bands' running and idle currents (the committed tt parameter
+file, tests/cases/dl_vco_params_tt.txt, written by ``make model-params``). div stands still with pwr_en or vco_en
+low, and a rising pwr_en restarts the band switch's wait. C(vtune) is a table from dl_tune's settled large-signal runs at
 nine vtune points at the swing of each band's middle code, so the model gives Kvco: at tt and mid-control it
 read -167 MHz/V (low band, code 128) and -505 MHz/V (high band, code 64) against -171 and -504 MHz/V from the
 transistors' vtune deck (scratch runs on the model's branch before integration).
@@ -654,5 +657,4 @@ The following are not simulated or not held by any row, and the figures above sa
 - the logic's power on transistors since the miss output was added (the gate-level figure is used);
 - the doubler's own phase noise, its amplitude balance between dbl_p and dbl_n (up to 4.5 dB at code 0), and its
   output spurs beyond the fundamental;
-- the doubler's current in the model's supply current;
 - any target frequency outside the calibration bench's list.

@@ -34,10 +34,12 @@ module dl_vco_model (
   real table_c [2][VTUNE_SIZE];
   int  vtune_size [2];
 
-  // The circuits have no power-down and no doubler yet, so both currents are 0 unless the file gives i_off or
-  // i_doubler (the doubler bench's figure in doubler mode).
+  // supply current in reset (dl_vco held off, the reference's 100 uA included) and the doubler's own current,
+  // added in doubler mode; both from the block runs, and required
   real i_off = 0.0;
   real i_doubler = 0.0;
+  bit  got_off = 0;
+  bit  got_doubler = 0;
 
   // mid-control, for testbenches that hold vtune there
   real vtune_mid = 0.0;
@@ -155,8 +157,8 @@ module dl_vco_model (
         $fatal(1, "dl_vco_model: %s line %0d can't be read: %s", path, line_number, line);
       if (name == "vdd") begin vdd = value; got_vdd = 1; end
       if (name == "f_div_free_hz") begin f_div_free_hz = value; got_free = 1; end
-      if (name == "i_off") i_off = value;
-      if (name == "i_doubler") i_doubler = value;
+      if (name == "i_off") begin i_off = value; got_off = 1; end
+      if (name == "i_doubler") begin i_doubler = value; got_doubler = 1; end
       for (b = 0; b < 2; b++) begin
         if (name == $sformatf("c_fixed_b%0d", b)) begin c_fixed[b] = value; got_fixed[b] = 1; end
         if (name == $sformatf("c_var_b%0d", b)) begin c_var[b] = value; got_var[b] = 1; end
@@ -173,6 +175,8 @@ module dl_vco_model (
     // every name of the interface must be there; others are ignored
     require(got_vdd, path, "vdd");
     require(got_free, path, "f_div_free_hz");
+    require(got_off, path, "i_off");
+    require(got_doubler, path, "i_doubler");
     for (b = 0; b < 2; b++) begin
       if (table_size[b] < 2)
         $fatal(1, "dl_vco_model: %s has fewer than two yl_b%0d points", path, b);

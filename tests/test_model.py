@@ -18,6 +18,8 @@ VDD = 1.2
 SLOPE = 0.1e-12
 RUNNING = {0: 7e-3, 1: 9e-3}
 IDLE = 6e-3
+OFF = 100.2e-6
+DOUBLER = 0.95e-3
 
 
 def varactor(vtune):
@@ -27,7 +29,7 @@ def varactor(vtune):
 def ideal_parameters(table=True, **changes):
     """A parameter file for ideal coils, so every code's frequency is 1 / (2 pi sqrt(L C)); with table, the
     varactor's capacitance over vtune at five points."""
-    values = {"vdd": VDD, "f_div_free_hz": 80e6}
+    values = {"vdd": VDD, "f_div_free_hz": 80e6, "i_off": OFF, "i_doubler": DOUBLER}
     for band in (0, 1):
         values[f"c_fixed_b{band}"] = FIXED[band]
         values[f"c_var_b{band}"] = VARACTOR
@@ -123,7 +125,7 @@ def test_vtune_table_gives_kvco(tmp_path):
 
 
 def test_mode_currents_and_outputs(tmp_path):
-    done = simulate(tmp_path, CODES_TB, ideal_parameters(i_doubler=2.5e-3))
+    done = simulate(tmp_path, CODES_TB, ideal_parameters(i_doubler=2.5e-3, i_off=5e-6))
     assert done.returncode == 0, done.stdout + done.stderr
     modes = {row[0]: (float(row[1]), float(row[2]), float(row[3]), int(row[4]))
              for row in codes_lines(done.stdout, "mode")}
@@ -133,15 +135,14 @@ def test_mode_currents_and_outputs(tmp_path):
     assert modes["high"][:3] == pytest.approx((RUNNING[1], expected(1, 0), 0.0), rel=1e-4)
     assert modes["idle_low"] == (IDLE, 0.0, 0.0, 0)
     assert modes["idle_high"] == (IDLE, 0.0, 0.0, 0)
-    assert modes["off"] == (0.0, 0.0, 0.0, 0)
+    assert modes["off"] == (pytest.approx(5e-6), 0.0, 0.0, 0)
 
 
-def test_off_current_and_doubler_current_default_to_zero_or_the_file(tmp_path):
-    done = simulate(tmp_path, CODES_TB, ideal_parameters(i_off=5e-6))
-    assert done.returncode == 0, done.stdout + done.stderr
-    modes = {row[0]: float(row[1]) for row in codes_lines(done.stdout, "mode")}
-    assert modes["off"] == pytest.approx(5e-6)
-    assert modes["doubler"] == pytest.approx(modes["low"])
+@pytest.mark.parametrize("name", ["i_off", "i_doubler"])
+def test_off_current_and_doubler_current_are_required(tmp_path, name):
+    done = simulate(tmp_path, CODES_TB, ideal_parameters(**{name: None}))
+    assert done.returncode != 0
+    assert name in done.stdout + done.stderr
 
 
 def test_start_up_and_band_settling(tmp_path):
@@ -180,7 +181,7 @@ def test_power_down_stops_the_tank_and_restarts_the_band_wait(tmp_path):
     assert done.returncode == 0, done.stdout + done.stderr
     found = states(done.stdout)
     for name in ("off", "off_enabled"):
-        assert found[name][0] == 0 and found[name][2] == 0 and found[name][4] == 0
+        assert found[name][0] == 0 and found[name][2] == pytest.approx(OFF) and found[name][4] == 0
     assert found["repowering"][0] == 0 and found["repowering"][2] == pytest.approx(RUNNING[1])
     assert found["repowered"][0] == pytest.approx(expected(1, 3), rel=1e-4)
 
