@@ -268,7 +268,7 @@ at fast_hot. The logic's sequence counts reference cycles from the delayed reset
 current, the delayed reset's margin over the switched supply, the outputs at wake-up, the clamps and the switched
 supply's drop at a clock edge are rows of the table below.
 
-Supply current by mode, from the CI run of commit ad09de3 (transistors, dl_core and dl_bandsw extracted, the
+Supply current by mode, from the CI run of commit 52aa927 (transistors, dl_core and dl_bandsw extracted, the
 other blocks schematics): the off current from the power-down bench (dl_vco and the logic's cells, beyond the
 reference's 100 uA, worst of the two bands' runs), the bands from the tuning bench at their end codes, and doubler
 mode from the doubler bench at the low band's codes 0 and 127 with the doubler on. The active modes are dl_vco's
@@ -393,7 +393,7 @@ Supply current, tuning gain and phase noise
 -------------------------------------------
 
 dl_vco's supply current at the end codes, varactor at mid-control, from the tuning bench in the CI run of commit
-ad09de3 (transistors, dl_core and dl_bandsw extracted, the doubler off). It holds the core, the buffer and the prescaler; the logic
+52aa927 (transistors, dl_core and dl_bandsw extracted, the doubler off). It holds the core, the buffer and the prescaler; the logic
 adds about 0.1 mW at tt.
 
 .. list-table:: Supply current of dl_vco, mA
@@ -581,18 +581,18 @@ amplitude, and every wiring capacitance of dl_vco outside the blocks, read from 
 large-signal capacitances are read after 20 ns of drive, once the AC-coupled biases have settled, and the run prints
 their frequency drift against a window ending 10 ns earlier. Every block run integrates by the trapezoidal rule,
 which reads a capacitor's current exactly at their 60 steps a cycle (gear read it 0.27% high,
-doc/notes/frequency-integration.rst). Nothing is fitted to the oscillating circuit. In the CI run of commit ad09de3
-the model at tt reads 0.69% away from the transistors at the high band's code 0, the worst of the four end codes,
+doc/notes/frequency-integration.rst). Nothing is fitted to the oscillating circuit. In the CI run of commit 52aa927
+the model at tt reads 0.72% away from the transistors at the high band's code 0, the worst of the four end codes,
 since it has one effective amplitude a band and leaves out the shift from harmonics.
 
 Logic implementation
 --------------------
 
 dl_cal is synthesised by Yosys onto the kit's cells for the whole-circuit, power and power-down benches (1,499
-cells in the build of ad09de3),
+cells in the build of 52aa927),
 and placed and routed by the kit's stock OpenROAD flow (flow/run_flow.sh, flow/orfs/) with clk_ref at 25 ns and
 div at 10 ns as asynchronous clocks, at the slow and fast corners with a 5% derate. In the CI run of commit
-ad09de3 the routed block had no violation, 7.13 ns of setup slack and 0.12 ns of hold slack, 34,962 um2 of
+52aa927 the routed block had no violation, 7.13 ns of setup slack and 0.12 ns of hold slack, 34,962 um2 of
 cells on a die of 105,703 um2, and 1.50 mW at the fast corner with OpenSTA's default activity.
 The logic's power over reset release and one count, from its real activity, is 0.182 mW (power bench, tt, high
 band, same run).

@@ -329,7 +329,7 @@ These cases were found in the work, not by a reviewer, so they have no number of
 Budgets
 -------
 
-The figures below are from the CI run of commit ad09de3 (transistors with dl_core and dl_bandsw extracted, model
+The figures below are from the CI run of commit 52aa927 (transistors with dl_core and dl_bandsw extracted, model
 where it says so) unless the last column names another run. They compare with the plan's budgets, which are not
 rows of the specification.
 
@@ -358,11 +358,11 @@ rows of the specification.
      - bench ``bank_steps``
    * - Calibrated error
      - 0.25%
-     - 0.145% (tt), 0.145% (8 samples), 0.136% in doubler mode (slow_cold)
+     - 0.159% (slow_cold), 0.137% (8 samples), 0.143% in doubler mode (slow_cold)
      - bench ``calibration``, model
    * - Model against transistors
      - 0.5% at the end codes, steps within 20%
-     - 0.69% at the end codes, steps within 9.9%
+     - 0.72% at the end codes, steps within 9.9%
      - bench ``agreement``
    * - Frequency drift over a bench's two windows
      - 0.02%
@@ -382,5 +382,5 @@ rows of the specification.
      - bench ``powerdown``
    * - CI
      - 180 CPU-minutes, 30 minutes on 8 cores
-     - 292.4 CPU-minutes by ``times`` and 42.6 minutes, over both
-     - ``.ci/run`` in a fresh clone of ad09de3 (doc/run_cost.rst)
+     - 221.0 CPU-minutes by ``times`` and 33.0 minutes, over both; 292.4 and 42.6 in the run of ad09de3
+     - ``.ci/run`` in fresh clones of 52aa927 and ad09de3 (doc/run_cost.rst)

@@ -1291,3 +1291,118 @@ Every saving found that keeps the plan's accuracy rule (the resets and band-chan
 run, a shorter reset in the power-down deck) is a few CPU-minutes, and the whole-circuit bench alone, whose nine
 runs the specification's rows fix, takes 89 of the 180. The budget is not met by this run, and no change of this
 round brings the projected sum under 180; the figures above are those of ad09de3, which lands as it ran.
+
+The model's two new block runs
+------------------------------
+
+Commit 52aa927 adds two runs to every run of the model's parameters: the low band's settled run again with the
+doubler on (for the doubler's own current) and a 1-us run of dl_vco held in reset (for the off mode's current).
+In ``make model-params`` at tt the settled runs took 61.2 CPU-seconds, about a quarter of it the doubler's (2,940
+of its 12,120 time points), and the off run 3.5 s: about 18 CPU-seconds for each of the 17 model runs of a CI
+(calibration, agreement and the bank-swap fault), about 5 CPU-minutes in all.
+
+``.ci/run`` in a fresh clone of 52aa927 with HOME empty, on 8 cores with nothing else running, ended in SIGNOFF
+PASS for dawnlock, dl_core and dl_bandsw with 382 tests passing, in **33.0 minutes**, and ``times`` gave **221.0
+CPU-minutes** for the sign-off (219.6 user, 1.4 system): over both budgets, but 71 CPU-minutes under the run of
+ad09de3 on the same transistor decks. Every transistor figure of the two runs is the same to the last digit
+printed; only the model's rows moved. The difference is the machine: the same whole-circuit run at tt, high band,
+took 500 s of analysis against 808 s, and the flow's detailed router 584 against 702 CPU-seconds. Two runs of one
+commit's benches can therefore differ by a quarter, and a projection from one run carries that spread.
+
+.. list-table:: CI of 52aa927, own count
+   :header-rows: 1
+
+   * - Configuration
+     - Bench
+     - Runs
+     - Longest run, wall minutes
+     - Minutes in all
+   * - dawnlock
+     - whole (6 high band, 3 low band)
+     - 9
+     - 9.4
+     - 58.6
+   * - dawnlock
+     - agreement
+     - 3
+     - 11.1
+     - 31.6
+   * - dawnlock
+     - calibration (3 corners, 8 samples at tt)
+     - 11
+     - 3.4
+     - 29.0
+   * - dawnlock
+     - powerdown
+     - 6
+     - 5.2
+     - 15.2
+   * - dawnlock
+     - vtune
+     - 6
+     - 3.2
+     - 13.9
+   * - dawnlock
+     - startup
+     - 12
+     - 2.4
+     - 13.1
+   * - dawnlock
+     - flow
+     - 1
+     - 11.8
+     - 11.9
+   * - dawnlock
+     - tuning
+     - 3
+     - 4.1
+     - 11.7
+   * - dawnlock
+     - prescaler
+     - 3
+     - 2.6
+     - 7.3
+   * - dawnlock
+     - doubler, power, law, phase noise, bank steps, logic
+     - 20
+     - 1.7
+     - 12.1
+   * - dawnlock, fault bank_bits_swap
+     - calibration at 3 corners
+     - 3
+     - 2.5
+     - 7.0
+   * - dawnlock, fault doubler_input_wide
+     - doubler
+     - 6
+     - 0.6
+     - 2.8
+   * - dawnlock, fault tail_ratio_half
+     - startup at slow_cold, and make layout
+     - 4 + 2
+     - 0.9
+     - 2.5
+   * - dawnlock, fault window_short
+     - logic
+     - 1
+     - 0.0
+     - 0.0
+   * - dl_core
+     - startup, drc, fault
+     - 7
+     - 3.1
+     - 6.8
+   * - dl_bandsw
+     - tuning, drc
+     - 6
+     - 3.3
+     - 11.1
+   * - all, with 31 cell extractions and checks of under 0.1 minute each
+     -
+     - 134
+     - 11.8
+     - 234.8
+
+Projection for the next change, from this run: 221 CPU-minutes by ``times`` and 33 minutes on 8 cores, or about
+290 and 43 on a machine as slow as that of ad09de3's run; on 2 cores about 110 to 145 minutes, against CI's 120.
+The 180 is missed either way, and ``ci_budget`` stays in ``signoff/pending``.

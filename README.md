@@ -49,8 +49,8 @@ off-current limit at fast_hot.
 
 ## Results
 
-The figures below come from `.ci/run` in a fresh clone of commit ad09de3 on 2026-12-24, with HOME empty, which
-ended in `SIGNOFF PASS` for dawnlock, dl_core and dl_bandsw, with 378 tests passing. dl_core and dl_bandsw are
+The figures below come from `.ci/run` in a fresh clone of commit 52aa927 on 2026-12-24, with HOME empty, which
+ended in `SIGNOFF PASS` for dawnlock, dl_core and dl_bandsw, with 382 tests passing. dl_core and dl_bandsw are
 drawn, and every transistor row simulates their extracted netlists. dl_tune, dl_buffer, dl_prescaler, dl_doubler
 and the lumped coils are schematics with estimated wire loads, so every transistor row still rests on them; the
 sign-off labels such rows "met on the schematic". The worst corner is given. The datasheet (`doc/datasheet.rst`)
@@ -64,9 +64,9 @@ has every row at each corner.
 | low band, code 255 | 2.30 GHz at most | 2.064 GHz | fast_hot | transistors, bench `tuning` |
 | high band, code 0 | 5.45 GHz at least | 5.895 GHz | slow_cold | transistors, bench `tuning` |
 | high band, code 127 | 5.00 GHz at most | 4.646 GHz | fast_hot | transistors, bench `tuning` |
-| error after calibration | 0.5% at most | 0.145% | tt | model, bench `calibration` |
-| error after calibration, 8 mismatch samples | 0.5% at most | 0.145% | tt, sample 5 | model, bench `calibration` |
-| model against transistors at the end codes | 1.5% at most | 0.69% | tt, high band, code 0 | model and transistors, bench `agreement` |
+| error after calibration | 0.5% at most | 0.159% | slow_cold | model, bench `calibration` |
+| error after calibration, 8 mismatch samples | 0.5% at most | 0.137% | tt, sample 8 | model, bench `calibration` |
+| model against transistors at the end codes | 1.5% at most | 0.72% | tt, high band, code 0 | model and transistors, bench `agreement` |
 | power, logic included | 14 mW at most at tt | 11.37 mW | tt, high band | transistors, logic from gate-level activity, bench `power` |
 | count against the simulated frequency | 1 count at most | 0.65 count | slow_cold, high band | transistors, bench `whole` |
 | the same, 3 mismatch samples | 1 count at most | 0.48 count | tt, high band, sample 2 | transistors, bench `whole` |
@@ -85,7 +85,7 @@ The project's own rows, from the same run:
 | drift between windows 20 ns apart | 0.02% at most | 0.0136% | tt, high band, code 0 | transistors, benches `tuning`, `vtune`, `agreement` |
 | prescaler, departure from 64 input cycles | 0.01 cycle at most | 0.0031 cycle | tt | transistors, bench `prescaler`, 1.85 to 6.3 GHz |
 | largest step between adjacent codes | 0.6% at most | 0.354% | slow_cold, high band | small-signal resonance, bench `bank_steps` |
-| band wait's margin over ln 10 time constants | 10% at least | 15.4% | slow_cold | model, bench `calibration` |
+| band wait's margin over ln 10 time constants | 10% at least | 15.5% | slow_cold | model, bench `calibration` |
 | misses on targets inside the bands | 0 | 0 | | RTL and model, bench `calibration` |
 | longest search, both bands and doubler mode | 300 us at most | 254 us | fast_hot | RTL and model, bench `calibration` |
 | model's largest step against the transistors' | 20% at most | 9.9% | tt, high band | model and transistors, bench `agreement` |
@@ -99,9 +99,9 @@ The project's own rows, from the same run:
 | the same, 3 mismatch samples | -20 dBc at most | -21.1 dBc | tt, code 127, sample 3 | transistors, bench `doubler` |
 | fundamental against 2f at dbl | -30 dBc at most | -69.3 dBc | slow_cold, code 0 | transistors, bench `doubler` |
 | doubler current with dbl_en low | 1 uA at most | 0.148 uA | fast_hot, code 0 | transistors, bench `doubler` |
-| error after calibration in doubler mode | 0.5% at most | 0.136% | slow_cold | model, bench `calibration` |
+| error after calibration in doubler mode | 0.5% at most | 0.143% | slow_cold | model, bench `calibration` |
 | misses on doubler-mode targets | 0 | 0 | | RTL and model, bench `calibration` |
-| model's 2f against twice the transistors' frequency | 1.5% at most | 0.243% | fast_hot | model and transistors, bench `agreement` |
+| model's 2f against twice the transistors' frequency | 1.5% at most | 0.266% | fast_hot | model and transistors, bench `agreement` |
 | off current in reset, beyond the reference's 100 uA | 10 uA at most | 5.42 uA | fast_hot | transistors, the logic's cells on transistors, bench `powerdown` |
 | tail current a reference cycle before vco_en | 1% at most from settled | 0.0004% | tt, low band | transistors, bench `powerdown` |
 | the logic's delayed reset after its supply is up | 1 ns at least | 2.93 ns | fast_hot | transistors, bench `powerdown` |
@@ -112,10 +112,11 @@ The project's own rows, from the same run:
 All five planted faults were caught in that run: the pair finger with its gate on its drain (lvs, dl_core's
 configuration), the high band's tail branch cut off (swing), one push-push device at twice its width (the
 doubler's fundamental), bank bits 2 and 3 swapped (calibration) and the window one cycle short (logic bench).
-The run took 42.6 minutes on 8 cores, and `times` gave 292.4 CPU-minutes for the sign-off (290.3 user, 2.0
-system), over both of the plan's budgets, 30 minutes and 180 CPU-minutes; the longest single run was an agreement
-run of 15.5 minutes, about half of signoff's 30-minute limit for one run (`doc/run_cost.rst`, `ci_budget` in
-`signoff/pending`). Every oscillator frequency is read with trapezoidal steps of 1/64 of a period, which reads
+The run took 33.0 minutes on 8 cores, and `times` gave 221.0 CPU-minutes for the sign-off (219.6 user, 1.4
+system), over both of the plan's budgets, 30 minutes and 180 CPU-minutes; the longest single run was the logic's
+flow, 11.8 minutes, under half of signoff's 30-minute limit for one run. The run of ad09de3, with the same benches
+but for the model's two new block runs, took 42.6 minutes and 292.4 CPU-minutes (`doc/run_cost.rst`, `ci_budget`
+in `signoff/pending`). Every oscillator frequency is read with trapezoidal steps of 1/64 of a period, which reads
 0.08% low; the gear steps used before commit ed9731c read 0.3 to 0.7% low (`doc/notes/frequency-integration.rst`).
 `make crossings` and `make mismatch` are recorded in `doc/crossings.rst`. What is still open is listed in
 `signoff/pending`.
@@ -135,10 +136,10 @@ On a fresh machine, from the repository's root:
 
 | command | what it does |
 |---|---|
-| `make whole` | builds the logic and the drawn core, and runs the whole circuit at the typical corner in both bands side by side (in the CI run of ad09de3, on a fully loaded machine, about 5 CPU-minutes for the low band and 12 to 14 for the high band; the same high-band deck rerun beside three other runs took 7.9 CPU-minutes); prints each band's tank frequency, swing at the buffer input and count |
+| `make whole` | builds the logic and the drawn core, and runs the whole circuit at the typical corner in both bands side by side (in the CI run of 52aa927, on a fully loaded machine, about 2.6 CPU-minutes for the low band and 7 to 9.4 for the high band; in the run of ad09de3, 5 and 12 to 14; the same high-band deck rerun beside three other runs took 7.9 CPU-minutes); prints each band's tank frequency, swing at the buffer input and count |
 | `make test` | builds the logic and the drawn core, and runs the tests |
 | `make layout` | draws dl_core and dl_bandsw with Magic into `build/layout/`, checking every DC conductor against the kit's current density, and merges the core's extracted fingers for simulation |
-| `make logic-flow` | places and routes the logic with the stock OpenROAD flow and prints its violations, slack, area and power (14.4 CPU-minutes in the CI run of ad09de3, 11.7 of them in the detailed router) |
+| `make logic-flow` | places and routes the logic with the stock OpenROAD flow and prints its violations, slack, area and power (11.9 CPU-minutes in the CI run of 52aa927, 9.7 of them in the detailed router; 14.4 in that of ad09de3) |
 
 `make test` installs pytest when it is missing. `make signoff` runs `signoff run` on every configuration in
 `signoff/`, as CI does. The design-review runs are
