@@ -269,8 +269,8 @@ current, the delayed reset's margin over the switched supply, the outputs at wak
 supply's drop at a clock edge are rows of the table below.
 
 Supply current by mode, from the CI run of commit 52aa927 (transistors, dl_core and dl_bandsw extracted, the
-other blocks schematics): the off current from the power-down bench (dl_vco and the logic's cells, beyond the
-reference's 100 uA, worst of the two bands' runs), the bands from the tuning bench at their end codes, and doubler
+other blocks schematics): the off current from the power-down bench's band-1 run, the one that holds the logic's
+cells too (dl_vco and the logic's cells, beyond the reference's 100 uA), the bands from the tuning bench at their end codes, and doubler
 mode from the doubler bench at the low band's codes 0 and 127 with the doubler on. The active modes are dl_vco's
 current alone; the logic adds 0.18 mW at tt (power bench).
 
