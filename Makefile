@@ -55,6 +55,7 @@ crossings: all layout
 
 mismatch: all layout
 	$(SIGNOFF) sim benches/mismatch.toml prescaler bank_steps --corner tt --samples 30 --out build/mismatch
+	$(SIGNOFF) sim benches/mismatch.toml doubler --corner tt --samples 30 --at end=1 --out build/mismatch_doubler
 
 # outside CI: one run a band at tt to 3 us, high band code 37 and low band code 112, about 40 CPU-minutes each
 settle: all layout

@@ -226,8 +226,9 @@ Mismatch
 --------
 
 ``make mismatch`` runs the prescaler bench and the bank-steps bench over 30 fixed-seed mismatch samples at tt
-(``benches/mismatch.toml``). The figures are from that run on commit 99d75a4 (the circuits of 4819994) on
-2026-12-24, dl_core and dl_bandsw extracted.
+(``benches/mismatch.toml``), and the doubler bench at the low band's code 127 over the same 30 seeds. The
+prescaler and bank-step figures are from that run on commit 99d75a4 (the circuits of 4819994) on 2026-12-24, the
+doubler's from its run on the circuits of commit 6073a80, dl_core and dl_bandsw extracted in both.
 
 .. list-table::
    :header-rows: 1
@@ -248,7 +249,20 @@ Mismatch
      - 30 of 30
      - 0.319% (sample 8)
      - 0.6%
+   * - Doubler, fundamental against 2f in the push-push pair's drain current, code 127
+     - 27 of 30
+     - -17.8 dBc (sample 29); -18.4 (23) and -19.6 (11) also over
+     - -20 dBc
+   * - Doubler, fundamental against 2f at dbl, code 127
+     - 30 of 30
+     - -39.3 dBc (sample 29)
+     - -30 dBc
 
 The bank-step bench takes every code's resonance from AC runs at code 0 and with each bit on alone, and checks
 that the sum gives back each of those runs' own resonance; it stops with an error, naming the codes, when the
 frequency does not fall from one code to the next, and all 30 samples finished.
+
+The doubler's balance misses its -20 dBc in 3 of the 30 samples, while CI's three samples met it; the output
+at dbl stays 9 dB inside its own row in every sample (doc/notes/doubler-balance-mismatch.rst, and
+``doubler_balance_mismatch`` in ``signoff/pending``). The run's ``doubler_top`` line reads missed only because
+``--at end=1`` runs that row at code 127.

@@ -639,6 +639,10 @@ them, so it does not see the delayed reset.
 
 The reference's pull-up for power-down sits in dl_vco beside the drawn core, not in dl_core's layout.
 
+The doubler's push-push pair cancels the fundamental by matching alone. Over 30 mismatch samples at tt, code 127,
+its drain current carried the fundamental above -20 dBc against 2f in 3 samples (worst -17.8 dBc); at dbl, after
+the load coil, the worst was -39.3 dBc (``make mismatch``, doc/crossings.rst).
+
 At the low-supply crossings the prescaler misses 64 at 1.85 GHz (ff, 1.08 V, 85 C) and at 6.3 GHz (ss, 1.08 V,
 85 C), both beyond what the tank reaches there (doc/crossings.rst).
 

@@ -325,6 +325,14 @@ These cases were found in the work, not by a reviewer, so they have no number of
        supply is up, and its outputs are clamped low until then (spice/dl_cal_switch.spice).
      - Rows ``off_current``, ``logic_reset_margin``, ``logic_wake``, ``logic_clamp`` and ``logic_droop``
        (doc/notes/logic-leakage-in-reset.rst).
+   * - The doubler's push-push pair, biased at its threshold, cancels the fundamental by matching alone: over 30
+       mismatch samples at tt (code 127) its summed drain current carried the fundamental at -17.8, -18.4 and
+       -19.6 dBc against 2f in 3 samples, over the -20 dBc that CI's three samples met. At dbl it stays at
+       -39.3 dBc or lower.
+     - serious
+     - None yet: a longer pair, a stronger bias or source resistance each cost the lo load, the swing at dbl or
+       the 2f gain, and need their own runs. The miss is in the pending list.
+     - ``make mismatch`` (doc/crossings.rst, doc/notes/doubler-balance-mismatch.rst).
 
 Budgets
 -------

@@ -145,7 +145,7 @@ On a fresh machine, from the repository's root:
 `signoff/`, as CI does. The design-review runs are
 `make review-steps`, `make review-margin` and `make review-prescaler`. Their results are kept in
 `doc/design_review.rst`. Outside CI, `make crossings` and `make mismatch` run the crossings and 30 mismatch
-samples, `make settle` runs one band at a time to 3 us at tt (about 40 CPU-minutes each), `make pnoise` runs the
+samples (the prescaler, the bank steps and the doubler's balance), `make settle` runs one band at a time to 3 us at tt (about 40 CPU-minutes each), `make pnoise` runs the
 phase-noise estimate in both bands and for the doubler at every corner, `make logic-power` runs the logic's power on transistors, `make model-params` regenerates the logic
 bench's model parameters, and `make datasheet-data` and `make datasheet-plots` remake the datasheet's curves.
 
