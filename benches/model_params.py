@@ -20,9 +20,9 @@ the blocks are measured apart and the whole file comes from one mismatch draw. N
   the supply current with the core disabled).
 - The doubler, on the buffer's outputs in every run as in dl_vco, is on in one more settled run of the low band,
   for its own supply current in doubler mode (i_doubler).
-- A last run holds dl_vco itself, enabled for 20 ns with no kick and then in reset, for the supply current of the
-  off mode (i_off): the reference's 100 uA through the pull-up on ibias and every block's leakage, read over the
-  last 200 ns of 1 us as the power-down bench reads it.
+- A last run, the power-down bench's own deck of dl_vco in the low band, gives the supply current of the off mode
+  (i_off): the reference's 100 uA through the pull-up on ibias and every block's leakage, over the last 200 ns of
+  reset.
 
 c_fixed + c_var is the large-signal capacitance of dl_tune at code 0, the core and the buffer, plus the wiring of
 dl_vco at the tank. c_var is the varactor's small-signal value plus the large-signal shift of dl_tune at code 0,
@@ -38,6 +38,7 @@ import sys
 from pathlib import Path
 
 import batch
+import powerdown
 
 ROOT = Path(__file__).resolve().parent.parent
 BOLTZMANN = 1.380649e-23
@@ -68,11 +69,6 @@ NODES = {"tank_p": "w_p", "tank_n": "w_n", "sw_p": "sw_p", "sw_n": "sw_n", "lo_p
          "vss": "0", "0": "0"}
 SAVED_AC = "i(vl_p) i(vl_n) i(vt_p) i(vt_n) i(vk_p) i(vk_n) i(vb_p) i(vb_n) i(vw_p) i(vw_n) i(vtune_src)"
 SUPPLIES = "i(vsupply) i(vsupply_core) i(vsupply_buffer) i(vsupply_prescaler) i(vsupply_doubler)"
-# dl_vco in reset: the run starts enabled, since with vco_en low from the start the operating point fails to
-# converge at slow_cold (benches/powerdown_analog.sp), and the current is read over its last 200 ns
-OFF_RESET = 20e-9
-OFF_RUN = 1e-6
-OFF_WINDOW = 200e-9
 SAVED_TRAN = SAVED_AC + f" {SUPPLIES} v(xpre.q1_p) v(xpre.q1_n) v(xbandsw.a) v(xbandsw.b)"
 SAVED_SETTLED = f"i(vt_p) i(vt_n) i(vk_p) i(vk_n) i(vb_p) i(vb_n) {SUPPLIES}"
 
@@ -312,29 +308,21 @@ def control():
 
 
 def settled_control(amplitudes):
-    """Each band driven at its oscillation amplitude for SETTLED_RUN, kept from a cycle before the early window."""
+    """Each band driven at its oscillation amplitude for SETTLED_RUN, kept from a cycle before the early window, and
+    the low band's run again with the doubler on (doubler mode), for the doubler's own current."""
+    runs = [(band, amplitude, f"settled_b{band}", 0) for band, amplitude in amplitudes.items()]
+    runs.append((0, amplitudes[0], "settled_dbl", 1))
     lines = []
-    for band, amplitude in amplitudes.items():
+    for band, amplitude, stem, doubler in runs:
         spec = BANDS[band]
         period = 1 / spec["centre"]
         step = period / STEPS_PER_CYCLE
         kept = EARLY_WINDOW_END - (MEASURED_CYCLES + 1) * period
-        lines += ["", f"* band {band}", f"alterparam band={band}", f"alterparam band_from={band}",
+        lines += ["", f"* {stem}", f"alterparam band={band}", f"alterparam band_from={band}",
                   "alterparam en_from=1", "alterparam code=0", f"alterparam freq={spec['centre']:g}",
-                  f"alterparam amp={amplitude!r}", "reset",
+                  f"alterparam amp={amplitude!r}", f"alterparam dbl_on={doubler}", "reset",
                   f"tran {step:.4g} {SETTLED_RUN:g} {kept:.4g} {step:.4g}",
-                  f"wrdata settled_b{band}.txt {SAVED_SETTLED}"]
-
-    # doubler mode: the low band's run again with the doubler on, for the doubler's own current
-    spec = BANDS[0]
-    period = 1 / spec["centre"]
-    step = period / STEPS_PER_CYCLE
-    kept = EARLY_WINDOW_END - (MEASURED_CYCLES + 1) * period
-    lines += ["", "* doubler mode", "alterparam band=0", "alterparam band_from=0", "alterparam en_from=1",
-              "alterparam code=0", f"alterparam freq={spec['centre']:g}", f"alterparam amp={amplitudes[0]!r}",
-              "alterparam dbl_on=1", "reset",
-              f"tran {step:.4g} {SETTLED_RUN:g} {kept:.4g} {step:.4g}",
-              f"wrdata settled_dbl.txt {SAVED_SETTLED}", "alterparam dbl_on=0"]
+                  f"wrdata {stem}.txt {SAVED_SETTLED}"]
     lines.append("rusage time totiter tranpoints rejected")
     return "\n".join(lines)
 
@@ -355,59 +343,6 @@ def varactor_control(amplitudes):
                       f"wrdata cv_b{band}_v{index}.txt i(vt_p) i(vt_n)"]
     lines.append("rusage time totiter tranpoints rejected")
     return "\n".join(lines)
-
-
-OFF_WRAPPER = """* dawnlock model parameters: dl_vco in reset, for the off mode's supply current
-.include {header}
-.include {netlist}
-.include {root}/spice/dl_vco.spice
-.include {root}/benches/dl_vco_sources.inc
-
-* the band and code that the logic's clamped outputs give in reset, vtune at mid-control
-xsources vdd ibias vtune band c0 c1 c2 c3 c4 c5 c6 c7 dl_vco_sources band=0 code=0
-
-* enabled at first, then reset: pwr_en and vco_en fall through their drivers, and no kick starts the tank
-vpwr pwr_src 0 pwl(0 {{vdd}} {reset:g} {{vdd}} {fall:g} 0)
-rpwr pwr_src pwr_en 100
-ven en_src 0 pwl(0 {{vdd}} {reset:g} {{vdd}} {fall:g} 0)
-ren en_src en 100
-vdbl_en dbl_en 0 0
-xvco vdd 0 ibias vtune pwr_en en dbl_en band c0 c1 c2 c3 c4 c5 c6 c7 lo_p lo_n dbl_p dbl_n div dl_vco
-clo_p lo_p 0 150f
-clo_n lo_n 0 150f
-cdbl_p dbl_p 0 150f
-cdbl_n dbl_n 0 150f
-cdiv div 0 5f
-
-.control
-set wr_singlescale
-set wr_vecnames
-save i(v.xsources.vsupply)
-tran 1n {stop:g} 0 20n
-wrdata off.txt i(v.xsources.vsupply)
-rusage time totiter tranpoints rejected
-.endc
-.end
-"""
-
-
-def off_deck():
-    return OFF_WRAPPER.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-                              reset=OFF_RESET, fall=OFF_RESET + 50e-12, stop=OFF_RUN)
-
-
-def off_current(columns):
-    """Mean supply current of dl_vco in reset over the run's last OFF_WINDOW, the reference's 100 uA included."""
-    times = column(columns, "time", "off run")
-    currents = column(columns, "i(v.xsources.vsupply)", "off run")
-    if times[-1] < OFF_RUN * (1 - 1e-6):
-        raise ValueError(f"the off run stopped at {times[-1]:.4g} s, before {OFF_RUN:g} s")
-    # weighted by time, since the steps grow through reset; the window's first point is read between points
-    start = OFF_RUN - OFF_WINDOW
-    points = [(start, interpolate(start, times, currents))]
-    points += [(time, value) for time, value in zip(times, currents) if time > start]
-    area = sum((t1 - t0) * (i0 + i1) / 2 for (t0, i0), (t1, i1) in zip(points, points[1:]))
-    return -area / (points[-1][0] - start)
 
 
 def varactor_deck(amplitudes):
@@ -672,7 +607,7 @@ def generate(folder, header_lines=(), vtune_runs=False):
         middle = {band: driven(folder, band, MIDDLE_CODES[band])[0] for band in BANDS}
         batch.run(varactor_deck(middle), "model_varactor_run.sp", folder)
     varying = children_cpu()
-    batch.run(off_deck(), "model_off_run.sp", folder)
+    off = powerdown.analog_run(folder, 0, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], "model_off_run")
     end = children_cpu()
     cpu = end - start
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -685,7 +620,7 @@ def generate(folder, header_lines=(), vtune_runs=False):
     parameters["f_div_free_hz"] = free_running(read(folder, "free"))
     parameters["i_doubler"] = supply_currents(read(folder, "settled_dbl"), EARLY_WINDOW_END,
                                               "doubler run")["doubler"]
-    parameters["i_off"] = off_current(read(folder, "off"))
+    parameters["i_off"] = powerdown.figure("supply_off_ua", off) * 1e-6
     notes["settled_cpu_s"] = sweeping - settling
     notes["varactor_cpu_s"] = varying - sweeping
     notes["off_cpu_s"] = end - varying

@@ -61,14 +61,19 @@ def figure(name, text):
     return float(match[1])
 
 
+def analog_run(folder, band, header, netlist, stem="analog"):
+    """dl_vco through reset and release in band, run in folder as STEM.sp; returns what ngspice printed."""
+    body = (ROOT / "benches" / "powerdown_analog.sp").read_text().replace("$DUMP", dump_device(netlist))
+    (folder / f"{stem}_body.sp").write_text(body)
+    return run(ANALOG.format(band=band, header=header, netlist=netlist, root=ROOT, body=folder / f"{stem}_body.sp"),
+               f"{stem}.sp", folder)
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     band = int(float(os.environ["SIGNOFF_BAND"]))
-    body = (ROOT / "benches" / "powerdown_analog.sp").read_text().replace("$DUMP", dump_device(netlist))
-    (folder / "powerdown_analog.sp").write_text(body)
-    analog = run(ANALOG.format(band=band, header=header, netlist=netlist, root=ROOT, body=folder / "powerdown_analog.sp"),
-                 "analog.sp", folder)
+    analog = analog_run(folder, band, header, netlist)
     analog_off = figure("analog_off_ua", analog)
     print(f"analog_off_ua = {analog_off:.4g}")
 

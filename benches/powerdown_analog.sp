@@ -36,6 +36,9 @@ let t_off=t_release-200n
 meas tran supply_off avg i(v.xsources.vsupply) from=$&t_off to=$&t_release
 let off_ua = -supply_off*1e6 - 100
 echo "analog_off_ua = $&off_ua"
+* the whole, reference included, for the model's off mode
+let supply_off_ua = -supply_off*1e6
+echo "supply_off_ua = $&supply_off_ua"
 meas tran div_off max v(div) from=$&t_off to=$&t_release
 echo "div_off_v = $&div_off"
 

@@ -565,7 +565,7 @@ A dead tank can be set with div still or running free at the divider's own rate,
 
 The model's ports are those of dl_vco's controls (pwr_en, vco_en, dbl_en, band, code) and vtune as a real
 number, and it gives div, the LO frequency (f_lo), twice it with dbl_en high (f_dbl) and the supply current of
-the mode (i_supply). The off mode's current comes from a run of dl_vco itself held in reset (100.1 uA at tt, the
+the mode (i_supply). The off mode's current comes from the power-down bench's run of dl_vco in reset (100.1 uA at tt, the
 reference's 100 uA included), and doubler mode adds the doubler's own current from a settled run of the low band
 with the doubler on (1.05 mA at tt), beside the bands' running and idle currents (the committed tt parameter
 file, tests/cases/dl_vco_params_tt.txt, written by ``make model-params``). div stands still with pwr_en or vco_en

@@ -1296,9 +1296,10 @@ The model's two new block runs
 ------------------------------
 
 Commit 52aa927 adds two runs to every run of the model's parameters: the low band's settled run again with the
-doubler on (for the doubler's own current) and a 1-us run of dl_vco held in reset (for the off mode's current).
+doubler on (for the doubler's own current) and a run of dl_vco through reset (for the off mode's current),
+which the change after it replaced with the power-down bench's own deck, run through ``benches/powerdown.py``.
 In ``make model-params`` at tt the settled runs took 61.2 CPU-seconds, about a quarter of it the doubler's (2,940
-of its 12,120 time points), and the off run 3.5 s: about 18 CPU-seconds for each of the 17 model runs of a CI
+of its 12,120 time points), and the off run 3.5 s (4.1 s as the power-down deck, which also runs the release): about 18 CPU-seconds for each of the 17 model runs of a CI
 (calibration, agreement and the bank-swap fault), about 5 CPU-minutes in all.
 
 ``.ci/run`` in a fresh clone of 52aa927 with HOME empty, on 8 cores with nothing else running, ended in SIGNOFF

@@ -28,20 +28,21 @@
 * header gate: high (off) while rst_n is low
 xsleep sleep rst_n vdd vss sg13g2_inv_1
 
+* junction areas here and on the decaps: 5 um fingers, 0.38 um shared and 0.34 um end diffusions
 * header: 24 fingers of 5 um; 40 um let vdd_l fall 160 mV at a clock edge at fast_hot (3.9 mA peak)
-xheader vdd_l sleep vdd vdd sg13_lv_pmos w=120u l=0.13u ng=24
+xheader vdd_l sleep vdd vdd sg13_lv_pmos w=120u l=0.13u ng=24 ad=22.8p as=24.3p pd=129.12u ps=139.72u
 
 * decoupling on vdd_l, about 16 pF of thin-oxide gate, which carries each clock edge's charge (10 pF let vdd_l
 * fall 85 mV at a clock edge at fast_hot); channels 1 um long so that they answer within tens of ps; it is off,
 * and leaks nothing, while vdd_l is down
-xdecap1 vss vdd_l vss vss sg13_lv_nmos w=200u l=1u ng=40
-xdecap2 vss vdd_l vss vss sg13_lv_nmos w=200u l=1u ng=40
-xdecap3 vss vdd_l vss vss sg13_lv_nmos w=200u l=1u ng=40
-xdecap4 vss vdd_l vss vss sg13_lv_nmos w=200u l=1u ng=40
-xdecap5 vss vdd_l vss vss sg13_lv_nmos w=200u l=1u ng=40
-xdecap6 vss vdd_l vss vss sg13_lv_nmos w=200u l=1u ng=40
-xdecap7 vss vdd_l vss vss sg13_lv_nmos w=200u l=1u ng=40
-xdecap8 vss vdd_l vss vss sg13_lv_nmos w=200u l=1u ng=40
+xdecap1 vss vdd_l vss vss sg13_lv_nmos w=200u l=1u ng=40 ad=38p as=39.5p pd=215.2u ps=225.8u
+xdecap2 vss vdd_l vss vss sg13_lv_nmos w=200u l=1u ng=40 ad=38p as=39.5p pd=215.2u ps=225.8u
+xdecap3 vss vdd_l vss vss sg13_lv_nmos w=200u l=1u ng=40 ad=38p as=39.5p pd=215.2u ps=225.8u
+xdecap4 vss vdd_l vss vss sg13_lv_nmos w=200u l=1u ng=40 ad=38p as=39.5p pd=215.2u ps=225.8u
+xdecap5 vss vdd_l vss vss sg13_lv_nmos w=200u l=1u ng=40 ad=38p as=39.5p pd=215.2u ps=225.8u
+xdecap6 vss vdd_l vss vss sg13_lv_nmos w=200u l=1u ng=40 ad=38p as=39.5p pd=215.2u ps=225.8u
+xdecap7 vss vdd_l vss vss sg13_lv_nmos w=200u l=1u ng=40 ad=38p as=39.5p pd=215.2u ps=225.8u
+xdecap8 vss vdd_l vss vss sg13_lv_nmos w=200u l=1u ng=40 ad=38p as=39.5p pd=215.2u ps=225.8u
 
 * reset delay: sixteen slow delay cells and a buffer, about 5.5 ns at fast_hot, against vdd_l's 2.4 ns to 95%
 * there; ten left 1.1 ns of margin

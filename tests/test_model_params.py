@@ -217,48 +217,15 @@ def test_settled_control_drives_each_band_at_its_amplitude_past_the_early_window
 
 def test_settled_control_runs_the_low_band_again_with_the_doubler_on():
     text = model_params.settled_control({0: 0.5365708, 1: 0.6647})
-    lines = text.splitlines()
-    on = lines.index("alterparam dbl_on=1")
-    assert "alterparam band=0" in lines[lines.index("* doubler mode"):on]
-    assert "alterparam amp=0.5365708" in lines[lines.index("* doubler mode"):on]
-    assert lines[on:].index("wrdata settled_dbl.txt " + model_params.SAVED_SETTLED) > 0
-    assert lines.index("alterparam dbl_on=0") > on
-    # the two bands' own runs come before it, with the doubler off
-    assert all(lines.index(f"wrdata settled_b{band}.txt {model_params.SAVED_SETTLED}") < on for band in (0, 1))
+    blocks = [block.splitlines() for block in text.strip().split("\n\n")]
+    assert [block[0] for block in blocks] == ["* settled_b0", "* settled_b1", "* settled_dbl"]
+    for block, band, doubler in zip(blocks, (0, 1, 0), (0, 0, 1)):
+        assert f"alterparam band={band}" in block and f"alterparam dbl_on={doubler}" in block
+        assert block.index(f"alterparam dbl_on={doubler}") < block.index("reset")
+    assert "alterparam amp=0.5365708" in blocks[2]
+    assert blocks[2][-2:] == ["wrdata settled_dbl.txt " + model_params.SAVED_SETTLED,
+                              "rusage time totiter tranpoints rejected"]
     assert "i(vsupply_doubler)" in model_params.SAVED_SETTLED
-
-
-def off_columns(stop=1e-6, level=-100.5e-6, step=20e-9):
-    times, currents, time = [], [], 0.0
-    while time < stop - 1e-15:
-        times.append(time)
-        currents.append(-9e-3 if time < 30e-9 else level)
-        time += step if time >= 30e-9 else 1e-9
-    times.append(stop)
-    currents.append(level)
-    return {"time": times, "i(v.xsources.vsupply)": currents}
-
-
-def test_off_current_is_the_mean_over_the_last_200_ns():
-    assert model_params.off_current(off_columns()) == pytest.approx(100.5e-6)
-    # a current that steps inside the window, read by time and not by point: 20 ns steps, then fine points
-    columns = off_columns()
-    times = columns["time"]
-    columns["i(v.xsources.vsupply)"] = [-200e-6 if t >= 0.9e-6 else -100e-6 if t >= 30e-9 else -9e-3 for t in times]
-    extra = [0.9e-6 + k * 1e-9 for k in range(1, 20)]
-    merged = sorted(set(times) | set(extra))
-    columns = {"time": merged,
-               "i(v.xsources.vsupply)": [-200e-6 if t >= 0.9e-6 else -100e-6 for t in merged]}
-    assert model_params.off_current(columns) == pytest.approx(150e-6, rel=0.02)
-
-
-def test_off_current_refuses_a_short_run_or_a_missing_column():
-    with pytest.raises(ValueError):
-        model_params.off_current(off_columns(stop=0.5e-6))
-    columns = off_columns()
-    del columns["i(v.xsources.vsupply)"]
-    with pytest.raises(ValueError):
-        model_params.off_current(columns)
 
 
 def test_varactor_control_runs_every_vtune_share_at_each_band_amplitude():
