@@ -220,7 +220,8 @@ specification gives for thin-oxide MOS in its LV MOS sections.
      - 1.31
      - 1.46
 
-The largest is 1.53 V, on the off band switch in the low band at fast_cold_high, 0.12 V inside the bar.
+These are at each band's slowest end code. At code 0, where the swing is largest, the off bank switches see more,
+and at ss, 1.32 V, -40 C their gate-to-drain voltage exceeds the 1.65 V.
 
 Mismatch
 --------

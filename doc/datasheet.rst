@@ -11,11 +11,11 @@ high-band option: the tank runs in the low band at half the wanted frequency and
 to 5.45 GHz.
 
 At power-up the logic counts div over a window of reference cycles and searches band and code for a target
-count, so that the tank comes up within about half a bank step of the target frequency with vtune at mid-control. The
-search and its error over every target are shown on a real-number model of the tank, whose parameters come from
-simulations of the blocks at the same corner. Every figure below names its run and whether it comes from the
-model, the schematic or the extracted layout; dl_core and dl_bandsw are drawn, and every transistor row simulates
-their extracted netlists.
+count, so that the tank comes up within about half a bank step of the target frequency, from a settled bias, with
+vtune at mid-control. The search and its error over every target are shown on a real-number model of the tank,
+whose parameters come from simulations of the blocks at the same corner. Every figure below names its run and
+whether it comes from the model, the schematic or the extracted layout; dl_core and dl_bandsw are drawn, and every
+transistor row simulates their extracted netlists.
 
 Operating conditions
 --------------------
@@ -150,7 +150,8 @@ Logic ports (dl_cal)
    * - miss
      - out
      - rises with done when the final count differs from the target by more than target / 256 (rounded down),
-       so a target that no code reaches within 0.39% is reported; low during reset and until done
+       so a target that no code reaches within 0.39% is reported; after a long reset at the cold corner it can
+       also rise on a target inside the band (Modes); low during reset and until done
 
 Pin levels
 ----------
@@ -173,7 +174,7 @@ circuits of 4819994 (dl_core and dl_bandsw extracted) and not kept in the reposi
      - 0.221 V
      - 0.527 V
      - gate and drain of a diode-connected pMOS; 100 uA must be drawn out of it, and it must not be driven.
-       With pwr_en low a pMOS of about 120 ohm pulls it to within 15 mV of vdd, which turns off every mirror,
+       With pwr_en low a pMOS pulls it close to vdd, which turns off every mirror,
        and the 100 uA keeps flowing through that pMOS. The reference may be left on while the macro is off.
    * - lo_p, lo_n, common mode
      - 0.966 V
@@ -250,13 +251,13 @@ Modes
      - L2, code[7] low
      - lo at 2.50 to 2.73 GHz, dbl at 5.00 to 5.45 GHz
 
-In reset pwr_en is low. ibias is then pulled to vdd, which turns off every pMOS mirror, the nMOS references are
+In reset pwr_en is low. ibias is then pulled close to vdd, which turns off every pMOS mirror, the nMOS references are
 pulled to vss, the varactors' bias divider and its replica are cut, and div is held low. The bias divider is cut
 at vdd and the replica's load at vss, so the varactors' gate bias keeps its charge through a short reset: after 1 us
-of reset it is within 0.02 mV of its final value when vco_en rises (power-down bench, tt and slow_cold). From a
-cold start, with the node at its leakage level, it was still 38 mV (tt) and 42 mV (fast_hot) away when vco_en
-rose, in an earlier version of the same bench, and the first counts of a search see the frequency that goes
-with it.
+of reset it is within 0.02 mV of its final value when vco_en rises (power-down bench, tt and slow_cold). After a
+long reset the varactors' gate leakage pulls the gate bias toward vtune. At the cold corners it then starts several
+hundred mV above its settled value, and since the replica only pulls it up, it comes down slowly through the
+replica's load, so the first counts of a search see the tank fast.
 
 The logic's own supply is switched off in reset too (spice/dl_cal_switch.spice, doc/notes/logic-leakage-in-reset.rst),
 since its 1,499 cells alone leaked 10.1 uA at fast_hot. A pMOS header of 120 um from vdd feeds the cells, and is
@@ -359,7 +360,9 @@ With search high the logic searches instead of counting once:
 
 Every code change is followed by 8 reference cycles of settling before its count. At the 2048-cycle window a
 search takes up to 254 us on the model (the search-time row), and its error to the target is at most half a bank
-step plus the count's own quantisation (one count, 0.06% of the frequency).
+step plus the count's own quantisation (one count, 0.06% of the frequency), from a settled gate bias. A search
+started after a long reset at slow_cold ended further from its target and raised miss on targets inside the high
+band.
 
 A dead oscillator ends the search with done and stall. If div stops, the count times out with count 0. If the
 tank is dead but the first CML divider runs free, div keeps a rate of its own that does not follow the code, so
@@ -657,7 +660,8 @@ The following are not simulated or not held by any row, and the figures above sa
 - the coils' own parasitics beyond their lumped Q, and any coupling between the coils and the drawn cells;
 - the routing between blocks, which is an estimate (0.10 pF differential at the tank), and the dl_tune, dl_buffer,
   dl_prescaler and dl_doubler layouts, which are not drawn;
-- ESD, latch-up and reliability beyond the gate voltages of doc/crossings.rst;
+- ESD, latch-up and reliability beyond the gate voltages of doc/crossings.rst, which exceed the kit's 1.65 V on the
+  off bank switches at code 0 at ss, 1.32 V, -40 C;
 - the logic's power on transistors since the miss output was added (the gate-level figure is used);
 - the doubler's own phase noise, its amplitude balance between dbl_p and dbl_n (up to 4.5 dB at code 0), and its
   output spurs beyond the fundamental;

@@ -333,6 +333,11 @@ These cases were found in the work, not by a reviewer, so they have no number of
      - None yet: a longer pair, a stronger bias or source resistance each cost the lo load, the swing at dbl or
        the 2f gain, and need their own runs. The miss is in the pending list.
      - ``make mismatch`` (doc/crossings.rst, doc/notes/doubler-balance-mismatch.rst).
+   * - After a long reset at the cold corners the varactors' gate bias starts far above settled and falls slowly;
+       a search then raised miss on targets inside the high band.
+     - serious
+     - None yet; the datasheet states it.
+     - No bench (doc/notes/gate-bias-after-long-reset.rst).
 
 Budgets
 -------

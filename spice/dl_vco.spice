@@ -2,8 +2,8 @@
 .subckt dl_vco vdd vss ibias vtune pwr_en vco_en dbl_en band c0 c1 c2 c3 c4 c5 c6 c7 lo_p lo_n dbl_p dbl_n div
 
 * power-down
-* ibias is pulled to vdd, which turns off every pmos mirror of the blocks, and the reference's 100 ua flows
-* here; about 120 ohm keeps the mirrors within 15 mv of their off rail
+* ibias is pulled close to vdd, which turns off every pmos mirror of the blocks, and the reference's 100 ua
+* flows here
 xoff_ibias ibias pwr_en vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=20.76u
 
 * tank

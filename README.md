@@ -86,7 +86,7 @@ The project's own rows, from the same run:
 | prescaler, departure from 64 input cycles | 0.01 cycle at most | 0.0031 cycle | tt | transistors, bench `prescaler`, 1.85 to 6.3 GHz |
 | largest step between adjacent codes | 0.6% at most | 0.354% | slow_cold, high band | small-signal resonance, bench `bank_steps` |
 | band wait's margin over ln 10 time constants | 10% at least | 15.5% | slow_cold | model, bench `calibration` |
-| misses on targets inside the bands | 0 | 0 | | RTL and model, bench `calibration` |
+| misses on targets inside the bands, from a settled start | 0 | 0 | | RTL and model, bench `calibration` |
 | longest search, both bands and doubler mode | 300 us at most | 254 us | fast_hot | RTL and model, bench `calibration` |
 | model's largest step against the transistors' | 20% at most | 9.9% | tt, high band | model and transistors, bench `agreement` |
 | committed model parameters against a fresh tt run | 0 values | 0 | tt | bench `agreement` |
