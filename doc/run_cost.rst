@@ -1407,3 +1407,118 @@ commit's benches can therefore differ by a quarter, and a projection from one ru
 Projection for the next change, from this run: 221 CPU-minutes by ``times`` and 33 minutes on 8 cores, or about
 290 and 43 on a machine as slow as that of ad09de3's run; on 2 cores about 110 to 145 minutes, against CI's 120.
 The 180 is missed either way, and ``ci_budget`` stays in ``signoff/pending``.
+
+The documents change
+--------------------
+
+Commit d22d947 changes documents and one comment in spice/dl_vco.spice, so its benches and circuits are those of
+9d49aaa. ``.ci/run`` in a fresh clone of d22d947 with HOME empty, on 8 cores with nothing else of this work
+running, ended in SIGNOFF PASS for dawnlock, dl_core and dl_bandsw with 380 tests passing, in **64.2 minutes**,
+and ``times`` gave **425.4 CPU-minutes** for the sign-off (422.9 user, 2.6 system). Its values.csv gives the same
+doc/performance_table.rst, row for row, as the run of 52aa927 (the generator rerun on it, only the caption
+differing). The runs that can be compared took about twice as long: tuning 24.0 minutes against 11.7, the whole-circuit bench 116.9
+against 58.6, and the flow's detailed router 1,182 CPU-seconds against 584, on the same decks and netlists. The
+kernel counted about 2 CPU-minutes of steal time since boot, so the slowness was not another guest taking turns
+on these cores; the cause was not found.
+
+.. list-table:: CI of d22d947, own count
+   :header-rows: 1
+
+   * - Configuration
+     - Bench
+     - Runs
+     - Longest run, wall minutes
+     - Minutes in all
+   * - dawnlock
+     - whole (6 high band, 3 low band)
+     - 9
+     - 18.9
+     - 116.9
+   * - dawnlock
+     - agreement
+     - 3
+     - 21.4
+     - 61.7
+   * - dawnlock
+     - calibration (3 corners, 8 samples at tt)
+     - 11
+     - 6.9
+     - 56.8
+   * - dawnlock
+     - vtune
+     - 6
+     - 6.2
+     - 27.4
+   * - dawnlock
+     - powerdown
+     - 6
+     - 9.0
+     - 25.7
+   * - dawnlock
+     - tuning
+     - 3
+     - 8.2
+     - 24.0
+   * - dawnlock
+     - flow
+     - 1
+     - 23.7
+     - 23.6
+   * - dawnlock
+     - startup
+     - 12
+     - 3.7
+     - 22.3
+   * - dawnlock
+     - prescaler
+     - 3
+     - 4.9
+     - 14.3
+   * - dawnlock
+     - doubler, power, law, phase noise, bank steps, logic
+     - 20
+     - 3.1
+     - 22.5
+   * - dawnlock, fault bank_bits_swap
+     - calibration at 3 corners
+     - 3
+     - 4.5
+     - 12.7
+   * - dawnlock, fault doubler_input_wide
+     - doubler
+     - 6
+     - 1.1
+     - 5.4
+   * - dawnlock, fault tail_ratio_half
+     - startup at slow_cold, and make layout
+     - 4 + 2
+     - 1.6
+     - 4.6
+   * - dawnlock, fault window_short
+     - logic
+     - 1
+     - 0.1
+     - 0.1
+   * - dl_core
+     - startup, drc, fault
+     - 7
+     - 5.9
+     - 12.2
+   * - dl_bandsw
+     - tuning, drc
+     - 6
+     - 7.3
+     - 10.3
+   * - all, with 31 cell extractions and checks of up to 0.2 minute each
+     -
+     - 134
+     - 23.7
+     - 441.2
+
+Projection: the same decks have now cost 221, 232, 235, 243, 292 and 425 CPU-minutes by ``times`` over six CI
+runs, so the sum is not under the plan's 180 on any machine seen, and ``ci_budget`` stays in ``signoff/pending``.
+The longest single runs of this run, the flow (23.7 minutes, 19.8 of them in the detailed router on its one core)
+and an agreement run (21.4), are within 30% of signoff's 30-minute limit for one run; each runs on one core, so a
+2-core machine does not lengthen them, but a machine as slow as this one and loaded beside them could take them
+past it. On 2 cores a machine this slow would need about 215 minutes of wall time. No bench was changed in this
+change, so these stand as measured.

@@ -3,7 +3,7 @@
 
 * power-down
 * ibias is pulled close to vdd, which turns off every pmos mirror of the blocks, and the reference's 100 ua
-* flows here
+* flows here; 10 um at minimum length keeps its drop small beside a mirror's threshold
 xoff_ibias ibias pwr_en vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=20.76u
 
 * tank
