@@ -31,12 +31,15 @@ LAYOUT_CELLS := dl_core dl_bandsw
 layout: $(foreach cell,$(LAYOUT_CELLS),build/layout/$(cell).gds) build/extracted/dl_core_merged.spice
 
 # Magic ends a script that stops with an error with status 0, so its log is read as well
-build/layout/%.gds: layout/%.tcl
+# The kit's KLayout deck misses places that break its rules on spacing beside wide metal (flow/wide_metal_space.py
+# tells why), so that check runs here and no GDS is kept that breaks them
+build/layout/%.gds: layout/%.tcl flow/wide_metal_space.py
 	@mkdir -p build/layout
 	@rm -f $@
 	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@if grep -q '^Error' build/layout/$*.log; then grep '^Error' build/layout/$*.log; rm -f $@; exit 1; fi
 	@test -s $@
+	$(PYTHON_EXE) flow/wide_metal_space.py $@ > build/layout/$*.space.log 2>&1 || { cat build/layout/$*.space.log; rm -f $@; exit 1; }
 
 # Magic gives every finger of the core a device of its own, about 540 in all, so they are merged for simulation
 build/extracted/dl_core_merged.spice: build/layout/dl_core.gds flow/merge_fingers.py flow/dl_core_extract.toml

@@ -610,13 +610,16 @@ generators. The pair is common-centroid by fingers (rows ABBA and BAAB) with dum
 diode sits at the centre of the tail mirror's six rows. The band switch and its blocking caps are symmetric about
 the centre line. Every conductor that carries DC is sized from the kit's DC current density at its current at
 fast_hot, written beside its width in the script, and ``make layout`` stops where a width or a via count falls
-short (doc/notes/core-current-density.rst). The pictures are drawn by
-``doc/plots/layout_png.py`` from the GDS of ``make layout``.
+short (doc/notes/core-current-density.rst). The kit's rules on spacing beside wide metal (M1.e, M1.f, Mn.e,
+Mn.f) are checked by ``flow/wide_metal_space.py``, and ``make layout`` keeps no GDS that breaks them; the kit's
+KLayout deck, which the sign-off runs, measures each metal against its own wide part with KLayout's shielding on,
+and that misses such places (doc/notes/wide-metal-space.rst). By that check, dl_core and dl_bandsw break none of
+these rules. The pictures are drawn by ``doc/plots/layout_png.py`` from the GDS of ``make layout``.
 
 .. figure:: plots/dl_core_layout.png
 
-   dl_core, extracted wiring 1140 fF in all, of which about 153 fF is differential at the tank (45 fF between
-   tank_p and tank_n, and 215 fF from each to the other nets), from the Magic extraction of ``make layout``.
+   dl_core, extracted wiring 1119 fF in all, of which about 152 fF is differential at the tank (45 fF between
+   tank_p and tank_n, and 213 fF from each to the other nets), from the Magic extraction of ``make layout``.
 
 .. figure:: plots/dl_bandsw_layout.png
 

@@ -338,6 +338,11 @@ These cases were found in the work, not by a reviewer, so they have no number of
      - serious
      - None yet; the datasheet states it.
      - No bench (doc/notes/gate-bias-after-long-reset.rst).
+   * - dl_core's Metal3 stripes stood 0.22 um apart in 24 places, under the kit's rule Mn.e (0.24 um beside
+       metal wider than 0.39 um over more than 1 um), which the kit's deck, as the sign-off runs it, does not find.
+     - serious
+     - The stripes stand 0.24 um apart; ``flow/wide_metal_space.py`` checks the rules on spacing beside wide metal.
+     - ``make layout`` and ``tests/test_wide_metal_space.py`` (doc/notes/wide-metal-space.rst).
 
 Budgets
 -------

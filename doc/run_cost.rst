@@ -1522,3 +1522,13 @@ and an agreement run (21.4), are within 30% of signoff's 30-minute limit for one
 2-core machine does not lengthen them, but a machine as slow as this one and loaded beside them could take them
 past it. On 2 cores a machine this slow would need about 215 minutes of wall time. No bench was changed in this
 change, so these stand as measured.
+
+The spacing check beside wide metal
+-----------------------------------
+
+The change that spaces dl_core's stripes at 0.24 um adds ``flow/wide_metal_space.py`` to ``make layout`` and
+``tests/test_wide_metal_space.py`` to the tests. Timed by ``/usr/bin/time`` on that change's tree, outside CI:
+the check took 0.38 s of wall time on dl_core's GDS and 0.31 s on dl_bandsw's, and the ten tests 8.9 s (8.0 s
+user), most of it one Magic run of the planted copy of dl_core. No deck, bench setting or configuration changed;
+the benches that simulate the extracted core read a netlist with 1119 fF of wiring in place of 1140 fF, which was
+not timed apart from CI. ``ci_budget`` stays in ``signoff/pending`` as above.

@@ -97,12 +97,14 @@ proc strip {device x y w l nets stripes finger {options {}} {reach {}} {teeth {}
         }
     }
 
-    # stripes over the drain and source straps, a net's current shared evenly by its stripes
+    # stripes over the drain and source straps, a net's current shared evenly by its stripes; they are wider
+    # than 0.39 um and run side by side for more than 1 um, so they stand 0.24 um apart (the kit's rule Mn.e)
+    set gap 0.24
     set top [expr {$w / 2.0 - 0.03}]
-    set height [expr {(2 * $top - 0.22 * ([llength $stripes] - 1)) / [llength $stripes]}]
+    set height [expr {(2 * $top - $gap * ([llength $stripes] - 1)) / [llength $stripes]}]
     foreach net $stripes {
         lappend bands($net) [list [expr {$y + $top - $height}] [expr {$y + $top}]]
-        set top [expr {$top - $height - 0.22}]
+        set top [expr {$top - $height - $gap}]
     }
     foreach net [array names bands] {
         set x1 [expr {$x - $nf * $pitch / 2 - 0.1}]

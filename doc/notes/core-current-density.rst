@@ -76,20 +76,20 @@ and no longer crosses that row's gate buses.
      - 1.4 um
    * - tank stripe of a pair row (Metal3), and its Via3 to the column
      - 1.17 mA
-     - 3.0 mA, 3.6 mA
-     - 1.5 um, 9 cuts
+     - 2.97 mA, 3.6 mA
+     - 1.49 um, 9 cuts
    * - tail column (Metal4)
      - 4.69 mA
      - 5.2 mA
      - 2.6 um
    * - tail stripe of a pair row (Metal3), and its Via3 to the column
      - 2.33 mA
-     - 3.0 mA, 7.2 mA
-     - 1.5 um, 18 cuts
+     - 2.97 mA, 7.2 mA
+     - 1.49 um, 18 cuts
    * - tail stripe of a mirror row (Metal3)
      - 0.81 mA
-     - 1.0 mA
-     - 0.5 um
+     - 0.97 mA
+     - 0.49 um
    * - vdd column (Metal4)
      - 4.79 mA
      - 5.6 mA
@@ -101,19 +101,19 @@ and no longer crosses that row's gate buses.
    * - src_hi and vdd stripes of the band switch (Metal3)
      - 2.16 mA
      - 4.7 mA
-     - 2.36 um
+     - 2.35 um
    * - vss column (Metal4)
      - 4.69 mA
      - 5.2 mA
      - 2.6 um
    * - dump vss stripe and its tooth (Metal3, Metal4), a share of two
      - 1.20 and 1.14 mA
-     - 1.62 and 1.54 mA
-     - 0.81 um and 0.77 um
+     - 1.59 and 1.51 mA
+     - 0.80 um and 0.76 um
    * - dump tail stripe and its tooth, a share of three
      - 0.80 and 0.76 mA
-     - 1.62 and 1.54 mA
-     - 0.81 um and 0.77 um
+     - 1.59 and 1.51 mA
+     - 0.80 um and 0.76 um
    * - dump inner strap, Via1 and Via2 onto its stripes
      - 1.17 mA
      - 1.6 mA (vss), 2.4 mA (tail)

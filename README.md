@@ -127,7 +127,8 @@ The sign-off tool `signoff` must be installed on the machine (`signoff help`). I
 corners and holds every figure to the specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`. The machine also needs ngspice with
 its XSPICE code models and d_cosim, Icarus Verilog, Yosys with read_slang, Magic, OpenROAD with OpenSTA (`sta`),
-OpenROAD-flow-scripts under `$FLOW_HOME`, and the IHP SG13G2 PDK under `$PDK_ROOT`. The plot generators in
+OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 PDK under `$PDK_ROOT`, and KLayout's Python module
+(`klayout`, which CI installs where it is missing) for the layout's spacing check. The plot generators in
 `doc/plots/` import matplotlib, which CI does not need.
 
 ## Use
@@ -138,7 +139,7 @@ On a fresh machine, from the repository's root:
 |---|---|
 | `make whole` | builds the logic and the drawn core, and runs the whole circuit at the typical corner in both bands side by side (in the CI run of 52aa927, on a fully loaded machine, about 2.6 CPU-minutes for the low band and 7 to 9.4 for the high band; in the run of ad09de3, 5 and 12 to 14; the same high-band deck rerun beside three other runs took 7.9 CPU-minutes); prints each band's tank frequency, swing at the buffer input and count |
 | `make test` | builds the logic and the drawn core, and runs the tests |
-| `make layout` | draws dl_core and dl_bandsw with Magic into `build/layout/`, checking every DC conductor against the kit's current density, and merges the core's extracted fingers for simulation |
+| `make layout` | draws dl_core and dl_bandsw with Magic into `build/layout/`, checking every DC conductor against the kit's current density and the spacing beside wide metal against the kit's rules (`flow/wide_metal_space.py`), and merges the core's extracted fingers for simulation |
 | `make logic-flow` | places and routes the logic with the stock OpenROAD flow and prints its violations, slack, area and power (11.9 CPU-minutes in the CI run of 52aa927, 9.7 of them in the detailed router; 14.4 in that of ad09de3) |
 
 `make test` installs pytest when it is missing. `make signoff` runs `signoff run` on every configuration in
@@ -158,7 +159,7 @@ bench's model parameters, and `make datasheet-data` and `make datasheet-plots` r
 | `model/` | the real-number model of dl_vco and its Icarus testbenches |
 | `layout/` | Magic Tcl for the drawn dl_core and dl_bandsw |
 | `benches/` | ngspice decks and their Python measurements |
-| `flow/` | synthesis of the logic onto the kit's cells, the stock OpenROAD flow's configuration, and extraction of the core |
+| `flow/` | synthesis of the logic onto the kit's cells, the stock OpenROAD flow's configuration, extraction of the core, and the drawn cells' check of spacing beside wide metal |
 | `signoff/` | the sign-off configuration, the copy of the locked limits, and the pending list |
 | `tests/` | pytest, with the project's own test inputs in `tests/cases/` |
 | `doc/` | datasheet, design review and notes on design failures |
