@@ -1530,5 +1530,14 @@ The change that spaces dl_core's stripes at 0.24 um adds ``flow/wide_metal_space
 ``tests/test_wide_metal_space.py`` to the tests. Timed by ``/usr/bin/time`` on that change's tree, outside CI:
 the check took 0.38 s of wall time on dl_core's GDS and 0.31 s on dl_bandsw's, and the ten tests 8.9 s (8.0 s
 user), most of it one Magic run of the planted copy of dl_core. No deck, bench setting or configuration changed;
-the benches that simulate the extracted core read a netlist with 1119 fF of wiring in place of 1140 fF, which was
-not timed apart from CI. ``ci_budget`` stays in ``signoff/pending`` as above.
+the benches that simulate the extracted core read a netlist with 1119 fF of wiring in place of 1140 fF.
+
+``.ci/run`` in a fresh clone of d75d954, the first commit of the change, with HOME empty and nothing else of this
+work running, passed 390 tests and failed one row, ``model_params_file``: the committed parameter file had not
+been regenerated for the new extraction (33 values differ). Everything else passed, dl_core and dl_bandsw signed
+off, and the planted faults were caught 4 of 4 and 1 of 1. It took **62.4 minutes**, and ``times`` gave
+**401.4 CPU-minutes** for the sign-off (399.0 user, 2.4 system); ``benches/run_cost.py`` over its three output
+folders gives 454.1 wall-minutes in all and 430.6 by the runs' own count. Its longest single runs were the flow
+(21.3 minutes), an agreement run (19.7) and a whole-circuit run (16.1). The parameter file was then regenerated
+by ``make model-params`` (5.8 minutes, one run at tt), and equals that CI run's own fresh file byte for byte.
+``ci_budget`` stays in ``signoff/pending`` as above.
