@@ -1540,4 +1540,113 @@ off, and the planted faults were caught 4 of 4 and 1 of 1. It took **62.4 minute
 folders gives 454.1 wall-minutes in all and 430.6 by the runs' own count. Its longest single runs were the flow
 (21.3 minutes), an agreement run (19.7) and a whole-circuit run (16.1). The parameter file was then regenerated
 by ``make model-params`` (5.8 minutes, one run at tt), and equals that CI run's own fresh file byte for byte.
-``ci_budget`` stays in ``signoff/pending`` as above.
+
+``.ci/run`` in a fresh clone of b09b027, the change's second commit, with HOME empty and nothing else of this
+work running, passed: 390 tests, SIGNOFF PASS for dawnlock, dl_core and dl_bandsw, and the planted faults caught
+4 of 4 and 1 of 1. It took **74.9 minutes**, and ``times`` gave **498.5 CPU-minutes** for the sign-off (495.5
+user, 2.9 system), on the same decks as d75d954's run a little over an hour earlier; every compared bench was
+slower (the whole-circuit bench 132.8 minutes against 104.5, tuning 28.4 against 24.4). ``benches/run_cost.py``
+over its three output folders gives the table below, 552.5 wall-minutes in all.
+
+.. list-table:: CI of b09b027, own count
+   :header-rows: 1
+
+   * - Configuration
+     - Bench
+     - Runs
+     - Longest run, wall minutes
+     - Minutes in all
+   * - dawnlock
+     - whole (6 high band, 3 low band)
+     - 9
+     - 22.5
+     - 132.8
+   * - dawnlock
+     - agreement
+     - 3
+     - 23.2
+     - 67.5
+   * - dawnlock
+     - calibration (3 corners, 8 samples at tt)
+     - 11
+     - 8.8
+     - 67.4
+   * - dawnlock
+     - vtune
+     - 6
+     - 8.4
+     - 35.8
+   * - dawnlock
+     - flow
+     - 1
+     - 28.5
+     - 28.5
+   * - dawnlock
+     - powerdown
+     - 6
+     - 10.0
+     - 28.5
+   * - dawnlock
+     - tuning
+     - 3
+     - 9.9
+     - 28.4
+   * - dawnlock
+     - startup
+     - 12
+     - 4.6
+     - 27.7
+   * - dawnlock
+     - prescaler
+     - 3
+     - 6.2
+     - 18.1
+   * - dawnlock
+     - doubler, power, law, phase noise, bank steps, logic
+     - 20
+     - 3.4
+     - 26.8
+   * - dawnlock, fault bank_bits_swap
+     - calibration at 3 corners
+     - 3
+     - 5.1
+     - 14.2
+   * - dawnlock, fault doubler_input_wide
+     - doubler
+     - 6
+     - 1.5
+     - 7.0
+   * - dawnlock, fault tail_ratio_half
+     - startup at slow_cold, and make layout
+     - 4 + 2
+     - 2.2
+     - 6.2
+   * - dawnlock, fault window_short
+     - logic
+     - 1
+     - 0.1
+     - 0.1
+   * - dl_core
+     - startup, drc, fault
+     - 7
+     - 7.5
+     - 12.1
+   * - dl_bandsw
+     - tuning, drc
+     - 6
+     - 8.3
+     - 22.6
+   * - all, with 31 cell extractions and checks of up to 0.4 minute each
+     -
+     - 134
+     - 28.5
+     - 524.5
+
+Projection: the same decks have now cost 221, 232, 235, 243, 292, 425, 401 and 499 CPU-minutes by ``times``
+over eight CI runs, so the sum is not under the plan's 180 on any machine seen, and ``ci_budget`` stays in
+``signoff/pending``. This change adds under half a minute (the spacing check and its tests) and cuts nothing. On
+2 cores a machine as slow as this run's would need about 250 minutes of wall time. The flow's one run took 28.5
+minutes, 24.1 of them in the detailed router on its one core, within 5% of signoff's 30-minute limit for one run;
+an agreement run took 23.2 and a whole-circuit run 22.5. Each runs on one core, so a 2-core machine does not
+lengthen them, but a machine this slow and loaded beside them could take the flow past the limit. The flow and
+those decks are not changed here, so the risk stands, and it is written into ``ci_budget``'s reason.

@@ -45,18 +45,13 @@ def places(region, dbu, space, width, run):
     wide = region.sized(-half).sized(half)
     pairs = region.separation_check(wide, round(space / dbu), False, db.Metrics.Euclidian, None,
                                     round(run / dbu) + 1, None, False)
-    # a pair of two wide lines is found from each side: count it once
-    seen = set()
-    for pair in pairs.each():
-        key = frozenset((min(e.p1, e.p2), max(e.p1, e.p2)) for e in (pair.first, pair.second))
-        if key not in seen:
-            seen.add(key)
+    # a pair of two wide lines is found from each side: keep it once, as the set of its two edges
+    found = {frozenset(frozenset((e.p1, e.p2)) for e in (pair.first, pair.second)) for pair in pairs.each()}
     centres = []
-    for key in seen:
-        points = [point for edge in key for point in edge]
+    for edges in found:
+        points = [point for edge in edges for point in edge]
         centres.append((sum(p.x for p in points) * dbu / 4, sum(p.y for p in points) * dbu / 4))
     return sorted(centres)
-
 
 def check(path, table):
     layout = db.Layout()

@@ -1,15 +1,18 @@
 import os
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "flow"))
+from wide_metal_space import METALS  # noqa: E402
+
 CHECK = ROOT / "flow" / "wide_metal_space.py"
 PYTHON = os.environ.get("PYTHON_EXE", "python3")
-METAL = {"Metal1": (8, 0), "Metal3": (30, 0)}
 
 
 def run_check(*paths):
@@ -21,7 +24,7 @@ def two_lines(tmp_path, metal, widths, space, run):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("case")
-    index = layout.layer(*METAL[metal])
+    index = layout.layer(*METALS[metal])
     lower, upper = widths
     top.shapes(index).insert(db.DBox(0, 0, 3.0, lower))
     top.shapes(index).insert(db.DBox(3.0 - run, lower + space, 6.0 - run, lower + space + upper))
@@ -57,7 +60,7 @@ def test_drawn_cells_keep_the_spacing_beside_wide_metal(cell):
     assert gds.is_file(), "run make layout first"
     done = run_check(gds)
     assert done.returncode == 0, done.stdout + done.stderr
-    assert done.stdout.count(f"{cell} ") == 10
+    assert done.stdout.count(f"{cell} ") == 2 * len(METALS)  # rules e and f on each metal
 
 
 def test_planted_stripe_gap_is_found(tmp_path):
